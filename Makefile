@@ -1,0 +1,43 @@
+# noumac build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := cim_branch cim_bitcell cim_bias cim_integrator cim_reference cim_comparator cim_header
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale standby wake)
+CONFIG := signoff/noumac.toml
+
+.PHONY: all netlists stimuli column test signoff clean
+
+all: netlists control stimuli
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+include synth/Makefile.inc
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $(<F)
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/bench/%_stimulus.spice: scripts/write_stimulus.py benches/%.sp
+	@mkdir -p $(@D)
+	python3 scripts/write_stimulus.py $* $@ --deck benches/$*.sp
+
+# one full-scale conversion of the whole column at typical
+column: all
+	signoff sim $(CONFIG) fullscale --corner tt
+
+test: all
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m pytest -v tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

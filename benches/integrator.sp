@@ -1,0 +1,259 @@
+* mirror, integrator and reference steering
+
+VDD vdd 0 {vdd}
+
+* one column slice: bias, 16 branches, mirror and integrator, reference
+.subckt slice ctl_integ ctl_disch ctl_reset cell_on VINT BL VBN VCN VRST vdd
+IREF vdd IBIAS 400n
+RREF IBIAS 0 100meg
+XCREF IBIAS 0 cparasitic C=20f
+XEB enb vdd vdd 0 sg13g2_inv_1
+XEN en enb vdd 0 sg13g2_inv_1
+XBIAS IBIAS en enb VBN VCN VRST vdd 0 cim_bias
+
+* row inputs and weights of the cells that are on
+XXB xb cell_on vdd 0 sg13g2_inv_1
+XXX x xb vdd 0 sg13g2_inv_1
+XQB qb cell_on vdd 0 sg13g2_inv_1
+XQQ q qb vdd 0 sg13g2_inv_1
+XB01 BL x xb q qb VBN VCN 0 cim_branch
+XB02 BL x xb q qb VBN VCN 0 cim_branch
+XB03 BL x xb q qb VBN VCN 0 cim_branch
+XB04 BL x xb q qb VBN VCN 0 cim_branch
+XB05 BL x xb q qb VBN VCN 0 cim_branch
+XB06 BL x xb q qb VBN VCN 0 cim_branch
+XB07 BL x xb q qb VBN VCN 0 cim_branch
+XB08 BL x xb q qb VBN VCN 0 cim_branch
+XB09 BL x xb q qb VBN VCN 0 cim_branch
+XB10 BL x xb q qb VBN VCN 0 cim_branch
+XB11 BL x xb q qb VBN VCN 0 cim_branch
+XB12 BL x xb q qb VBN VCN 0 cim_branch
+XB13 BL x xb q qb VBN VCN 0 cim_branch
+XB14 BL x xb q qb VBN VCN 0 cim_branch
+XB15 BL x xb q qb VBN VCN 0 cim_branch
+XB16 BL x xb q qb VBN VCN 0 cim_branch
+XCBL BL 0 cparasitic C=50f
+
+* controls through kit inverters, as from the isolation gates
+XII1 integ_n ctl_integ vdd 0 sg13g2_inv_1
+XII2 integ integ_n vdd 0 sg13g2_inv_1
+XID1 disch_n ctl_disch vdd 0 sg13g2_inv_1
+XID2 disch disch_n vdd 0 sg13g2_inv_1
+XIR1 reset_n ctl_reset vdd 0 sg13g2_inv_1
+XIR2 reset reset_n vdd 0 sg13g2_inv_1
+
+XINT BL VINT integ reset VBN VCN VRST vdd 0 cim_integrator
+XREF VINT disch VBN VCN vdd 0 cim_reference
+
+* comparator input pair gate as the VINT load
+XCMP vdd VINT vdd vdd sg13_lv_pmos w=2u l=1u
+XCVW VINT 0 cparasitic C=10f
+.ends
+
+* mirror ratio rig: bench current out of BL, output held at 0.55 V
+.subckt mirror_rig VBN VCN VRST vdd ibl=3.2u
+XR1 integ 0 vdd 0 sg13g2_inv_1
+XR2 reset vdd vdd 0 sg13g2_inv_1
+XINT BL out integ reset VBN VCN VRST vdd 0 cim_integrator
+
+* VIN and VOUT read the input and output currents
+VIN BL bl_src 0
+IBL bl_src 0 {ibl}
+RBL bl_src 0 100meg
+XCBL BL 0 cparasitic C=50f
+VOUT out 0 0.55
+.ends
+
+* k = 16 and k = 0, same sequence, discharge as long as each needs
+VON16 on16 0 {vdd}
+VON0 on0 0 0
+VI16 ci16 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.7u {vdd} 5.701u 0)
+VI0 ci0 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.7u {vdd} 5.701u 0)
+VD16 cd16 0 pwl(0 0 6.0u 0 6.001u {vdd} 9.5u {vdd} 9.501u 0)
+VD0 cd0 0 pwl(0 0 6.0u 0 6.001u {vdd} 6.3u {vdd} 6.301u 0)
+VR16 cr16 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0 9.8u 0 9.801u {vdd})
+VR0 cr0 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0 6.6u 0 6.601u {vdd})
+XK16 ci16 cd16 cr16 on16 vint16 bl16 vbn16 vcn16 vrst16 vdd slice
+XK0 ci0 cd0 cr0 on0 vint0 bl0 vbn0 vcn0 vrst0 vdd slice
+
+* mirror ratio at 0.2, 1.6 and 3.2 uA on one bias
+IREFM vdd ibiasm 400n
+RREFM ibiasm 0 100meg
+XCREFM ibiasm 0 cparasitic C=20f
+XENBM enbm vdd vdd 0 sg13g2_inv_1
+XENM enm enbm vdd 0 sg13g2_inv_1
+XBIASM ibiasm enm enbm vbnm vcnm vrstm vdd 0 cim_bias
+XM32 vbnm vcnm vrstm vdd mirror_rig ibl=3.2u
+XM16 vbnm vcnm vrstm vdd mirror_rig ibl=1.6u
+XM02 vbnm vcnm vrstm vdd mirror_rig ibl=0.2u
+.control
+set num_threads=1
+save v(vdd) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
+tran 1n 10.8u
+
+* steps across each edge, integrating slope taken out
+let step_max = 0
+meas tran b1 find v(vint16) at=1.9600e-06
+meas tran b2 find v(vint16) at=1.9900e-06
+meas tran a1 find v(vint16) at=2.0150e-06
+meas tran a2 find v(vint16) at=2.0450e-06
+let step_reset_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_reset_off_k16_mv = $&step_reset_off_k16_mv"
+if abs(step_reset_off_k16_mv) > step_max
+  let step_max = abs(step_reset_off_k16_mv)
+end
+meas tran b1 find v(vint16) at=2.4600e-06
+meas tran b2 find v(vint16) at=2.4900e-06
+meas tran a1 find v(vint16) at=2.5150e-06
+meas tran a2 find v(vint16) at=2.5450e-06
+let step_integ_on_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_integ_on_k16_mv = $&step_integ_on_k16_mv"
+if abs(step_integ_on_k16_mv) > step_max
+  let step_max = abs(step_integ_on_k16_mv)
+end
+meas tran b1 find v(vint16) at=5.6600e-06
+meas tran b2 find v(vint16) at=5.6900e-06
+meas tran a1 find v(vint16) at=5.7150e-06
+meas tran a2 find v(vint16) at=5.7450e-06
+let step_integ_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_integ_off_k16_mv = $&step_integ_off_k16_mv"
+if abs(step_integ_off_k16_mv) > step_max
+  let step_max = abs(step_integ_off_k16_mv)
+end
+meas tran b1 find v(vint16) at=5.9600e-06
+meas tran b2 find v(vint16) at=5.9900e-06
+meas tran a1 find v(vint16) at=6.0150e-06
+meas tran a2 find v(vint16) at=6.0450e-06
+let step_disch_on_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_disch_on_k16_mv = $&step_disch_on_k16_mv"
+if abs(step_disch_on_k16_mv) > step_max
+  let step_max = abs(step_disch_on_k16_mv)
+end
+meas tran b1 find v(vint16) at=9.4600e-06
+meas tran b2 find v(vint16) at=9.4900e-06
+meas tran a1 find v(vint16) at=9.5150e-06
+meas tran a2 find v(vint16) at=9.5450e-06
+let step_disch_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_disch_off_k16_mv = $&step_disch_off_k16_mv"
+if abs(step_disch_off_k16_mv) > step_max
+  let step_max = abs(step_disch_off_k16_mv)
+end
+meas tran b1 find v(vint0) at=1.9600e-06
+meas tran b2 find v(vint0) at=1.9900e-06
+meas tran a1 find v(vint0) at=2.0150e-06
+meas tran a2 find v(vint0) at=2.0450e-06
+let step_reset_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_reset_off_k0_mv = $&step_reset_off_k0_mv"
+if abs(step_reset_off_k0_mv) > step_max
+  let step_max = abs(step_reset_off_k0_mv)
+end
+meas tran b1 find v(vint0) at=2.4600e-06
+meas tran b2 find v(vint0) at=2.4900e-06
+meas tran a1 find v(vint0) at=2.5150e-06
+meas tran a2 find v(vint0) at=2.5450e-06
+let step_integ_on_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_integ_on_k0_mv = $&step_integ_on_k0_mv"
+if abs(step_integ_on_k0_mv) > step_max
+  let step_max = abs(step_integ_on_k0_mv)
+end
+meas tran b1 find v(vint0) at=5.6600e-06
+meas tran b2 find v(vint0) at=5.6900e-06
+meas tran a1 find v(vint0) at=5.7150e-06
+meas tran a2 find v(vint0) at=5.7450e-06
+let step_integ_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_integ_off_k0_mv = $&step_integ_off_k0_mv"
+if abs(step_integ_off_k0_mv) > step_max
+  let step_max = abs(step_integ_off_k0_mv)
+end
+meas tran b1 find v(vint0) at=5.9600e-06
+meas tran b2 find v(vint0) at=5.9900e-06
+meas tran a1 find v(vint0) at=6.0150e-06
+meas tran a2 find v(vint0) at=6.0450e-06
+let step_disch_on_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_disch_on_k0_mv = $&step_disch_on_k0_mv"
+if abs(step_disch_on_k0_mv) > step_max
+  let step_max = abs(step_disch_on_k0_mv)
+end
+meas tran b1 find v(vint0) at=6.2600e-06
+meas tran b2 find v(vint0) at=6.2900e-06
+meas tran a1 find v(vint0) at=6.3150e-06
+meas tran a2 find v(vint0) at=6.3450e-06
+let step_disch_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
+echo "step_disch_off_k0_mv = $&step_disch_off_k0_mv"
+if abs(step_disch_off_k0_mv) > step_max
+  let step_max = abs(step_disch_off_k0_mv)
+end
+let step_max_mv = step_max
+echo "step_max_mv = $&step_max_mv"
+
+* bias levels seen by the cells
+meas tran vrst_k16 find v(vrst16) at=2.4u
+meas tran vbn_k16 find v(vbn16) at=2.4u
+meas tran vcn_k16 find v(vcn16) at=2.4u
+let vrst_mv = vrst_k16 * 1e3
+let vbn_mv = vbn_k16 * 1e3
+let vcn_mv = vcn_k16 * 1e3
+echo "vrst_mv = $&vrst_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "vcn_mv = $&vcn_mv"
+
+* end of integration
+meas tran vend16 find v(vint16) at=5.9u
+meas tran vend0 find v(vint0) at=5.9u
+let vint_end_k16_mv = vend16 * 1e3
+let vint_end_k0_mv = vend0 * 1e3
+let swing_k16_mv = (vend16 - vend0) * 1e3
+echo "vint_end_k16_mv = $&vint_end_k16_mv"
+echo "vint_end_k0_mv = $&vint_end_k0_mv"
+echo "swing_k16_mv = $&swing_k16_mv"
+
+* discharge time to the VRST crossing, in codes of 100 ns
+meas tran tcross16 when v(vint16)=v(vrst16) fall=1 td=6.01u
+let discharge_codes_k16 = (tcross16 - 6.0u) / 100n
+echo "discharge_codes_k16 = $&discharge_codes_k16"
+
+* reset settling from the end of the k = 16 discharge
+meas tran vint_r3 find v(vint16) at=10.1u
+meas tran vrst_r3 find v(vrst16) at=10.1u
+meas tran vint_r10 find v(vint16) at=10.8u
+meas tran vrst_r10 find v(vrst16) at=10.8u
+let reset_error_3clk_mv = (vint_r3 - vrst_r3) * 1e3
+let reset_error_10clk_mv = (vint_r10 - vrst_r10) * 1e3
+echo "reset_error_3clk_mv = $&reset_error_3clk_mv"
+echo "reset_error_10clk_mv = $&reset_error_10clk_mv"
+
+* mirror ratio, input over output
+meas tran in32 avg i(v.xm32.vin) from=1u to=1.8u
+meas tran out32 avg i(v.xm32.vout) from=1u to=1.8u
+meas tran in16 avg i(v.xm16.vin) from=1u to=1.8u
+meas tran out16 avg i(v.xm16.vout) from=1u to=1.8u
+meas tran in02 avg i(v.xm02.vin) from=1u to=1.8u
+meas tran out02 avg i(v.xm02.vout) from=1u to=1.8u
+let mirror_ratio = in32 / out32
+let mirror_ratio_1u6 = in16 / out16
+let mirror_ratio_0u2 = in02 / out02
+echo "mirror_ratio = $&mirror_ratio"
+echo "mirror_ratio_1u6 = $&mirror_ratio_1u6"
+echo "mirror_ratio_0u2 = $&mirror_ratio_0u2"
+
+* break-before-make gaps at the INTEG and DISCH edges
+let half = v(vdd)[0] / 2
+meas tran tpo when v(xk16.xint.gate_park)=half rise=1
+meas tran tio when v(xk16.xint.gate_int)=half fall=1
+meas tran tif when v(xk16.xint.gate_int)=half rise=1
+meas tran tpf when v(xk16.xint.gate_park)=half fall=1
+let gap_integ_on_ns = (tio - tpo) * 1e9
+let gap_integ_off_ns = (tpf - tif) * 1e9
+echo "gap_integ_on_ns = $&gap_integ_on_ns"
+echo "gap_integ_off_ns = $&gap_integ_off_ns"
+let vcn_half = v(vcn16)[0] / 2
+meas tran tdpo when v(xk16.xref.gate_park)=vcn_half fall=1
+meas tran tdio when v(xk16.xref.gate_int)=vcn_half rise=1
+meas tran tdif when v(xk16.xref.gate_int)=vcn_half fall=1
+meas tran tdpf when v(xk16.xref.gate_park)=vcn_half rise=1
+let gap_disch_on_ns = (tdio - tdpo) * 1e9
+let gap_disch_off_ns = (tdpf - tdif) * 1e9
+echo "gap_disch_on_ns = $&gap_disch_on_ns"
+echo "gap_disch_off_ns = $&gap_disch_off_ns"
+.endc
+.end

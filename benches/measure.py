@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Column figures from bench tables."""
+import argparse
+import math
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Rows of floats from a whitespace table with exactly 'columns' fields a line."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} holds no rows")
+    rows = []
+    for number, words in enumerate(lines, 1):
+        if len(words) != columns:
+            raise MeasureError(f"{path} row {number} has {len(words)} fields, not {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} row {number} is not numeric: {' '.join(words)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} row {number} is not finite")
+        rows.append(values)
+    return rows
+
+
+def decode_code(bits, vdd):
+    """Integer from bit voltages, most significant first; a level between the rails is an error."""
+    code = 0
+    for voltage in bits:
+        if 0.3 * vdd < voltage < 0.7 * vdd:
+            raise MeasureError(f"bit at {voltage:.3f} V is neither low nor high at VDD = {vdd:.3f} V")
+        code = 2 * code + (1 if voltage >= 0.5 * vdd else 0)
+    return code
+
+
+def code_error_max(pairs):
+    """Largest |code - 2k| over (k, code) pairs."""
+    if not pairs:
+        raise MeasureError("no conversions")
+    return max(abs(code - 2 * k) for k, code in pairs)
+
+
+def endpoint_inl(values):
+    """INL in units of each point against the line through the first and last."""
+    if len(values) < 3:
+        raise MeasureError("an endpoint fit needs at least three points")
+    steps = len(values) - 1
+    unit = (values[-1] - values[0]) / steps
+    if unit <= 0:
+        raise MeasureError(f"the transfer does not rise from the first point to the last (unit {unit:.4g})")
+    return [(value - (values[0] + k * unit)) / unit for k, value in enumerate(values)]
+
+
+def worst_dnl(values):
+    """Largest |step / mean step - 1| over consecutive points."""
+    if len(values) < 2:
+        raise MeasureError("DNL needs at least two points")
+    unit = (values[-1] - values[0]) / (len(values) - 1)
+    if unit <= 0:
+        raise MeasureError(f"the transfer does not rise from the first point to the last (unit {unit:.4g})")
+    return max(abs((values[k] - values[k - 1]) / unit - 1) for k in range(1, len(values)))
+
+
+def ordered_by_k(rows):
+    """Second column of rows keyed by a whole k in the first, which must run 0, 1, 2, ..."""
+    table = {}
+    for row in rows:
+        k = row[0]
+        if k != int(k) or int(k) in table:
+            raise MeasureError(f"k = {k} is not a new whole number")
+        table[int(k)] = row[1]
+    if sorted(table) != list(range(len(table))):
+        raise MeasureError(f"k runs {sorted(table)}, not 0 to {len(table) - 1}")
+    return [table[k] for k in range(len(table))]
+
+
+def report_codes(path, figure):
+    pairs = []
+    for row in read_table(path, 8):
+        k, vdd, bits = int(row[0]), row[1], row[2:]
+        code = decode_code(bits, vdd)
+        print(f"code_k{k} = {code}")
+        pairs.append((k, code))
+    print(f"{figure} = {code_error_max(pairs)}")
+
+
+def report_inl(path):
+    voltages = ordered_by_k(read_table(path, 2))
+    inl = endpoint_inl(voltages)
+    unit_mv = (voltages[-1] - voltages[0]) / (len(voltages) - 1) * 1e3
+    print(f"unit_mv = {unit_mv:.4f}")
+    print(f"inl_max_unit = {max(abs(value) for value in inl):.5f}")
+
+
+def report_dnl(path):
+    currents = ordered_by_k(read_table(path, 2))
+    unit_na = (currents[-1] - currents[0]) / (len(currents) - 1) * 1e9
+    print(f"unit_na = {unit_na:.4f}")
+    print(f"dnl_worst_unit = {worst_dnl(currents):.5f}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its table.")
+    parser.add_argument("kind", choices=["codes", "inl", "dnl"])
+    parser.add_argument("table")
+    parser.add_argument("--figure", default="code_error_max", help="name of the code error figure")
+    args = parser.parse_args(argv)
+    print(f"reading {args.table}")
+    try:
+        if args.kind == "codes":
+            report_codes(args.table, args.figure)
+        elif args.kind == "inl":
+            report_inl(args.table)
+        else:
+            report_dnl(args.table)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,44 @@
+* wake bench: EN rises with VDDL discharged, controller in transistors
+
+.include spice/noumac_column.spice
+.include build/control/cim_control.spice
+.include build/bench/wake_stimulus.spice
+
+VDD vdd 0 {vdd}
+XDUT vdd 0 IBIAS EN CLK START
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY noumac_column
+.ic v(xdut.vddl)=0
+
+.control
+set num_threads=1
+save v(vddb) v(EN) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
+tran 2n 14.7u
+let half = v(vddb)[0] / 2
+let vdd_now = v(vddb)[0]
+
+* VDDL when the synchronizer releases the controller
+meas tran t_en when v(EN)=half rise=1
+meas tran t_release when v(xdut.rstn)=half rise=1
+meas tran vddl_release find v(xdut.vddl) at=$&t_release
+let vddl_at_release_pct = vddl_release / vdd_now * 100
+let release_ns = (t_release - t_en) * 1e9
+echo "vddl_at_release_pct = $&vddl_at_release_pct"
+echo "release_ns = $&release_ns"
+
+* READY after WAKE, and the bias settled by then
+meas tran t_ready when v(READY)=half rise=1
+let wake_clocks = (t_ready - t_en) / 100n
+echo "wake_clocks = $&wake_clocks"
+let t_before = t_ready - 1u
+meas tran vrst_ready find v(xdut.vrst) at=$&t_ready
+meas tran vrst_before find v(xdut.vrst) at=$&t_before
+meas tran vbn_ready find v(xdut.vbn) at=$&t_ready
+meas tran vbn_before find v(xdut.vbn) at=$&t_before
+let vrst_drift_mv = abs(vrst_ready - vrst_before) * 1e3
+let vbn_drift_mv = abs(vbn_ready - vbn_before) * 1e3
+echo "vrst_last_us_drift_mv = $&vrst_drift_mv"
+echo "vbn_last_us_drift_mv = $&vbn_drift_mv"
+.endc
+.end

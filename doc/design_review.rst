@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked
+concrete cases through it at the worst corner and reported only faults that they could show.
+A second reading of the plan and the specification added the cases S1 to S3. The table keeps
+each failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Where the first cut changed the plan, the change is listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - X switches every row on at the START edge. Only the diode and the reference hold VBN,
+       which drops 130 to 250 mV and recovers with a time constant near 0.65 us. With a SETTLE
+       of 32 clocks every cell starts INTEGRATE 4 to 16% low and the code at k = 16 falls by up
+       to one code.
+     - high
+     - SETTLE is 64 clocks and the static gate load on VBN is kept under 3.5 pF.
+     - codes bench (X goes from 0 to its pattern on each START edge, prints
+       ``vbn_deviation_max_mv``); inl bench returns X to 0 before each conversion
+   * - R2
+     - At k = 0 the steering and reset edges leave VINT a few mV under VRST, the comparator reads
+       "crossed" before DISCHARGE, and removing the synchronizer latency wraps the code to 61 or 62.
+     - high
+     - The synchronizer is held at "above" until the DISCHARGE edge, the code is floored at 0,
+       saturates at 63, and DISCHARGE ends at 63.
+     - Icarus test cases "comparator low before DISCHARGE" and "never crosses";
+       codes bench k = 0 at every corner
+   * - R3
+     - Make-before-break steering ties VINT to a rail through both switches and moves it by up
+       to 4.5 mV at an edge; idle drains at the rails add charge sharing.
+     - medium
+     - Break-before-make steering with a gap under 1 ns, and both idle currents parked on nodes
+       inside the VINT range.
+     - integrator bench, VINT step at each edge for k = 0 and 16
+   * - R4
+     - A fit of Rout over 0.35 to 0.9 V reports an average, so a dip at the low end passes. A DC
+       sweep also moves 200 nA by less than ngspice's default tolerance.
+     - medium
+     - The rout bench takes the local Rout at each bitline point and reports the least.
+     - rout bench; tests of ``benches/rout.py`` (a dip, a reversed sweep, bad files)
+   * - R5
+     - The wake budget left out the 4 pF integrator that VRST charges from 0 V, and no bench kept
+       the weights through standby.
+     - medium
+     - WAKE is sized with the integrator load, and the codes bench writes, enters standby,
+       wakes and converts without rewriting.
+     - codes bench sequence at every corner; standby current taken from a transient after a write
+   * - R6
+     - At ff_hot an off cell leaks about 1% of a unit, 0.3 code at k = 0 over 16 cells.
+     - medium
+     - Off-cell leakage is held under 0.2% of a unit at ff_hot by the gating of the branch.
+     - rout bench prints ``i_off_na``; codes bench k = 0 at ff_hot
+   * - R7
+     - A comparator that idles with equal inputs sits at its trip point and draws several uA in
+       every reset phase.
+     - medium
+     - The comparator is enabled from 8 clocks before DISCHARGE until DONE, and its bias and
+       output stage are off, with the output defined, while disabled.
+     - comparator bench (``idle_na``, ``enabled_ua``); fullscale bench supply figure
+   * - R8
+     - Sampling on the falling edge does not center the code window once the comparator delay d
+       counts, so the delay spread costs 0.3 code, not 0.15.
+     - medium
+     - The code error budget is kept for each sign against 1.5 - d/T and 1.5 + d/T, with d
+       measured at each corner.
+     - comparator bench ``delay_ns`` at every corner; codes bench at every corner
+   * - R9
+     - The kit draws a width and length error for every device, so units of 0.28 um give a unit
+       sigma near 2.2% and minimum widths fail.
+     - medium
+     - Every matching unit is at least 0.5 um wide, and the cell source is two units in parallel.
+     - unit bench, 40 seeds
+   * - R10
+     - The inl run is about 200 us of simulation, and a planted fault that reran it at every
+       corner would double the CI time.
+     - medium
+     - The inl bench starts with EN high and the weights set, the controller runs in d_cosim,
+       and the seconds per simulated microsecond were measured on the first cut.
+     - run times in the README
+   * - R11
+     - START during a conversion was sampled while READY stayed high.
+     - low
+     - READY is low from START until VALID, and START is acted on only in IDLE and DONE.
+     - Icarus test case "START during a conversion"
+   * - R12
+     - The always-on glue leaked about 130 nA at ff_hot.
+     - low
+     - The row inverters and write drivers sit on the switched supply, so the always-on glue is
+       the EN buffer, the reset synchronizer and the isolation gates.
+     - standby bench at ff_hot
+   * - R13
+     - At ff, 70 C and 1.08 V with the MIM at its low end, k = 16 swings 356 mV and leaves about
+       0.26 V for the mirror output stack.
+     - low
+     - Kept as a crossing of the ranges to run before the corners are closed.
+     - not run yet; listed in ``signoff/pending``
+   * - S1
+     - The rout row is judged on the schematic, while the specification asks for Rout on the
+       extracted core. A drawn core at 0.8 GOhm would pass a schematic at 1.3 GOhm.
+     - high
+     - A configuration of kind analog for the drawn core, with DRC, LVS and the rout row on its
+       extracted netlist at every corner. The core is not drawn yet.
+     - listed in ``signoff/pending`` until the core is drawn and extracted
+   * - S2
+     - The controller's reset could be released with VDDL still rising behind a slow header,
+       so the phase register leaves WAKE early at ss_cold.
+     - medium
+     - The header is sized for a VDDL time constant of a few ns with its decoupling, a weak
+       pull-down holds VDDL at 0 V in standby, and the synchronizer releases reset no sooner
+       than the second CLK edge, at least 100 ns after EN.
+     - wake bench at every corner (``wake_vddl`` row, ``vddl_at_release_pct``)
+   * - S3
+     - The codes bench never overwrote a stored 1 with a 0, so a weak write of the true side
+       would pass.
+     - medium
+     - The codes bench writes the complement 0x4A12 and lets it settle before writing 0xB5ED,
+       so every cell is overwritten from the opposite value.
+     - codes bench conversions at every corner
+
+Changes to the plan
+-------------------
+
+The PMOS cascode bias of the mirror and the comparator's tail bias are made inside those blocks
+from VBN and VCN, so each PMOS bias tracks the devices that it biases and only the NMOS biases
+and VRST leave the bias generator.

@@ -1,0 +1,119 @@
+// Conversion controller
+
+module cim_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic       rsti,
+    output logic       integ,
+    output logic       disch,
+    output logic       cmp_en,
+    output logic       ready,
+    output logic       valid,
+    output logic [5:0] code
+);
+
+  // Encode the phases as a Gray sequence
+  // Every step flips one phase bit, and each decoded output sees each phase
+  // bit through one path only, so the switch controls cannot glitch.
+  // INTEGRATE and DISCHARGE are the only codes with phase[2] low and
+  // phase[1] high.
+  typedef enum logic [2:0] {
+    WAKE_FIRST  = 3'b000,
+    WAKE_SECOND = 3'b100,
+    IDLE        = 3'b101,
+    SETTLE      = 3'b111,
+    INTEGRATE   = 3'b011,
+    DISCHARGE   = 3'b010,
+    DONE        = 3'b110
+  } phase_t;
+
+  phase_t     phase;
+  logic [5:0] count;
+  logic       crossed_early;
+  logic       crossed;
+
+  logic active;
+  logic last_count;
+
+  assign active     = !phase[2] && phase[1];
+  assign last_count = &count;
+
+  // Synchronise the comparator
+  // Both flops hold "above" until the DISCHARGE edge, and the first sample
+  // is taken on the falling edge after it. A comparator that already reads
+  // crossed then gives code 0.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)                   crossed_early <= 1'b0;
+    else if (phase != DISCHARGE)  crossed_early <= 1'b0;
+    else                          crossed_early <= !cmp;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                   crossed <= 1'b0;
+    else if (phase != DISCHARGE)  crossed <= 1'b0;
+    else                          crossed <= crossed_early;
+
+  // Sequence the phases
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase <= WAKE_FIRST;
+      count <= '0;
+    end else begin
+      case (phase)
+        WAKE_FIRST: begin
+          count <= count + 1'b1;
+          if (last_count) phase <= WAKE_SECOND;
+        end
+
+        WAKE_SECOND: begin
+          count <= count + 1'b1;
+          if (last_count) phase <= IDLE;
+        end
+
+        IDLE, DONE:
+          if (start) begin
+            phase <= SETTLE;
+            count <= '0;
+          end
+
+        // Run INTEGRATE from 32 to 63 so that it ends on the same count
+        SETTLE:
+          if (last_count) begin
+            phase <= INTEGRATE;
+            count <= 6'd32;
+          end else begin
+            count <= count + 1'b1;
+          end
+
+        // Hold the count at 63 so that it wraps to 0 on the first
+        // DISCHARGE clock. That clock covers the synchroniser latency.
+        INTEGRATE:
+          if (last_count) phase <= DISCHARGE;
+          else            count <= count + 1'b1;
+
+        DISCHARGE:
+          if (crossed) begin
+            phase <= DONE;
+          end else begin
+            count <= count + 1'b1;
+            if (count == 6'd62) phase <= DONE;
+          end
+
+        default: begin
+          phase <= WAKE_FIRST;
+          count <= '0;
+        end
+      endcase
+    end
+
+  // Decode the outputs
+  assign rsti   = !active;
+  assign integ  = phase == INTEGRATE;
+  assign disch  = phase == DISCHARGE;
+  assign cmp_en = disch || (integ && count[4] && count[3]);
+  assign ready  = phase == IDLE || phase == DONE;
+  assign valid  = phase == DONE;
+  assign code   = valid ? count : 6'd0;
+
+endmodule

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Column bench stimulus writer."""
+import argparse
+import re
+import sys
+
+PERIOD = 100e-9
+EDGE = 1e-9
+ROWS = 16
+
+# Inputs change 30 ns ahead of a rising clock edge, in the low phase.
+LEAD = 30e-9
+RISE_OFFSET = PERIOD / 2
+
+# Clocks from EN rising to READY: two synchronizer edges, WAKE, and margin.
+WAKE_CLOCKS = 2 + 128 + 15
+
+WEIGHTS = 0xB5ED
+CODE_SEQUENCE = [(0xFFFF, 11), (0x006F, 5), (0x0003, 1), (0x4A12, 0)]
+
+
+def popcount(value):
+    return bin(value & 0xFFFF).count("1")
+
+
+class Sequence:
+    """Logic levels of the column's inputs against time."""
+
+    def __init__(self):
+        self.levels = {name: [(0.0, 0)] for name in self.names()}
+        self.time = 0.0
+        self.conversions = []
+
+    @staticmethod
+    def names():
+        return (["EN", "CLKEN", "IBIASEN", "START", "WD"]
+                + [f"X{i}" for i in range(ROWS)] + [f"WL{i}" for i in range(ROWS)])
+
+    def set(self, name, level, time=None):
+        time = self.time if time is None else time
+        events = self.levels[name]
+        if time < events[-1][0]:
+            raise ValueError(f"{name} set at {time} before its last change")
+        events.append((time, level))
+
+    def edge_slot(self, clocks=0):
+        """Time LEAD ahead of the rising edge that follows 'clocks' whole periods from now."""
+        edge = RISE_OFFSET + PERIOD * (int((self.time - RISE_OFFSET) // PERIOD) + 1 + clocks)
+        return edge - LEAD
+
+    def wait(self, seconds):
+        self.time += seconds
+
+    def write(self, pattern):
+        for bit in (1, 0):
+            rows = [i for i in range(ROWS) if (pattern >> i) & 1 == bit]
+            self.set("WD", bit)
+            self.wait(20e-9)
+            for i in rows:
+                self.set(f"WL{i}", 1)
+            self.wait(30e-9)
+            for i in rows:
+                self.set(f"WL{i}", 0)
+            self.wait(20e-9)
+
+    def power(self, on):
+        self.time = self.edge_slot()
+        for name in ("EN", "CLKEN", "IBIASEN"):
+            self.set(name, 1 if on else 0)
+
+    def convert(self, rows_on, expected_k):
+        self.time = self.edge_slot()
+        start = self.time
+        self.set("START", 1)
+        for i in range(ROWS):
+            if (rows_on >> i) & 1:
+                self.set(f"X{i}", 1)
+        self.time = self.edge_slot(1)
+        self.set("START", 0)
+        clocks = 64 + 32 + 2 * expected_k + 12
+        self.time = start + clocks * PERIOD
+        for i in range(ROWS):
+            if (rows_on >> i) & 1:
+                self.set(f"X{i}", 0)
+        self.conversions.append((expected_k, start, self.time))
+        self.wait(2 * PERIOD)
+
+    def pwl(self, name):
+        words, previous = [], "0"
+        for time, level in self.levels[name]:
+            value = "{vdd}" if level else "0"
+            if time > 0:
+                words.append(f"{time:.4e} {previous}")
+                words.append(f"{time + EDGE:.4e} {value}")
+            else:
+                words.append(f"0 {value}")
+            previous = value
+        return " ".join(words)
+
+
+def codes_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(1e-6)
+    sequence.write(~WEIGHTS & 0xFFFF)
+    sequence.wait(0.5e-6)
+    sequence.write(WEIGHTS)
+    sequence.wait(0.5e-6)
+    sequence.power(False)
+    sequence.wait(3e-6)
+    sequence.power(True)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    for rows_on, k in CODE_SEQUENCE:
+        assert popcount(rows_on & WEIGHTS) == k
+        sequence.convert(rows_on, k)
+    sequence.write(0xFFFF)
+    sequence.convert(0xFFFF, 16)
+    return sequence
+
+
+def inl_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(0xFFFF)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    for k in range(ROWS + 1):
+        sequence.convert((1 << k) - 1, k)
+    return sequence
+
+
+def fullscale_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(0xFFFF)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.convert(0xFFFF, 16)
+    return sequence
+
+
+def wake_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    return sequence
+
+
+def standby_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(WEIGHTS)
+    sequence.wait(0.5e-6)
+    sequence.power(False)
+    sequence.wait(30e-6)
+    return sequence
+
+
+SEQUENCES = {
+    "codes": codes_sequence,
+    "inl": inl_sequence,
+    "fullscale": fullscale_sequence,
+    "standby": standby_sequence,
+    "wake": wake_sequence,
+}
+
+
+def stimulus_netlist(bench):
+    sequence = SEQUENCES[bench]()
+    stop = sequence.time + PERIOD
+    lines = [
+        f"* {bench} stimulus",
+        "* Written by scripts/write_stimulus.py; edit that script, not this file.",
+        "",
+        "* bench supply for the drivers and loads",
+        "VDDB vddb 0 {vdd}",
+        "",
+        "* clock, gated in the low phase",
+        f"VCLKRAW clkraw 0 pulse(0 {{vdd}} {RISE_OFFSET:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f"VCLKEN clken_raw 0 pwl({sequence.pwl('CLKEN')})",
+        "XCLKG clkg clkraw clken_raw vddb 0 sg13g2_and2_1",
+        "XCLKB CLK clkg vddb 0 sg13g2_buf_2",
+        "",
+        "* bench reference, sourced from the column's supply",
+        f"VIBEN ibias_en 0 pwl({sequence.pwl('IBIASEN')})",
+        "GREF vdd IBIAS ibias_en 0 {400n / vdd}",
+        "RREF IBIAS 0 100meg",
+        "XWREF IBIAS 0 cparasitic C=50f",
+        "",
+        "* logic inputs, each through the driver's 2 kOhm and its wire",
+    ]
+    for name in ["EN", "START", "WD"] + [f"X{i}" for i in range(ROWS)] + [f"WL{i}" for i in range(ROWS)]:
+        lines.append(f"V{name} {name.lower()}_raw 0 pwl({sequence.pwl(name)})")
+        lines.append(f"R{name} {name.lower()}_raw {name} 2k")
+        lines.append(f"XW{name} {name} 0 cparasitic C=10f")
+    lines += ["", "* output loads, one gate input and its wire each"]
+    for name in ["CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "VALID", "READY"]:
+        lines.append(f"XL{name} {name} 0 cparasitic C=8f")
+    lines += ["", f".param tstop={stop:.4e}"]
+    for index, (k, start, end) in enumerate(sequence.conversions, 1):
+        lines.append(f"* conversion {index}: k = {k}, START at {start:.4e}, X released at {end:.4e}")
+    return "\n".join(lines) + "\n", sequence
+
+
+def deck_stop_time(path):
+    """Stop time of the first 'tran STEP STOP' line of a deck, in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    with open(path) as stream:
+        for line in stream:
+            match = re.match(r"\s*tran\s+\S+\s+([0-9.eE+-]+)([fpnum]?)\s*$", line)
+            if match:
+                return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    raise ValueError(f"{path} has no tran line")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Write a column bench's input waveforms.")
+    parser.add_argument("bench", choices=sorted(SEQUENCES))
+    parser.add_argument("output")
+    parser.add_argument("--deck", help="deck whose tran stop time must cover the sequence")
+    args = parser.parse_args(argv)
+    print(f"writing the {args.bench} stimulus to {args.output}")
+    text, sequence = stimulus_netlist(args.bench)
+    stop = sequence.time + PERIOD
+    if args.deck:
+        deck_stop = deck_stop_time(args.deck)
+        if deck_stop < stop:
+            print(f"error: {args.deck} stops at {deck_stop * 1e6:.2f} us, before the sequence ends at {stop * 1e6:.2f} us")
+            return 1
+    with open(args.output, "w") as stream:
+        stream.write(text)
+    print(f"{len(sequence.conversions)} conversions, {stop * 1e6:.2f} us")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
