@@ -12,11 +12,12 @@ XDUT vdd 0 IBIAS EN CLK START
 
 .control
 set num_threads=1
-save v(vddb) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(READY) v(START)
+option reltol=1e-3
+save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(READY) v(START)
 + v(xdut.vbn) v(xdut.integ) v(xdut.vint)
-tran 2n 81.8u
-let half = v(vddb)[0] / 2
-let vdd_now = v(vddb)[0]
+tran 10n 81.8u 0 20n
+let half = v(vdd)[0] / 2
+let vdd_now = v(vdd)[0]
 compose expected values 11 5 1 0 16
 shell rm -f codes.csv
 let worst_vbn = 0

@@ -90,18 +90,21 @@ RRSTI rsti_raw RSTI 10k
 set num_threads=1
 option reltol=1e-6 abstol=1e-15
 shell rm -f dnl.csv
+
+* every row off
 op
-let vdd_now = v(vdd)
 let current = i(VBL)
+let supply = v(vdd)
+set supply_text = "$&supply"
 echo "0 $&current" >> dnl.csv
-let n = 0
-while n < 16
-  alter vx$&n dc = $&vdd_now
+
+* turn the rows on one at a time; each op starts a new plot, so loop on a shell variable
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vx$row dc = $supply_text
   op
   let current = i(VBL)
-  let k = n + 1
+  let k = $row + 1
   echo "$&k $&current" >> dnl.csv
-  let n = n + 1
 end
 .endc
 .end

@@ -12,10 +12,11 @@ XDUT vdd 0 IBIAS EN CLK START
 
 .control
 set num_threads=1
-save v(vddb) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
-tran 2n 29.6u
-let half = v(vddb)[0] / 2
-let vdd_now = v(vddb)[0]
+option reltol=1e-3
+save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
+tran 10n 29.6u 0 20n
+let half = v(vdd)[0] / 2
+let vdd_now = v(vdd)[0]
 
 * supply current from the START edge to VALID, bench reference included
 meas tran t_start when v(START)=half rise=1

@@ -12,9 +12,10 @@ XDUT vdd 0 IBIAS EN CLK START
 
 .control
 set num_threads=1
-save v(vddb) v(VALID) v(xdut.integ) v(xdut.vint)
-tran 2n 229.6u
-let half = v(vddb)[0] / 2
+option reltol=1e-3
+save v(vdd) v(VALID) v(xdut.integ) v(xdut.vint)
+tran 10n 229.6u 0 20n
+let half = v(vdd)[0] / 2
 shell rm -f inl.csv
 let n = 1
 while n <= 17

@@ -2,7 +2,7 @@
 
 VDD vdd 0 {vdd}
 
-* one column slice: bias, 16 branches, mirror and integrator, reference
+* column slice with its own bias, 16 branches, integrator and reference
 .subckt slice ctl_integ ctl_disch ctl_reset cell_on VINT BL VBN VCN VRST vdd
 IREF vdd IBIAS 400n
 RREF IBIAS 0 100meg
@@ -11,7 +11,7 @@ XEB enb vdd vdd 0 sg13g2_inv_1
 XEN en enb vdd 0 sg13g2_inv_1
 XBIAS IBIAS en enb VBN VCN VRST vdd 0 cim_bias
 
-* row inputs and weights of the cells that are on
+* drive X and Q of every cell from cell_on
 XXB xb cell_on vdd 0 sg13g2_inv_1
 XXX x xb vdd 0 sg13g2_inv_1
 XQB qb cell_on vdd 0 sg13g2_inv_1
@@ -34,7 +34,7 @@ XB15 BL x xb q qb VBN VCN 0 cim_branch
 XB16 BL x xb q qb VBN VCN 0 cim_branch
 XCBL BL 0 cparasitic C=50f
 
-* controls through kit inverters, as from the isolation gates
+* buffer the controls as the isolation gates would
 XII1 integ_n ctl_integ vdd 0 sg13g2_inv_1
 XII2 integ integ_n vdd 0 sg13g2_inv_1
 XID1 disch_n ctl_disch vdd 0 sg13g2_inv_1
@@ -45,18 +45,18 @@ XIR2 reset reset_n vdd 0 sg13g2_inv_1
 XINT BL VINT integ reset VBN VCN VRST vdd 0 cim_integrator
 XREF VINT disch VBN VCN vdd 0 cim_reference
 
-* comparator input pair gate as the VINT load
+* load VINT with a comparator input gate
 XCMP vdd VINT vdd vdd sg13_lv_pmos w=2u l=1u
 XCVW VINT 0 cparasitic C=10f
 .ends
 
-* mirror ratio rig: bench current out of BL, output held at 0.55 V
+* mirror rig with a bench current out of BL and the output held at 0.55 V
 .subckt mirror_rig VBN VCN VRST vdd ibl=3.2u
 XR1 integ 0 vdd 0 sg13g2_inv_1
 XR2 reset vdd vdd 0 sg13g2_inv_1
 XINT BL out integ reset VBN VCN VRST vdd 0 cim_integrator
 
-* VIN and VOUT read the input and output currents
+* read the input and output currents
 VIN BL bl_src 0
 IBL bl_src 0 {ibl}
 RBL bl_src 0 100meg
@@ -64,7 +64,7 @@ XCBL BL 0 cparasitic C=50f
 VOUT out 0 0.55
 .ends
 
-* k = 16 and k = 0, same sequence, discharge as long as each needs
+* run k = 16 and k = 0 through one sequence, each discharged for as long as it needs
 VON16 on16 0 {vdd}
 VON0 on0 0 0
 VI16 ci16 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.7u {vdd} 5.701u 0)
@@ -76,7 +76,7 @@ VR0 cr0 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0 6.6u 0 6.601u {vdd})
 XK16 ci16 cd16 cr16 on16 vint16 bl16 vbn16 vcn16 vrst16 vdd slice
 XK0 ci0 cd0 cr0 on0 vint0 bl0 vbn0 vcn0 vrst0 vdd slice
 
-* mirror ratio at 0.2, 1.6 and 3.2 uA on one bias
+* bias three mirror rigs at 0.2, 1.6 and 3.2 uA
 IREFM vdd ibiasm 400n
 RREFM ibiasm 0 100meg
 XCREFM ibiasm 0 cparasitic C=20f
@@ -88,10 +88,10 @@ XM16 vbnm vcnm vrstm vdd mirror_rig ibl=1.6u
 XM02 vbnm vcnm vrstm vdd mirror_rig ibl=0.2u
 .control
 set num_threads=1
-save v(vdd) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
+save v(vdd) v(bl16) v(xk16.xint.park) v(xk16.xref.park) v(xk16.xref.sum) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
 tran 1n 10.8u
 
-* steps across each edge, integrating slope taken out
+* measure the step across each edge with the integrating slope taken out
 let step_max = 0
 meas tran b1 find v(vint16) at=1.9600e-06
 meas tran b2 find v(vint16) at=1.9900e-06
@@ -186,7 +186,7 @@ end
 let step_max_mv = step_max
 echo "step_max_mv = $&step_max_mv"
 
-* bias levels seen by the cells
+* report the bias levels
 meas tran vrst_k16 find v(vrst16) at=2.4u
 meas tran vbn_k16 find v(vbn16) at=2.4u
 meas tran vcn_k16 find v(vcn16) at=2.4u
@@ -197,7 +197,21 @@ echo "vrst_mv = $&vrst_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcn_mv = $&vcn_mv"
 
-* end of integration
+* report the bitline, the parked nodes and the reference sum node at full scale
+meas tran bl_full find v(bl16) at=4u
+let bl_k16_mv = bl_full * 1e3
+echo "bl_k16_mv = $&bl_k16_mv"
+meas tran park_ref find v(xk16.xref.park) at=4u
+meas tran park_int find v(xk16.xint.park) at=8u
+meas tran sum_ref find v(xk16.xref.sum) at=8u
+let park_reference_mv = park_ref * 1e3
+let park_mirror_mv = park_int * 1e3
+let sum_reference_mv = sum_ref * 1e3
+echo "park_reference_mv = $&park_reference_mv"
+echo "park_mirror_mv = $&park_mirror_mv"
+echo "sum_reference_mv = $&sum_reference_mv"
+
+* read VINT at the end of integration
 meas tran vend16 find v(vint16) at=5.9u
 meas tran vend0 find v(vint0) at=5.9u
 let vint_end_k16_mv = vend16 * 1e3
@@ -207,12 +221,12 @@ echo "vint_end_k16_mv = $&vint_end_k16_mv"
 echo "vint_end_k0_mv = $&vint_end_k0_mv"
 echo "swing_k16_mv = $&swing_k16_mv"
 
-* discharge time to the VRST crossing, in codes of 100 ns
+* time the discharge to the VRST crossing in codes of 100 ns
 meas tran tcross16 when v(vint16)=v(vrst16) fall=1 td=6.01u
 let discharge_codes_k16 = (tcross16 - 6.0u) / 100n
 echo "discharge_codes_k16 = $&discharge_codes_k16"
 
-* reset settling from the end of the k = 16 discharge
+* check reset settling after the k = 16 discharge
 meas tran vint_r3 find v(vint16) at=10.1u
 meas tran vrst_r3 find v(vrst16) at=10.1u
 meas tran vint_r10 find v(vint16) at=10.8u
@@ -222,7 +236,7 @@ let reset_error_10clk_mv = (vint_r10 - vrst_r10) * 1e3
 echo "reset_error_3clk_mv = $&reset_error_3clk_mv"
 echo "reset_error_10clk_mv = $&reset_error_10clk_mv"
 
-* mirror ratio, input over output
+* take the mirror ratio as input over output current
 meas tran in32 avg i(v.xm32.vin) from=1u to=1.8u
 meas tran out32 avg i(v.xm32.vout) from=1u to=1.8u
 meas tran in16 avg i(v.xm16.vin) from=1u to=1.8u
@@ -236,7 +250,7 @@ echo "mirror_ratio = $&mirror_ratio"
 echo "mirror_ratio_1u6 = $&mirror_ratio_1u6"
 echo "mirror_ratio_0u2 = $&mirror_ratio_0u2"
 
-* break-before-make gaps at the INTEG and DISCH edges
+* measure the break-before-make gaps
 let half = v(vdd)[0] / 2
 meas tran tpo when v(xk16.xint.gate_park)=half rise=1
 meas tran tio when v(xk16.xint.gate_int)=half fall=1

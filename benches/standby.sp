@@ -12,8 +12,9 @@ XDUT vdd 0 IBIAS EN CLK START
 
 .control
 set num_threads=1
+option reltol=1e-3
 save i(VDD) v(xdut.vddl) v(xdut.xarr.q0) v(xdut.xarr.q1)
-tran 5n 31.4u
+tran 10n 31.4u 0 20n
 
 * current after the switched domain has settled, weights held
 meas tran idd avg i(VDD) from=25u to=31u

@@ -13,10 +13,11 @@ XDUT vdd 0 IBIAS EN CLK START
 
 .control
 set num_threads=1
-save v(vddb) v(EN) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
-tran 2n 14.7u
-let half = v(vddb)[0] / 2
-let vdd_now = v(vddb)[0]
+option reltol=1e-3
+save v(vdd) v(EN) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
+tran 10n 14.7u 0 20n
+let half = v(vdd)[0] / 2
+let vdd_now = v(vdd)[0]
 
 * VDDL when the synchronizer releases the controller
 meas tran t_en when v(EN)=half rise=1

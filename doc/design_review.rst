@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked
-concrete cases through it at the worst corner and reported only faults that they could show.
-A second reading of the plan and the specification added the cases S1 to S3. The table keeps
-each failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. Where the first cut changed the plan, the change is listed after the table.
+The plan went through one review before any design work, from the requirements and the plan
+alone. Each case was worked through by hand at the worst corner, with real loads, and only faults
+that a case could show were kept (R1 to R13). A second reading of the plan and the specification
+added S1 to S3. The table keeps each failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Changes that the first cut made to the plan follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +131,19 @@ Changes to the plan
 The PMOS cascode bias of the mirror and the comparator's tail bias are made inside those blocks
 from VBN and VCN, so each PMOS bias tracks the devices that it biases and only the NMOS biases
 and VRST leave the bias generator.
+
+The cascode of each cell is a composite pair, 10/1 over 1/1 with one gate, because a single wide
+cascode gave under 1 GOhm at a bitline of 0.35 V. The reference units use the same composite, four
+in series.
+
+The source unit is 0.6/10 rather than 0.55/9, for the unit sigma, and the diode reference is
+eight strings of two units in series, which keeps the cells' current density.
+
+An off cell also opens two minimum-size switches, gated by X and Q, between its source and its
+cascode, which holds the off-cell leakage at ff_hot to 0.21 nA (R6).
+
+The reference's sum is steered by cascodes whose gates swing between VCN and VSS, so the sum node
+does not follow VINT during the discharge.
+
+The power switch is sized for about 150 Ohm, with 4.5 pF of gate capacitance on VDDL and a weak
+pull-down that holds VDDL at 0 V in standby (S2).

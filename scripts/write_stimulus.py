@@ -85,6 +85,25 @@ class Sequence:
         self.conversions.append((expected_k, start, self.time))
         self.wait(2 * PERIOD)
 
+    def clock_pwl(self, stop):
+        """Clock edges wherever CLKEN is high; each edge takes EDGE."""
+        windows, opened = [], None
+        for time, level in self.levels["CLKEN"] + [(stop, 0)]:
+            if level and opened is None:
+                opened = time
+            elif not level and opened is not None:
+                windows.append((opened, time))
+                opened = None
+        words = ["0 0"]
+        for begin, end in windows:
+            first = int((begin - RISE_OFFSET) // PERIOD) + 1
+            edge = RISE_OFFSET + first * PERIOD
+            while edge + PERIOD / 2 + EDGE < end:
+                fall = edge + PERIOD / 2
+                words.append(f"{edge:.4e} 0 {edge + EDGE:.4e} {{vdd}} {fall:.4e} {{vdd}} {fall + EDGE:.4e} 0")
+                edge += PERIOD
+        return " ".join(words)
+
     def pwl(self, name):
         words, previous = [], "0"
         for time, level in self.levels[name]:
@@ -173,15 +192,10 @@ def stimulus_netlist(bench):
         f"* {bench} stimulus",
         "* Written by scripts/write_stimulus.py; edit that script, not this file.",
         "",
-        "* bench supply for the drivers and loads",
-        "VDDB vddb 0 {vdd}",
-        "",
-        "* clock, gated in the low phase",
-        f"VCLKRAW clkraw 0 pulse(0 {{vdd}} {RISE_OFFSET:.4e} {EDGE:.4e} {EDGE:.4e} "
-        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-        f"VCLKEN clken_raw 0 pwl({sequence.pwl('CLKEN')})",
-        "XCLKG clkg clkraw clken_raw vddb 0 sg13g2_and2_1",
-        "XCLKB CLK clkg vddb 0 sg13g2_buf_2",
+        "* clock, stopped in standby, through the driver's 1 kOhm and its wire",
+        f"VCLK clk_raw 0 pwl({sequence.clock_pwl(stop)})",
+        "RCLK clk_raw CLK 1k",
+        "XWCLKB CLK 0 cparasitic C=10f",
         "",
         "* bench reference, sourced from the column's supply",
         f"VIBEN ibias_en 0 pwl({sequence.pwl('IBIASEN')})",
@@ -209,7 +223,7 @@ def deck_stop_time(path):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     with open(path) as stream:
         for line in stream:
-            match = re.match(r"\s*tran\s+\S+\s+([0-9.eE+-]+)([fpnum]?)\s*$", line)
+            match = re.match(r"\s*tran\s+\S+\s+([0-9.eE+-]+)([fpnum]?)(\s|$)", line)
             if match:
                 return float(match.group(1)) * scale.get(match.group(2), 1.0)
     raise ValueError(f"{path} has no tran line")
