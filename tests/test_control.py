@@ -80,7 +80,9 @@ def test_bench_catches_a_wrong_code(tmp_path):
     broken = tmp_path / "cim_control_broken.sv"
     source = (ROOT / "rtl" / "cim_control.sv").read_text()
     assert "count == 6'd62" in source
-    broken.write_text(source.replace("count == 6'd62", "count == 6'd61"))
+    broken.write_text("// deliberate test bug: the discharge count saturates one code early,\n"
+                      "// so a conversion that never crosses reads 62, not 63\n"
+                      + source.replace("count == 6'd62", "count == 6'd61"))
     result = run_bench(tmp_path, [broken])
     assert result.returncode != 0
     assert CLOSING.findall(result.stdout)[-1] != ("4", "0")
