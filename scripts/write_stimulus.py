@@ -8,6 +8,18 @@ PERIOD = 100e-9
 EDGE = 1e-9
 ROWS = 16
 
+# In the benches that run the controller on the kit's cells, every edge is
+# written as FINE_STEPS straight pieces and held with as many points after it.
+# The waveform is the same straight ramp; the extra points are breakpoints,
+# and ngspice takes a short step after each one, so the flip-flops switch in
+# short steps.  The kit's MOS model runs through OSDI, which starts a retried
+# step from the iterate that failed, so a step that fails across a latch
+# switching is never recovered (doc/notes/controller-timestep.rst).  The
+# benches with the controller in d_cosim keep single-piece edges, which cost
+# fewer time points.
+FINE_STEPS = 4
+FINE_EDGE_BENCHES = {"fullscale", "standby", "wake"}
+
 # Inputs change 30 ns ahead of a rising clock edge, in the low phase.
 LEAD = 30e-9
 RISE_OFFSET = PERIOD / 2
@@ -27,6 +39,7 @@ class Sequence:
     """Logic levels of the column's inputs against time."""
 
     def __init__(self):
+        self.steps = 1
         self.levels = {name: [(0.0, 0)] for name in self.names()}
         self.time = 0.0
         self.conversions = []
@@ -100,21 +113,52 @@ class Sequence:
             edge = RISE_OFFSET + first * PERIOD
             while edge + PERIOD / 2 + EDGE < end:
                 fall = edge + PERIOD / 2
-                words.append(f"{edge:.4e} 0 {edge + EDGE:.4e} {{vdd}} {fall:.4e} {{vdd}} {fall + EDGE:.4e} 0")
+                words += edge_words(edge, 0, 1, self.steps) + edge_words(fall, 1, 0, self.steps)
                 edge += PERIOD
         return " ".join(words)
 
     def pwl(self, name):
-        words, previous = [], "0"
+        words, previous = [], 0
         for time, level in self.levels[name]:
-            value = "{vdd}" if level else "0"
+            level = 1 if level else 0
             if time > 0:
-                words.append(f"{time:.4e} {previous}")
-                words.append(f"{time + EDGE:.4e} {value}")
+                if level != previous:
+                    words += edge_words(time, previous, level, self.steps)
             else:
-                words.append(f"0 {value}")
-            previous = value
+                words.append(f"0 {level_word(level)}")
+            previous = level
+        check_rising(name, words)
         return " ".join(words)
+
+
+def check_rising(name, words):
+    """PWL times must rise; two edges of one input closer than an edge and its hold would not."""
+    times = [float(word.split()[0]) for word in words]
+    for before, after in zip(times, times[1:]):
+        if after <= before:
+            raise ValueError(f"{name}: edges overlap at {after:.4e} s")
+
+
+def level_word(fraction):
+    """A level as a share of the supply, in the deck's own parameter."""
+    if fraction == 0:
+        return "0"
+    if fraction == 1:
+        return "{vdd}"
+    return f"{{{fraction:g}*vdd}}"
+
+
+def edge_words(time, start, end, steps=1):
+    """PWL points of one edge from level start to level end (0 or 1), in 'steps' pieces,
+    held for 'steps' more points after a multi-piece edge."""
+    words = []
+    for step in range(steps + 1):
+        fraction = start + (end - start) * step / steps
+        words.append(f"{time + EDGE * step / steps:.7e} {level_word(fraction)}")
+    if steps > 1:
+        for step in range(1, steps + 1):
+            words.append(f"{time + EDGE + EDGE * step / steps:.7e} {level_word(end)}")
+    return words
 
 
 def codes_sequence():
@@ -187,6 +231,8 @@ SEQUENCES = {
 
 def stimulus_netlist(bench):
     sequence = SEQUENCES[bench]()
+    if bench in FINE_EDGE_BENCHES:
+        sequence.steps = FINE_STEPS
     stop = sequence.time + PERIOD
     lines = [
         f"* {bench} stimulus",

@@ -1,0 +1,49 @@
+"""The bench stimulus writer: edge shapes and sequence checks."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import write_stimulus as ws  # noqa: E402
+
+
+def points(pwl_text):
+    words = pwl_text.split()
+    return [(float(words[i]), words[i + 1]) for i in range(0, len(words), 2)]
+
+
+def test_single_piece_edge_keeps_two_points():
+    assert ws.edge_words(1e-6, 0, 1) == ["1.0000000e-06 0", "1.0010000e-06 {vdd}"]
+
+
+def test_fine_edge_is_the_same_ramp_in_four_pieces_and_held():
+    words = ws.edge_words(1e-6, 1, 0, 4)
+    assert len(words) == 9
+    times = [float(word.split()[0]) for word in words]
+    assert times[0] == pytest.approx(1e-6) and times[4] == pytest.approx(1e-6 + ws.EDGE)
+    assert times[-1] == pytest.approx(1e-6 + 2 * ws.EDGE)
+    assert [word.split()[1] for word in words[:5]] == ["{vdd}", "{0.75*vdd}", "{0.5*vdd}", "{0.25*vdd}", "0"]
+    assert all(word.endswith(" 0") for word in words[4:])
+
+
+@pytest.mark.parametrize("bench, steps", [("fullscale", 4), ("codes", 1)])
+def test_benches_get_their_edges_and_times_rise(bench, steps):
+    text, sequence = ws.stimulus_netlist(bench)
+    assert sequence.steps == steps
+    clock = next(line for line in text.splitlines() if line.startswith("VCLK"))
+    pairs = points(clock[clock.index("(") + 1:clock.rindex(")")])
+    times = [time for time, _ in pairs]
+    assert all(after > before for before, after in zip(times, times[1:]))
+    rising = [i for i, (time, value) in enumerate(pairs) if value == "{vdd}" and pairs[i - 1][1] != "{vdd}"]
+    assert rising, "no rising clock edge"
+    assert pairs[rising[0]][0] - pairs[rising[0] - steps][0] == pytest.approx(ws.EDGE)
+
+
+def test_overlapping_edges_are_refused():
+    sequence = ws.Sequence()
+    sequence.steps = 4
+    sequence.set("START", 1, 1e-6)
+    sequence.set("START", 0, 1e-6 + 1.5e-9)
+    with pytest.raises(ValueError, match="overlap"):
+        sequence.pwl("START")
