@@ -14,18 +14,24 @@ XDUT vdd 0 IBIAS EN CLK START
 .control
 set num_threads=1
 option reltol=1e-3
-save v(vdd) v(EN) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
+save v(vdd) v(EN) v(CLK) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
 tran 10n 14.7u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 
-* VDDL when the synchronizer releases the controller
+* VDDL at the clock edge whose sampling releases the controller's reset; the same edge's
+* switching current then droops VDDL through the header, printed on its own
 meas tran t_en when v(EN)=half rise=1
 meas tran t_release when v(xdut.rstn)=half rise=1
-meas tran vddl_release find v(xdut.vddl) at=$&t_release
-let vddl_at_release_pct = vddl_release / vdd_now * 100
-let release_ns = (t_release - t_en) * 1e9
+meas tran t_edge when v(CLK)=half rise=last from=0 to=$&t_release
+meas tran vddl_edge find v(xdut.vddl) at=$&t_edge
+let t_after = t_edge + 10n
+meas tran vddl_dip min v(xdut.vddl) from=$&t_edge to=$&t_after
+let vddl_at_release_pct = vddl_edge / vdd_now * 100
+let vddl_edge_droop_mv = (vddl_edge - vddl_dip) * 1e3
+let release_ns = (t_edge - t_en) * 1e9
 echo "vddl_at_release_pct = $&vddl_at_release_pct"
+echo "vddl_edge_droop_mv = $&vddl_edge_droop_mv"
 echo "release_ns = $&release_ns"
 
 * READY after WAKE, and the bias settled by then

@@ -82,8 +82,11 @@ and the test or run that covers it. Changes that the first cut made to the plan 
      - The inl run is about 200 us of simulation, and a planted fault that reran it at every
        corner would double the CI time.
      - medium
-     - The inl bench starts with EN high and the weights set, the controller runs in d_cosim,
-       and the seconds per simulated microsecond were measured on the first cut.
+     - The inl bench wakes the column and writes the weights once (15 us), then runs the 17
+       conversions back to back with the controller in d_cosim; starting from a DC point with EN
+       high would leave the synchronizer's state to the operating-point solver. The seconds of
+       one core per simulated microsecond were measured on the first cut (codes, d_cosim: 17;
+       fullscale, controller in transistors: 33) and each bench's minutes set from them.
      - run times in the README
    * - R11
      - START during a conversion was sampled while READY stayed high.
@@ -144,6 +147,11 @@ cascode, which holds the off-cell leakage at ff_hot to 0.21 nA (R6).
 
 The reference's sum is steered by cascodes whose gates swing between VCN and VSS, so the sum node
 does not follow VINT during the discharge.
+
+The benches that run the controller on the kit's cells draw each 1 ns input edge as four
+straight pieces and hold it for four more points. The waveform is unchanged; the extra breakpoints
+keep ngspice's steps short while the flip-flops switch, because a failed step is never recovered
+with the kit's MOS model under OSDI (doc/notes/controller-timestep.rst).
 
 The power switch is sized for about 150 Ohm, with 4.5 pF of gate capacitance on VDDL and a weak
 pull-down that holds VDDL at 0 V in standby (S2).

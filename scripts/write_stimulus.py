@@ -19,6 +19,11 @@ ROWS = 16
 # fewer time points.
 FINE_STEPS = 4
 FINE_EDGE_BENCHES = {"fullscale", "standby", "wake"}
+# EN switches the header, and the whole switched domain powers up or down
+# over a few ns after it, so its edges are finer and held longer.
+EN_STEPS = 20
+EN_HOLD = 20
+EN_HOLD_TIME = 5e-9
 
 # Inputs change 30 ns ahead of a rising clock edge, in the low phase.
 LEAD = 30e-9
@@ -39,7 +44,7 @@ class Sequence:
     """Logic levels of the column's inputs against time."""
 
     def __init__(self):
-        self.steps = 1
+        self.fine = False
         self.levels = {name: [(0.0, 0)] for name in self.names()}
         self.time = 0.0
         self.conversions = []
@@ -113,9 +118,17 @@ class Sequence:
             edge = RISE_OFFSET + first * PERIOD
             while edge + PERIOD / 2 + EDGE < end:
                 fall = edge + PERIOD / 2
-                words += edge_words(edge, 0, 1, self.steps) + edge_words(fall, 1, 0, self.steps)
+                words += self.edge(edge, 0, 1) + self.edge(fall, 1, 0)
                 edge += PERIOD
         return " ".join(words)
+
+    def edge(self, time, start, end, name="CLK"):
+        """One edge, with fine breakpoints in the benches that run the controller on kit cells."""
+        if not self.fine:
+            return edge_words(time, start, end)
+        if name == "EN":
+            return edge_words(time, start, end, EN_STEPS, EN_HOLD, EN_HOLD_TIME)
+        return edge_words(time, start, end, FINE_STEPS, FINE_STEPS, EDGE)
 
     def pwl(self, name):
         words, previous = [], 0
@@ -123,7 +136,7 @@ class Sequence:
             level = 1 if level else 0
             if time > 0:
                 if level != previous:
-                    words += edge_words(time, previous, level, self.steps)
+                    words += self.edge(time, previous, level, name)
             else:
                 words.append(f"0 {level_word(level)}")
             previous = level
@@ -148,16 +161,15 @@ def level_word(fraction):
     return f"{{{fraction:g}*vdd}}"
 
 
-def edge_words(time, start, end, steps=1):
-    """PWL points of one edge from level start to level end (0 or 1), in 'steps' pieces,
-    held for 'steps' more points after a multi-piece edge."""
+def edge_words(time, start, end, steps=1, hold=0, hold_time=0.0):
+    """PWL points of one edge from level start to level end (0 or 1) in 'steps' straight
+    pieces, then 'hold' more points at the new level spread over 'hold_time'."""
     words = []
     for step in range(steps + 1):
         fraction = start + (end - start) * step / steps
         words.append(f"{time + EDGE * step / steps:.7e} {level_word(fraction)}")
-    if steps > 1:
-        for step in range(1, steps + 1):
-            words.append(f"{time + EDGE + EDGE * step / steps:.7e} {level_word(end)}")
+    for step in range(1, hold + 1):
+        words.append(f"{time + EDGE + hold_time * step / hold:.7e} {level_word(end)}")
     return words
 
 
@@ -231,8 +243,7 @@ SEQUENCES = {
 
 def stimulus_netlist(bench):
     sequence = SEQUENCES[bench]()
-    if bench in FINE_EDGE_BENCHES:
-        sequence.steps = FINE_STEPS
+    sequence.fine = bench in FINE_EDGE_BENCHES
     stop = sequence.time + PERIOD
     lines = [
         f"* {bench} stimulus",

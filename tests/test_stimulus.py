@@ -18,7 +18,7 @@ def test_single_piece_edge_keeps_two_points():
 
 
 def test_fine_edge_is_the_same_ramp_in_four_pieces_and_held():
-    words = ws.edge_words(1e-6, 1, 0, 4)
+    words = ws.edge_words(1e-6, 1, 0, 4, 4, ws.EDGE)
     assert len(words) == 9
     times = [float(word.split()[0]) for word in words]
     assert times[0] == pytest.approx(1e-6) and times[4] == pytest.approx(1e-6 + ws.EDGE)
@@ -27,10 +27,18 @@ def test_fine_edge_is_the_same_ramp_in_four_pieces_and_held():
     assert all(word.endswith(" 0") for word in words[4:])
 
 
+def test_en_edge_is_finer_and_held_longer():
+    sequence = ws.Sequence()
+    sequence.fine = True
+    words = sequence.edge(1e-6, 0, 1, "EN")
+    assert len(words) == ws.EN_STEPS + 1 + ws.EN_HOLD
+    assert float(words[-1].split()[0]) == pytest.approx(1e-6 + ws.EDGE + ws.EN_HOLD_TIME)
+
+
 @pytest.mark.parametrize("bench, steps", [("fullscale", 4), ("codes", 1)])
 def test_benches_get_their_edges_and_times_rise(bench, steps):
     text, sequence = ws.stimulus_netlist(bench)
-    assert sequence.steps == steps
+    assert sequence.fine == (steps > 1)
     clock = next(line for line in text.splitlines() if line.startswith("VCLK"))
     pairs = points(clock[clock.index("(") + 1:clock.rindex(")")])
     times = [time for time, _ in pairs]
@@ -42,7 +50,7 @@ def test_benches_get_their_edges_and_times_rise(bench, steps):
 
 def test_overlapping_edges_are_refused():
     sequence = ws.Sequence()
-    sequence.steps = 4
+    sequence.fine = True
     sequence.set("START", 1, 1e-6)
     sequence.set("START", 0, 1e-6 + 1.5e-9)
     with pytest.raises(ValueError, match="overlap"):

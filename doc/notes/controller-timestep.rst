@@ -31,13 +31,21 @@ simulator, not of the circuit.
 Fix
 ---
 
-The stimulus writer draws every edge, of the clock and of every logic input, as four straight
-pieces of 0.25 ns and holds the new level with four more points over the next nanosecond. The
+In the benches that run the controller on the kit's cells, the stimulus writer draws every edge
+of the clock and of the logic inputs as four straight pieces of 0.25 ns and holds the new level
+with four more points over the next nanosecond. EN, which powers the switched domain up or down
+over a few ns, gets twenty pieces of 50 ps and twenty more points over the next 5 ns: with four
+pieces, a 400 ns cut of the wake bench still failed 0.57 ns into the EN edge, and a linear
+capacitor in place of the header's MOS decoupling did not change that. The
 waveform is the same straight 1 ns ramp; each point is a breakpoint, after which ngspice takes a
 step of a tenth of the next interval, so the flip-flops switch in steps of 25 to 100 ps and the
 Newton iteration does not fail there. The eleven flip-flops then ran 10 us with Gear (53 s against
-49 s), and the controller deck ran 9 us through power-up with Gear and with trapezoidal
-integration.
+49 s), the controller deck ran 9 us through power-up with Gear and with trapezoidal
+integration, and cuts of the wake bench from 200 ns to 1.3 us, whose different stop times give
+different step sequences, all ran through power-up and the first clock edges.
+
+This lowers the chance of a failed step; it does not remove it, since ngspice still cannot
+recover one. A run that stops this way reports no value, so the row fails and is not passed.
 
 The MOS decoupling of the header (header-decap-timestep.rst) and the clock fed through a
 resistor were earlier answers to the same failure; both stay, as they are sound circuit choices.
