@@ -9,7 +9,6 @@ XDUT vdd 0 IBIAS EN CLK START
 + X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY noumac_column
-.ic v(xdut.vddl)=0
 
 .control
 set num_threads=1
@@ -18,6 +17,10 @@ save v(vdd) v(EN) v(CLK) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.
 tran 10n 14.7u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
+
+* VDDL starts discharged by the header's pull-down, from the operating point with EN low
+let vddl_start_mv = v(xdut.vddl)[0] * 1e3
+echo "vddl_start_mv = $&vddl_start_mv"
 
 * VDDL at the clock edge whose sampling releases the controller's reset; the same edge's
 * switching current then droops VDDL through the header, printed on its own
