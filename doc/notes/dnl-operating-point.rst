@@ -11,8 +11,15 @@ Ramping the sources from zero let the bitcells settle at 0 and let VBN settle ne
 (0.003 to 0.03 V against 0.285 V), a second DC solution of the column with no current. A DC sweep
 from one count to the next, which starts each point from the last, fell into the same solution.
 
-Fix: the bench is a transient. It writes every weight to 1 through the wordlines in the first
-0.5 us, turns row i on at 3 (i + 1) us and reads the column current 20 ns before the next row
-turns on. The last step changes by 112 ppm over its last microsecond (``settle_ppm``), and the
-nominal run gives a unit of 198.6 nA and a worst DNL of 0.0002 unit at tt (14.5 s a run,
-schematic).
+Fix: the bench is a transient. It writes the weights to 1 one row at a time, as the column does,
+turns row i on at 3 (i + 1) us and reads the column current 20 ns before the next row turns on.
+A first version wrote all sixteen rows at once through 10 kOhm write lines; sixteen cells then
+held the write lines off their levels, and in 12 of the 20 mismatch samples of a CI run the cells
+kept 0 and the column read about 85 pA at every count. The bench now prints the least Q over the
+rows before the first row turns on (``q_min_v``), and its wordline and row edges are drawn in
+short pieces (controller-timestep.rst), after one sample stopped on 'timestep too small' 0.3 ns
+into a wordline edge.
+
+The 20 samples at tt then read every weight at 1.2 V, a unit of 195.6 to 201.3 nA, a worst DNL
+of 0.023 to 0.050 unit, and a last step that changes by 61 to 131 ppm over its last microsecond
+(``settle_ppm``); 15 s a run, schematic, ``signoff sim`` of the dnl bench.

@@ -23,7 +23,24 @@ current holds while the bitline moves from 0.35 V to 0.9 V.
                                                               +--> CODE[5:0], VALID, READY
 ```
 
-RESULTS_TABLE
+## Results
+
+First cut, schematic only: every figure below comes from the schematic netlists (xschem leaf
+cells with junction areas and the kit's `cparasitic` wire loads, hand-written levels above them),
+simulated by `signoff run signoff/noumac.toml` in CI on a clean clone (RUN_LABEL). Nothing is drawn
+or extracted yet. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 70 C).
+
+RESULTS_ROWS
+
+Rows not built yet, and every figure not yet met, stand in `signoff/pending`, which CI prints.
+
+### Run times
+
+Seconds of one core per simulated microsecond, each bench run alone with `signoff sim` on an idle
+machine at tt: codes (controller in d_cosim) 17 s/us (81.8 us in 23 min); fullscale (controller
+in the kit's cells) 33 s/us (29.6 us in 16.2 min). Under CI, with eight runs sharing eight cores,
+each run is about 1.4 times slower. RUN_TIMES
+
 
 ## Set-up
 
@@ -40,4 +57,23 @@ Run the project's tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
+`make column` prints the full-scale code (`code_k16`, expected 32 within 1) and the average supply
+current; it takes about 16 minutes of one core. `make signoff` runs the whole sign-off, and
+`.ci/run` does everything that CI does: it installs what the tests use, builds from source, runs
+the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Only a sign-off whose last line reads SIGNOFF PASS is signed off; while rows stand in
+`signoff/pending` it ends SIGNOFF OPEN.
+
+## Files
+
+| Path | What it holds |
+|---|---|
+| `xschem/` | leaf cells: cim_branch, cim_bitcell, cim_bias, cim_integrator, cim_reference, cim_comparator, cim_header (some typed out by `scripts/`, which say so) |
+| `spice/` | hand-written levels: the column top, and the d_cosim wrapper of the controller; `cim_array.spice` is written by `scripts/write_array.py` |
+| `rtl/` | the conversion controller in SystemVerilog, and its d_cosim top |
+| `synth/` | Yosys synthesis onto the kit's sg13g2_stdcell cells, the SPICE netlist of the result and the Icarus model for d_cosim (all built into `build/control/`) |
+| `benches/` | ngspice decks, and the measurements that read their tables (`measure.py`, `rout.py`) |
+| `scripts/` | generators: array, schematics, bench stimulus, Verilog-to-SPICE |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements, the generators and the stimulus; an Icarus test of the controller |
+| `doc/` | the design review (`design_review.rst`) and a note for each design failure met (`notes/`) |
