@@ -38,8 +38,9 @@ XISO10 CODE1 CODE1_L ENI VDD VSS sg13g2_and2_1
 XISO11 CODE0 CODE0_L ENI VDD VSS sg13g2_and2_1
 
 * write drivers
-XWD1 BLW WD VDDL VSS sg13g2_buf_2
-XWD2 BLWB WD VDDL VSS sg13g2_inv_2
+* Sized to write all sixteen rows at once at ff_hot; buf_2 and inv_2 lost to the cells there.
+XWD1 BLW WD VDDL VSS sg13g2_buf_8
+XWD2 BLWB WD VDDL VSS sg13g2_inv_8
 
 * weights and unit branches
 XARR X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
