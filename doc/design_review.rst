@@ -149,9 +149,21 @@ The reference's sum is steered by cascodes whose gates swing between VCN and VSS
 does not follow VINT during the discharge.
 
 The benches that run the controller on the kit's cells draw each 1 ns input edge as four
-straight pieces and hold it for four more points. The waveform is unchanged; the extra breakpoints
+straight pieces and hold it for four more points (EN in twenty pieces, held over 5 ns). The waveform is unchanged; the extra breakpoints
 keep ngspice's steps short while the flip-flops switch, because a failed step is never recovered
 with the kit's MOS model under OSDI (doc/notes/controller-timestep.rst).
 
 The power switch is sized for about 150 Ohm, with 4.5 pF of gate capacitance on VDDL and a weak
 pull-down that holds VDDL at 0 V in standby (S2).
+
+The write drivers are a kit buf_8 on BLW and inv_8 on BLWB. The interface lets every wordline rise
+at once, and with buf_2 and inv_2 sixteen cells held the write lines off their levels at ff_hot
+(doc/notes/write-driver-strength.rst).
+
+The dnl bench reads the column current settled in a transient, 3 us after each row turns on,
+rather than from a DC operating point for each count. Those operating points settled in a second
+solution with VBN near 0 V and no column current (doc/notes/dnl-operating-point.rst).
+
+The wake bench reads VDDL at the clock edge whose sampling releases the controller's reset, and
+prints the droop that the same edge's switching current causes on its own. Read after that edge,
+VDDL showed the droop (98.7% at tt) rather than whether it had settled (100.0%).

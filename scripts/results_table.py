@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Results table of a sign-off run, in Markdown."""
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def read_rows(config):
+    """Rows of a configuration and its includes, in order: name, about, limit text, unit."""
+    rows = []
+    with open(config, "rb") as stream:
+        data = tomllib.load(stream)
+    include = data.get("include")
+    if include:
+        rows += read_rows(include)
+    for spec in data.get("spec", []):
+        limits = []
+        if "min" in spec:
+            limits.append(f"at least {spec['min']:g}")
+        if "max" in spec:
+            limits.append(f"at most {spec['max']:g}")
+        rows.append((spec["name"], spec.get("about", spec["name"]), ", ".join(limits), spec.get("unit", "")))
+    return rows
+
+
+def read_values(path):
+    """Figures by row and corner; sampled rows keep every sample, with the largest magnitude worst."""
+    values = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            corner = record["where"].split()[0].rstrip(",")
+            if corner not in CORNERS:
+                raise ValueError(f"{path}: unknown corner in {record['where']!r}")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (float(record["value"]), record["where"], record["netlist"]))
+    return values
+
+
+def cell(entries, lower_is_better):
+    if not entries:
+        return ""
+    if len(entries) == 1:
+        return f"{entries[0][0]:.4g}"
+    worst = max(entries, key=lambda entry: entry[0]) if lower_is_better else min(entries, key=lambda entry: entry[0])
+    return f"{worst[0]:.4g} (worst of {len(entries)})"
+
+
+def table(config, values_path):
+    values = read_values(values_path)
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|"]
+    for name, about, limit, unit in read_rows(config):
+        figures = values.get(name, {})
+        lower_is_better = limit.startswith("at most")
+        cells = [cell(figures.get(corner, []), lower_is_better) for corner in CORNERS]
+        if not any(cells):
+            cells = ["not measured", "", ""]
+        about = about.replace("|", "\\|")
+        lines.append(f"| {name}: {about} | {limit} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Print the results table of a sign-off run.")
+    parser.add_argument("config")
+    parser.add_argument("values", help="spec/values.csv of the run")
+    args = parser.parse_args(argv)
+    for path in (args.config, args.values):
+        if not os.path.isfile(path):
+            print(f"error: {path} not found", file=sys.stderr)
+            return 1
+    print(f"reading {args.values}", file=sys.stderr)
+    sys.stdout.write(table(args.config, args.values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

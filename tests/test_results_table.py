@@ -1,0 +1,48 @@
+"""The results table of a sign-off run."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import results_table  # noqa: E402
+
+CONFIG = os.path.join(ROOT, "signoff", "noumac.toml")
+
+
+def row_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name}:"))
+
+
+@pytest.mark.parametrize("case", ["values_samples.csv", "values_reversed.csv"])
+def test_worst_sample_and_corners_in_either_order(case):
+    print(f"table of {case}")
+    text = results_table.table(CONFIG, os.path.join(CASES, case))
+    assert "| 0.31 (worst of 3) |" in row_line(text, "dnl")
+    assert row_line(text, "rout").endswith("| 2.9 | 4.9 | 1.2 |")
+
+
+def test_least_is_worst_for_a_lower_limit():
+    entries = [(2.0, "tt sample 1", "schematic"), (0.5, "tt sample 2", "schematic")]
+    assert results_table.cell(entries, lower_is_better=False).startswith("0.5 ")
+    assert results_table.cell(list(reversed(entries)), lower_is_better=True).startswith("2 ")
+
+
+def test_bars_in_a_row_text_are_escaped():
+    text = results_table.table(CONFIG, os.path.join(CASES, "values_samples.csv"))
+    assert "\\|CODE - 2k\\|" in row_line(text, "codes")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="unknown corner"):
+        results_table.read_values(os.path.join(CASES, "values_garbled.csv"))
+
+
+def test_missing_values_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "results_table.py"), CONFIG,
+                             str(tmp_path / "absent.csv")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
