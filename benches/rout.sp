@@ -18,7 +18,7 @@ VSENSE vdd vdd_bias 0
 XBIAS ibias en enb vbn vcn vrst vdd_bias 0 cim_bias
 
 * integrator held in reset, 4 pF
-XCRST vrst 0 cap_cmim w=51.6u l=51.6u m=1
+XCRST vrst 0 cap_cmim w=51.6u l=51.6u
 
 * cell on, bitline held
 RX vdd xon 5k
@@ -42,7 +42,7 @@ RENBS vdds enbs 5k
 RBS ibiass 0 100Meg
 VSENSES vdds vdd_standby 0
 XBIASS ibiass ens enbs vbns vcns vrsts vdd_standby 0 cim_bias
-XCRSTS vrsts 0 cap_cmim w=51.6u l=51.6u m=1
+XCRSTS vrsts 0 cap_cmim w=51.6u l=51.6u
 
 * wake copy: EN and the reference rise at 1 us
 VDDW vddw 0 {vsup}
@@ -53,7 +53,7 @@ RENBW enbw_drive enbw 5k
 IBW 0 ibiasw pulse(0 400n 1u 1n 1n 1 2)
 RBW ibiasw 0 100Meg
 XBIASW ibiasw enw enbw vbnw vcnw vrstw vddw 0 cim_bias
-XCRSTW vrstw 0 cap_cmim w=51.6u l=51.6u m=1
+XCRSTW vrstw 0 cap_cmim w=51.6u l=51.6u
 XLOADW vbnw vcnw vpark refload
 VPARK vpark 0 0.55
 
@@ -64,7 +64,7 @@ RENBU enbu 0 5k
 IBU 0 ibiasu 400n
 RBU ibiasu 0 100Meg
 XBIASU ibiasu enu enbu vbnu vcnu vrstu vddu 0 cim_bias
-XCRSTU vrstu 0 cap_cmim w=51.6u l=51.6u m=1
+XCRSTU vrstu 0 cap_cmim w=51.6u l=51.6u
 
 * reference array stand-in: 16 units of 4 M1 units and 4 cascode units in series
 .subckt refunit vbn vcn drain

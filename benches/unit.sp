@@ -15,7 +15,7 @@ RB ibias 0 100Meg
 XCB ibias 0 cparasitic C=50f
 
 XBIAS ibias en enb vbn vcn vrst vdd 0 cim_bias
-XCRST vrst 0 cap_cmim w=51.6u l=51.6u m=1
+XCRST vrst 0 cap_cmim w=51.6u l=51.6u
 
 * cell on, bitline held at mid-range
 RX vdd xon 5k

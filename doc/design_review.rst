@@ -85,8 +85,9 @@ and the test or run that covers it. Changes that the first cut made to the plan 
      - The inl bench wakes the column and writes the weights once (15 us), then runs the 17
        conversions back to back with the controller in d_cosim; starting from a DC point with EN
        high would leave the synchronizer's state to the operating-point solver. The seconds of
-       one core per simulated microsecond were measured on the first cut (codes, d_cosim: 17;
-       fullscale, controller in transistors: 33) and each bench's minutes set from them.
+       one core per simulated microsecond were measured on the first cut in ``signoff sim`` runs at
+       tt (codes, d_cosim: 17; fullscale, controller in transistors: 33), and each bench's
+       minutes set from them. CI still takes well over the 30 minutes planned (README).
      - run times in the README
    * - R11
      - START during a conversion was sampled while READY stayed high.
@@ -149,9 +150,10 @@ The reference's sum is steered by cascodes whose gates swing between VCN and VSS
 does not follow VINT during the discharge.
 
 The benches that run the controller on the kit's cells draw each 1 ns input edge as four
-straight pieces and hold it for four more points (EN in twenty pieces, held over 5 ns). The waveform is unchanged; the extra breakpoints
-keep ngspice's steps short while the flip-flops switch, because a failed step is never recovered
-with the kit's MOS model under OSDI (doc/notes/controller-timestep.rst).
+straight pieces and hold it for four more points (EN in twenty pieces, held over 5 ns). The
+waveform is unchanged; the extra breakpoints keep ngspice's steps short while the flip-flops
+switch, because a failed step is never recovered with the kit's MOS model under OSDI
+(doc/notes/controller-timestep.rst). The dnl bench draws its wordline and row edges the same way.
 
 The power switch is sized for about 150 Ohm, with 4.5 pF of gate capacitance on VDDL and a weak
 pull-down that holds VDDL at 0 V in standby (S2).
@@ -166,4 +168,5 @@ solution with VBN near 0 V and no column current (doc/notes/dnl-operating-point.
 
 The wake bench reads VDDL at the clock edge whose sampling releases the controller's reset, and
 prints the droop that the same edge's switching current causes on its own. Read after that edge,
-VDDL showed the droop (98.7% at tt) rather than whether it had settled (100.0%).
+VDDL showed the droop (98.7% at tt) rather than whether it had settled (100.0%), both from
+``signoff sim`` runs of the wake bench at tt, schematic.

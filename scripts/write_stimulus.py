@@ -275,6 +275,39 @@ def stimulus_netlist(bench):
     return "\n".join(lines) + "\n", sequence
 
 
+# dnl bench: weights written row by row, then one more row on every DNL_STEP
+DNL_WRITE_SLOT = 100e-9
+DNL_WRITE_PULSE = 80e-9
+DNL_STEP = 3e-6
+
+
+def dnl_netlist():
+    """Write pulses and row steps of the dnl bench, with the fine edges of a latch being written."""
+    def pwl(edges):
+        words = ["0 0"]
+        for time, start, end in edges:
+            words += edge_words(time, start, end, FINE_STEPS, FINE_STEPS, EDGE)
+        check_rising("dnl", words)
+        return "pwl(" + " ".join(words) + ")"
+
+    lines = [
+        "* dnl stimulus",
+        "* Written by scripts/write_stimulus.py; edit that script, not this file.",
+        "",
+        "* every weight written to 1, one row at a time, through a write driver's 1 kOhm",
+    ]
+    for row in range(ROWS):
+        start = (row + 1) * DNL_WRITE_SLOT
+        lines.append(f"VWL{row} wl{row}_raw 0 {pwl([(start, 0, 1), (start + DNL_WRITE_PULSE, 1, 0)])}")
+        lines.append(f"RWL{row} wl{row}_raw WL{row} 2k")
+    lines += ["RBLW BLW vdd 1k", "RBLWB BLWB 0 1k", "", "* row i turns on at (i + 1) steps, through 10 kOhm"]
+    for row in range(ROWS):
+        lines.append(f"VX{row} x{row}_raw 0 {pwl([((row + 1) * DNL_STEP, 0, 1)])}")
+        lines.append(f"RX{row} x{row}_raw X{row} 10k")
+    stop = (ROWS + 1) * DNL_STEP
+    return "\n".join(lines) + "\n", stop
+
+
 def deck_stop_time(path):
     """Stop time of the first 'tran STEP STOP' line of a deck, in seconds."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -288,13 +321,18 @@ def deck_stop_time(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Write a column bench's input waveforms.")
-    parser.add_argument("bench", choices=sorted(SEQUENCES))
+    parser.add_argument("bench", choices=sorted(SEQUENCES) + ["dnl"])
     parser.add_argument("output")
     parser.add_argument("--deck", help="deck whose tran stop time must cover the sequence")
     args = parser.parse_args(argv)
     print(f"writing the {args.bench} stimulus to {args.output}")
-    text, sequence = stimulus_netlist(args.bench)
-    stop = sequence.time + PERIOD
+    if args.bench == "dnl":
+        text, stop = dnl_netlist()
+        summary = f"{ROWS} rows"
+    else:
+        text, sequence = stimulus_netlist(args.bench)
+        stop = sequence.time + PERIOD
+        summary = f"{len(sequence.conversions)} conversions"
     if args.deck:
         deck_stop = deck_stop_time(args.deck)
         if deck_stop < stop:
@@ -302,7 +340,7 @@ def main(argv):
             return 1
     with open(args.output, "w") as stream:
         stream.write(text)
-    print(f"{len(sequence.conversions)} conversions, {stop * 1e6:.2f} us")
+    print(f"{summary}, {stop * 1e6:.2f} us")
     return 0
 
 

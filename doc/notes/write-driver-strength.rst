@@ -1,7 +1,7 @@
 Write drivers lost to sixteen cells at ff_hot
 =============================================
 
-The inl bench writes 0xFFFF with every wordline high at once. On the CI run at ff_hot every
+The inl bench writes 0xFFFF with every wordline high at once. On the CI run at commit 9e4cb23 (run A in the README), at ff_hot every
 weight stayed at 0, so VINT did not move with k (0.4129 V at k = 0, 0.4124 V at k = 16) and the
 INL fit refused the table. The codes bench, whose writes flip at most seven cells together, and
 the inl bench at tt and ss_cold were not affected.
