@@ -55,3 +55,19 @@ def test_overlapping_edges_are_refused():
     sequence.set("START", 0, 1e-6 + 1.5e-9)
     with pytest.raises(ValueError, match="overlap"):
         sequence.pwl("START")
+
+
+def test_dnl_writes_each_row_then_turns_rows_on_in_order():
+    text, stop = ws.dnl_netlist()
+    assert stop == pytest.approx(17 * ws.DNL_STEP)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    assert sorted(sources) == sorted([f"VWL{row}" for row in range(16)] + [f"VX{row}" for row in range(16)])
+    first_on = []
+    for row in range(16):
+        pairs = points(sources[f"VX{row}"][sources[f"VX{row}"].index("(") + 1:-1])
+        first_on.append(next(time for time, value in pairs if value == "{vdd}"))
+        assert pairs[-1][1] == "{vdd}"
+    assert first_on == sorted(first_on)
+    assert first_on[0] == pytest.approx(ws.DNL_STEP + ws.EDGE)
+    wordline = points(sources["VWL3"][sources["VWL3"].index("(") + 1:-1])
+    assert wordline[-1][1] == "0" and wordline[-1][0] < first_on[0]
