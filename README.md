@@ -28,34 +28,36 @@ current holds while the bitline moves from 0.35 V to 0.9 V.
 First cut, schematic only: every figure comes from the schematic netlists (xschem leaf cells with
 junction areas and the kit's `cparasitic` wire loads, hand-written levels above them). Nothing is
 drawn or extracted yet. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 70 C).
-The runs named in the table are `signoff run signoff/noumac.toml` inside `.ci/run` on clean clones,
-on 2026-12-25: run A at commit 9e4cb23, with buf_2 and inv_2 write drivers, and run B at commit
-35b7dc0, with the buf_8 and inv_8 drivers, stopped before its codes and inl runs ended because its
-wake run at ss_cold had already failed.
+The table comes from `signoff run signoff/noumac.toml` inside `.ci/run` on a clean clone at commit
+c87a6ee, on 2026-12-25, which took 95 minutes on 8 cores; `scripts/results_table.py` typed it
+out of that run's `spec/values.csv`. Sampled rows show their worst sample. Later commits moved the
+dnl bench's waveforms into the stimulus writer (same waveforms) and dropped `m=1` from the benches'
+MIM capacitors; the dnl and rout benches gave the same figures in `signoff sim` runs at tt after
+that.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rout: unit Rout, least over a bitline of 0.35 to 0.9 V | at least 1 GOhm | 2.95 | 4.98 | 1.18 | B |
-| rout_stretch | at least 5 GOhm (stretch) | 2.95 | 4.98 | 1.18, missed | B |
-| codes: largest \|CODE - 2k\| over k = 0, 1, 5, 11, 16 | at most 1 code | 1 | 1 | 1 | A, with buf_2 write drivers |
-| inl: INL of VINT at the end of integration, k = 0 to 16 | at most 0.5 unit | 0.0047 | 0.0188 | not measured | A, with buf_2 write drivers |
-| unit_sigma: 40 seeds | at most 2.5% | 2.21% | | | B |
-| dnl: worst of 20 seeds | at most 0.5 unit | 0.050 | | | B |
-| supply: average over a full-scale conversion | at most 15 uA | 8.93 | | | A |
-| standby: EN low, CLK stopped, reference off | at most 300 nA | | | 175.0 | B |
-| function_typical: \|CODE - 32\| at k = 16, controller in transistors | at most 1 code | 1 (code 33) | | | A |
-| wake_vddl: VDDL at the releasing clock edge | at least 99% | 100.01 | not measured | 99.35 | B (tt), A (ff_hot) |
+| rout: Unit branch output resistance at 200 nA, least over a bitline of 0.35 to 0.9 V | at least 1 | GOhm | 2.949 | 4.983 | 1.181 |
+| rout_stretch: Unit branch output resistance, stretch | at least 5 | GOhm | 2.949 | 4.983 | 1.181 |
+| codes: Largest \|CODE - 2k\| over k = 0, 1, 5, 11 and 16, with the weights written and read through the column | at most 1 | code | 1 | 1 | 1 |
+| inl: INL of the integrator voltage at the end of integration over k = 0 to 16, endpoint fit | at most 0.5 | unit | 0.00466 | 0.00537 | 0.01826 |
+| unit_sigma: Unit current sigma over its mean, 40 seeds | at most 0.025 |  | 0.02211 |  |  |
+| dnl: Worst DNL of the DC column current, each of 20 seeds | at most 0.5 | unit | 0.05037 (worst of 20) |  |  |
+| supply: Supply current averaged over a full-scale conversion, bench reference included | at most 15 | uA | 8.925 |  |  |
+| standby: Supply current with EN low, CLK stopped and the bench reference off | at most 300 | nA |  |  | 177.7 |
+| function_typical: Full-scale conversion with the controller in transistors, \|CODE - 32\| | at most 1 | code | 1 |  |  |
+| noise_stretch: Noise at the end of a conversion, estimated from .noise, stretch | at most 0.05 | unit | not measured |  |  |
+| model_inl: Largest difference over k between the model's INL and the transistors' | at most 0.25 | unit | not measured |  |  |
+| logic_bench: Failures of the controller's self-checking bench | at most 0 |  | not measured |  |  |
+| logic_reset: Controller outputs that are unknown after reset in Icarus | at most 0 |  | not measured |  |  |
+| flow_setup: Worst setup slack of the routed controller at slow and fast, 5% derate | at least 0 | ns | not measured |  |  |
+| flow_hold: Worst hold slack of the routed controller at slow and fast, 5% derate | at least 0 | ns | not measured |  |  |
+| flow_routed: Violations left in the routed controller | at most 0 |  | not measured |  |  |
+| wake_vddl: Switched supply VDDL when the synchronizer releases the controller's reset, as a share of VDD | at least 99 | % | 100 | 100.2 | 99.35 |
 
-The codes are 23, 11, 2, 0 and 33 for k = 11, 5, 1, 0 and 16 at tt and ff_hot, and 22, 10, 2, 1
-and 32 at ss_cold (run A). The +1 at tt comes from the comparator's delay of about 30 ns, a third
-of a clock, which adds to a discharge of 32.2 clocks (doc/notes/comparator-delay.rst).
-
-Not yet measured with the final circuit: inl at ff_hot, where the buf_2 write drivers of run A
-could not write all sixteen rows (doc/notes/write-driver-strength.rst), and the wake row at
-ss_cold, whose operating point failed in runs A and B and which now starts from a transient
-operating point (doc/notes/wake-operating-point.rst), and codes and inl with the buf_8 write
-drivers.
-A 1 us cut of the inl bench at ff_hot and at ss_cold wrote all sixteen rows with them.
+The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 0, 33 at tt, 23, 10, 2, 1, 32 at ss_cold and
+23, 11, 2, 0, 33 at ff_hot. A code one above 2k comes from the comparator's delay of about 30 ns,
+a third of a clock, which adds to the discharge (doc/notes/comparator-delay.rst).
 
 Rows not built yet, and every figure not yet met, stand in `signoff/pending`, which CI prints.
 
@@ -65,8 +67,7 @@ Seconds of one core per simulated microsecond, each bench run alone with `signof
 an otherwise idle machine: codes (controller in d_cosim) 17 s/us (81.8 us in 23 min); fullscale
 (controller in the kit's cells) 33 s/us (29.6 us in 16.2 min). Under `.ci/run`, with eight runs on
 eight cores, each run is about 1.2 to 1.4 times slower. The longest run is inl, 230 us of the whole
-column, about 75 minutes a corner. Run A took 100 minutes of wall time on 8 cores (385 minutes of
-CPU), with a second CI run sharing the machine for part of it.
+column, 70 to 95 minutes a corner. The whole of `.ci/run` took 95 minutes on 8 cores.
 
 ## Set-up
 
