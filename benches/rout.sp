@@ -69,13 +69,13 @@ XCRSTU vrstu 0 cap_cmim w=51.6u l=51.6u
 * reference array stand-in: 16 units of 4 M1 units and 4 cascode units in series
 .subckt refunit vbn vcn drain
 XT1 drain vcn m1 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
-XB1 m1 vcn c1 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XB1 m1 vcn c1 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XT2 c1 vcn m2 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
-XB2 m2 vcn c2 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XB2 m2 vcn c2 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XT3 c2 vcn m3 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
-XB3 m3 vcn c3 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XB3 m3 vcn c3 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XT4 c3 vcn m4 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
-XB4 m4 vcn s 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XB4 m4 vcn s 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XS1 s vbn s1 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
 XS2 s1 vbn s2 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1
 XS3 s2 vbn s3 0 sg13_lv_nmos w=0.6u l=10u ng=1 m=1

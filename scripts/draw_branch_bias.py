@@ -100,9 +100,9 @@ def branch():
     s.nmos(0, -300, "M2TA", "10u", "1u")
     s.nmos(right, -300, "M2TB", "10u", "1u",
            "M2TA, M2TB: cascode top, 10/1, wide for weak inversion at 100 nA", (note, -320))
-    s.nmos(0, -200, "M2BA", "1u", "1u")
-    s.nmos(right, -200, "M2BB", "1u", "1u",
-           "M2BA, M2BB: cascode bottom, 1/1, self-cascodes the top for Rout at BL 0.35 V", (note, -220))
+    s.nmos(0, -200, "M2BA", "2u", "1u")
+    s.nmos(right, -200, "M2BB", "2u", "1u",
+           "M2BA, M2BB: cascode bottom, 2/1, drops little so the top stays saturated at BL 0.35 V, 70 C", (note, -220))
     s.nmos(0, -100, "MBQ", "0.5u", "0.13u",
            "MBQ, MBX: drain block, minimum size, cuts M1 subthreshold leakage in an off cell")
     s.nmos(0, 0, "MBX", "0.5u", "0.13u")
@@ -172,8 +172,8 @@ def bias():
     s.row(0, -400, [("n", f"MDT{i}", "10u", "1u", "IBIAS", "VCN", "diode_mid", "VSS") for i in range(1, 4)])
     s.place(600, -400, ("n", "MDT4", "10u", "1u", "IBIAS", "VCN", "diode_mid", "VSS",
                         "MDT1-4: cascode top replica, 4 cell units"))
-    s.row(0, -300, [("n", f"MDB{i}", "1u", "1u", "diode_mid", "VCN", "diode_cascode", "VSS") for i in range(1, 4)])
-    s.place(600, -300, ("n", "MDB4", "1u", "1u", "diode_mid", "VCN", "diode_cascode", "VSS",
+    s.row(0, -300, [("n", f"MDB{i}", "2u", "1u", "diode_mid", "VCN", "diode_cascode", "VSS") for i in range(1, 4)])
+    s.place(600, -300, ("n", "MDB4", "2u", "1u", "diode_mid", "VCN", "diode_cascode", "VSS",
                         "MDB1-4: cascode bottom replica, 4 cell units"))
     s.column(0, -200, [
         ("n", "MDE1", "1u", "0.13u", "diode_cascode", "EN", "diode_switch", "VSS",
@@ -205,10 +205,10 @@ def bias():
     s.row(2300, -600, [("p", f"MPC{i}", "1u", "4u", "VCN", "mirror_gate", "VDD", "VDD") for i in range(1, 4)])
     s.place(2900, -600, ("p", "MPC4", "1u", "4u", "VCN", "mirror_gate", "VDD", "VDD",
                          "MPC1-4: mirror units, 400 nA into the chain"))
-    chain = ["VCN"] + [f"chain{index}" for index in range(1, 9)] + ["VSS"]
+    chain = ["VCN"] + [f"chain{index}" for index in range(1, 6)] + ["VSS"]
     devices = []
-    for index in range(9):
-        reason = ("MR1-9: cascode length, 9 in series at 400 nA set V_DS1 near 0.16 V; "
+    for index in range(6):
+        reason = ("MR1-6: cascode length, 6 in series at 400 nA split the headroom at BL 0.35 V between M1 and the cascode; "
                   "the current sets how fast VCN recovers when the rows switch") if index == 0 else ""
         devices.append(("n", f"MR{index + 1}", "1u", "1u", chain[index], "VCN", chain[index + 1], "VSS", reason))
     s.column(2300, -450, devices)

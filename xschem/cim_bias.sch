@@ -36,22 +36,22 @@ C {lab_pin.sym} 580 -400 0 0 {name=l14 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 620 -370 0 1 {name=l15 sig_type=std_logic lab=diode_mid}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {MDT1-4: cascode top replica, 4 cell units} 660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MDB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MDB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l17 sig_type=std_logic lab=diode_mid}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 sig_type=std_logic lab=diode_cascode}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MDB2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MDB2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l21 sig_type=std_logic lab=diode_mid}
 C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=diode_cascode}
 C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MDB3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MDB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l25 sig_type=std_logic lab=diode_mid}
 C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=diode_cascode}
 C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MDB4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MDB4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l29 sig_type=std_logic lab=diode_mid}
 C {lab_pin.sym} 580 -300 0 0 {name=l30 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 620 -270 0 1 {name=l31 sig_type=std_logic lab=diode_cascode}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 2320 -480 0 1 {name=l139 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2280 -450 0 0 {name=l140 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2320 -420 0 1 {name=l141 sig_type=std_logic lab=chain1}
 C {lab_pin.sym} 2320 -450 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {MR1-9: cascode length, 9 in series at 400 nA set V_DS1 near 0.16 V; the current sets how fast VCN recovers when the rows switch} 2360 -470 0 0 0.2 0.2 {}
+T {MR1-6: cascode length, 6 in series at 400 nA split the headroom at BL 0.35 V between M1 and the cascode; the current sets how fast VCN recovers when the rows switch} 2360 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -350 0 0 {name=MR2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -380 0 1 {name=l143 sig_type=std_logic lab=chain1}
 C {lab_pin.sym} 2280 -350 0 0 {name=l144 sig_type=std_logic lab=VCN}
@@ -243,117 +243,99 @@ N 2320 -120 2320 -80 {lab=chain4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 50 0 0 {name=MR6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 20 0 1 {name=l159 sig_type=std_logic lab=chain5}
 C {lab_pin.sym} 2280 50 0 0 {name=l160 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2320 80 0 1 {name=l161 sig_type=std_logic lab=chain6}
+C {lab_pin.sym} 2320 80 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 50 0 1 {name=l162 sig_type=std_logic lab=VSS}
 N 2320 -20 2320 20 {lab=chain5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=MR7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 120 0 1 {name=l163 sig_type=std_logic lab=chain6}
-C {lab_pin.sym} 2280 150 0 0 {name=l164 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2320 180 0 1 {name=l165 sig_type=std_logic lab=chain7}
-C {lab_pin.sym} 2320 150 0 1 {name=l166 sig_type=std_logic lab=VSS}
-N 2320 80 2320 120 {lab=chain6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 250 0 0 {name=MR8 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 220 0 1 {name=l167 sig_type=std_logic lab=chain7}
-C {lab_pin.sym} 2280 250 0 0 {name=l168 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2320 280 0 1 {name=l169 sig_type=std_logic lab=chain8}
-C {lab_pin.sym} 2320 250 0 1 {name=l170 sig_type=std_logic lab=VSS}
-N 2320 180 2320 220 {lab=chain7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 350 0 0 {name=MR9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 320 0 1 {name=l171 sig_type=std_logic lab=chain8}
-C {lab_pin.sym} 2280 350 0 0 {name=l172 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2320 380 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 350 0 1 {name=l174 sig_type=std_logic lab=VSS}
-N 2320 280 2320 320 {lab=chain8}
 T {VRST} 3300 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=MPL1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -630 0 1 {name=l175 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3280 -600 0 0 {name=l176 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 3320 -570 0 1 {name=l177 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3320 -600 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 -630 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3280 -600 0 0 {name=l164 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 3320 -570 0 1 {name=l165 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3320 -600 0 1 {name=l166 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -600 0 0 {name=MPL2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -630 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3480 -600 0 0 {name=l180 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 3520 -570 0 1 {name=l181 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3520 -600 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3520 -630 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 -600 0 0 {name=l168 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 3520 -570 0 1 {name=l169 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3520 -600 0 1 {name=l170 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -600 0 0 {name=MPL3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -630 0 1 {name=l183 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3680 -600 0 0 {name=l184 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 3720 -570 0 1 {name=l185 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3720 -600 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 -630 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 -600 0 0 {name=l172 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 3720 -570 0 1 {name=l173 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3720 -600 0 1 {name=l174 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -600 0 0 {name=MPL4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 -630 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3880 -600 0 0 {name=l188 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 3920 -570 0 1 {name=l189 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3920 -600 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3920 -630 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3880 -600 0 0 {name=l176 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 3920 -570 0 1 {name=l177 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3920 -600 0 1 {name=l178 sig_type=std_logic lab=VDD}
 T {MPL1-4: mirror units, 400 nA into the level diode} 3960 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -430 0 0 {name=MLV l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -460 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3280 -430 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 -400 0 1 {name=l193 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3320 -430 0 1 {name=l194 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3320 -460 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 -430 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -400 0 1 {name=l181 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3320 -430 0 1 {name=l182 sig_type=std_logic lab=reset_level}
 T {MLV: level diode in its own well, V_SG tracks the follower V_GS over process} 3360 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -280 0 0 {name=MF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 -310 0 1 {name=l195 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3280 -280 0 0 {name=l196 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3320 -250 0 1 {name=l197 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3320 -280 0 1 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -310 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3280 -280 0 0 {name=l184 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3320 -250 0 1 {name=l185 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3320 -280 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {MF: follower, sets 0.40 V and cancels the level diode drift} 3360 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -130 0 0 {name=MK1 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 -160 0 1 {name=l199 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3280 -130 0 0 {name=l200 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3320 -100 0 1 {name=l201 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 -130 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -160 0 1 {name=l187 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3280 -130 0 0 {name=l188 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3320 -100 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 -130 0 1 {name=l190 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -130 0 0 {name=MK2 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -160 0 1 {name=l203 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3480 -130 0 0 {name=l204 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3520 -100 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 -130 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 -160 0 1 {name=l191 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3480 -130 0 0 {name=l192 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 -100 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 -130 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -130 0 0 {name=MK3 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 -160 0 1 {name=l207 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3680 -130 0 0 {name=l208 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3720 -100 0 1 {name=l209 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 -130 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 -160 0 1 {name=l195 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3680 -130 0 0 {name=l196 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3720 -100 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 -130 0 1 {name=l198 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -130 0 0 {name=MK4 l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 -160 0 1 {name=l211 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3880 -130 0 0 {name=l212 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3920 -100 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 -130 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 -160 0 1 {name=l199 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3880 -130 0 0 {name=l200 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3920 -100 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 -130 0 1 {name=l202 sig_type=std_logic lab=VSS}
 T {MK1-4: M1 units, 400 nA follower bias for under 200 kOhm} 3960 -150 0 0 0.2 0.2 {}
 T {Standby clamps and wire loads} 3300 60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MZ1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 170 0 1 {name=l215 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3280 200 0 0 {name=l216 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3320 230 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 200 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 170 0 1 {name=l203 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3280 200 0 0 {name=l204 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3320 230 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 200 0 1 {name=l206 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 200 0 0 {name=MZ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 170 0 1 {name=l219 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 3480 200 0 0 {name=l220 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3520 230 0 1 {name=l221 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 200 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 170 0 1 {name=l207 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 3480 200 0 0 {name=l208 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3520 230 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=MZ3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 170 0 1 {name=l223 sig_type=std_logic lab=reset_level}
-C {lab_pin.sym} 3680 200 0 0 {name=l224 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3720 230 0 1 {name=l225 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 200 0 1 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 170 0 1 {name=l211 sig_type=std_logic lab=reset_level}
+C {lab_pin.sym} 3680 200 0 0 {name=l212 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3720 230 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 200 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MZ4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 170 0 1 {name=l227 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3880 200 0 0 {name=l228 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3920 230 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 200 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 170 0 1 {name=l215 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3880 200 0 0 {name=l216 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3920 230 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 200 0 1 {name=l218 sig_type=std_logic lab=VSS}
 T {MZ1-4: clamps, minimum size} 3960 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 370 0 1 {name=l231 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 3300 430 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 370 0 1 {name=l219 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3300 430 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {VBN across the block, estimate} 3390 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 520 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 490 0 1 {name=l233 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 3300 550 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 490 0 1 {name=l221 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 3300 550 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {VCN across the block, estimate} 3390 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 640 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3300 610 0 1 {name=l235 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 3300 670 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 610 0 1 {name=l223 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 3300 670 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {mirror gate line, estimate} 3390 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 760 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3300 730 0 1 {name=l237 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 3300 790 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 730 0 1 {name=l225 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 3300 790 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {VRST across the block, estimate} 3390 740 0 0 0.2 0.2 {}

@@ -19,11 +19,11 @@ C {lab_pin.sym} 20 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M2TB l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -300 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {M2TA, M2TB: cascode top, 10/1, wide for weak inversion at 100 nA} 380 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2BA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2BA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2BB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2BB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M2BA, M2BB: cascode bottom, 1/1, self-cascodes the top for Rout at BL 0.35 V} 380 -220 0 0 0.2 0.2 {}
+T {M2BA, M2BB: cascode bottom, 2/1, drops little so the top stays saturated at BL 0.35 V, 70 C} 380 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MBQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -100 0 1 {name=l5 sig_type=std_logic lab=VSS}
 T {MBQ, MBX: drain block, minimum size, cuts M1 subthreshold leakage in an off cell} 60 -120 0 0 0.2 0.2 {}

@@ -150,7 +150,7 @@ C {lab_pin.sym} -20 640 0 0 {name=l86 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 670 0 0 {name=l87 sig_type=std_logic lab=ms_k1}
 C {lab_pin.sym} 20 640 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {VCP sink: cascode top, branch unit} 60 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=MSB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=MSB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 610 0 0 {name=l89 sig_type=std_logic lab=ms_k1}
 C {lab_pin.sym} 240 640 0 0 {name=l90 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 280 670 0 0 {name=l91 sig_type=std_logic lab=ms_c1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 500 640 0 0 {name=l94 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 540 670 0 0 {name=l95 sig_type=std_logic lab=ms_k2}
 C {lab_pin.sym} 540 640 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {VCP sink: cascode top, branch unit} 580 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 640 0 0 {name=MSB2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 640 0 0 {name=MSB2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 610 0 0 {name=l97 sig_type=std_logic lab=ms_k2}
 C {lab_pin.sym} 760 640 0 0 {name=l98 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 800 670 0 0 {name=l99 sig_type=std_logic lab=ms_c2}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1020 640 0 0 {name=l102 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1060 670 0 0 {name=l103 sig_type=std_logic lab=ms_k3}
 C {lab_pin.sym} 1060 640 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {VCP sink: cascode top, branch unit} 1100 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=MSB3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=MSB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 610 0 0 {name=l105 sig_type=std_logic lab=ms_k3}
 C {lab_pin.sym} 1280 640 0 0 {name=l106 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1320 670 0 0 {name=l107 sig_type=std_logic lab=ms_c3}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1540 640 0 0 {name=l110 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1580 670 0 0 {name=l111 sig_type=std_logic lab=ms_k4}
 C {lab_pin.sym} 1580 640 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {VCP sink: cascode top, branch unit} 1620 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 640 0 0 {name=MSB4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 640 0 0 {name=MSB4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 610 0 0 {name=l113 sig_type=std_logic lab=ms_k4}
 C {lab_pin.sym} 1800 640 0 0 {name=l114 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1840 670 0 0 {name=l115 sig_type=std_logic lab=ms_c4}

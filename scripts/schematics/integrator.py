@@ -4,7 +4,7 @@ from sheet import Sheet, Grid, inverter, nand2
 
 M1_W, M1_L = 0.6, 10
 TOP_W, TOP_L = 10, 1
-BOT_W, BOT_L = 1, 1
+BOT_W, BOT_L = 2, 1
 
 
 def reference_unit(sheet, grid, tag, drain, note):
