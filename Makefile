@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := cim_branch cim_bitcell cim_bias cim_integrator cim_reference cim_comparator cim_header
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale standby wake dnl)
+STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale column standby wake dnl)
 CONFIG := signoff/noumac.toml
 
 .PHONY: all netlists stimuli column test signoff clean
@@ -30,7 +30,7 @@ build/bench/%_stimulus.spice: scripts/write_stimulus.py benches/%.sp
 
 # one full-scale conversion of the whole column at typical
 column: all
-	signoff sim $(CONFIG) fullscale --corner tt
+	python3 scripts/column.py $(CONFIG)
 
 test: all
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -14,8 +14,8 @@ XDUT vdd 0 IBIAS EN CLK START
 set num_threads=1
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(READY) v(START)
-+ v(xdut.vbn) v(xdut.integ) v(xdut.vint)
-tran 10n 81.8u 0 20n
++ v(xdut.xfront.vbn) v(xdut.integ) v(xdut.disch) v(xdut.cmp) v(xdut.xfront.vint) v(xdut.xfront.vrst)
+tran 10n 68u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 compose expected values 11 5 1 0 16
@@ -34,16 +34,29 @@ while n <= 5
   meas tran b1 find v(CODE1) at=$&t_read
   meas tran b0 find v(CODE0) at=$&t_read
   let k = expected[n - 1]
-  echo "$&k $&vdd_now $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> codes.csv
 
-  * VBN at the start of INTEGRATE against its value before START
+  * crossing of VINT through VRST and the comparator's switching after the DISCHARGE edge
+  meas tran t_disch when v(xdut.disch)=half rise=$&n
+  meas tran cmp_at_edge find v(xdut.cmp) at=$&t_disch
+  let t_cross = -1
+  let t_switch = -1
+  if cmp_at_edge > half
+    let t_from = t_disch - 200n
+    meas tran t_vint_cross when v(xdut.xfront.vint)=v(xdut.xfront.vrst) fall=1 from=$&t_from
+    meas tran t_cmp_fall when v(xdut.cmp)=half fall=1 from=$&t_disch
+    let t_cross = t_vint_cross
+    let t_switch = t_cmp_fall
+  end
+  echo "$&k $&vdd_now $&b5 $&b4 $&b3 $&b2 $&b1 $&b0 $&t_disch $&t_cross $&t_switch" >> codes.csv
+
+  * VBN drift across INTEGRATE, which moves every cell's charge
   meas tran t_start when v(START)=half rise=$&n
   meas tran ready_at_start find v(READY) at=$&t_start
-  let t_before = t_start - 20n
-  meas tran vbn_before find v(xdut.vbn) at=$&t_before
   meas tran t_integ when v(xdut.integ)=half rise=$&n
-  meas tran vbn_integ find v(xdut.vbn) at=$&t_integ
-  let deviation = abs(vbn_integ - vbn_before) * 1e3
+  meas tran vbn_integ find v(xdut.xfront.vbn) at=$&t_integ
+  let t_integ_end = t_integ + 3.2u
+  meas tran vbn_integ_end find v(xdut.xfront.vbn) at=$&t_integ_end
+  let deviation = abs(vbn_integ - vbn_integ_end) * 1e3
   if deviation > worst_vbn
     let worst_vbn = deviation
   end
@@ -52,6 +65,6 @@ while n <= 5
   end
   let n = n + 1
 end
-echo "vbn_deviation_max_mv = $&worst_vbn"
+echo "vbn_integrate_drift_mv = $&worst_vbn"
 .endc
 .end

@@ -1,29 +1,43 @@
-* inl bench: whole column, k = 0 to 16, controller through d_cosim
+* inl bench: front end, k = 0 to 16, no clock
 
-.include spice/noumac_column.spice
-.include spice/cim_control_cosim.spice
+.include spice/noumac_front.spice
 .include build/bench/inl_stimulus.spice
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 IBIAS EN CLK START
-+ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY noumac_column
+
+* bench reference
+IREF vdd IBIAS 400n
+RREF IBIAS 0 100meg
+XWREF IBIAS 0 cparasitic C=50f
+
+* enable through the glue's inverters
+VHI hi 0 {vdd}
+XIEN ENB hi vdd 0 sg13g2_inv_1
+XIENB EN ENB vdd 0 sg13g2_inv_1
+
+XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL
++ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN CMP vdd vdd 0 noumac_front
 
 .control
 set num_threads=1
-option reltol=1e-3
-save v(vdd) v(VALID) v(xdut.integ) v(xdut.vint)
-tran 10n 229.6u 0 20n
+save v(vdd) v(INTEG) v(xfront.vint) v(xfront.q0) v(xfront.q15)
+tran 10n 143u 0 50n
 let half = v(vdd)[0] / 2
 shell rm -f inl.csv
+
+* weights written
+meas tran q0 find v(xfront.q0) at=0.5u
+meas tran q15 find v(xfront.q15) at=0.5u
+let q_min_v = min(q0, q15)
+echo "q_min_v = $&q_min_v"
+
+* VINT just before the mirror is steered off
 let n = 1
 while n <= 17
-
-  * sample VINT just before the mirror is steered off
-  meas tran t_end when v(xdut.integ)=half fall=$&n
+  meas tran t_end when v(INTEG)=half fall=$&n
   let t_sample = t_end - 2n
-  meas tran vint_end find v(xdut.vint) at=$&t_sample
+  meas tran vint_end find v(xfront.vint) at=$&t_sample
   let k = n - 1
   echo "$&k $&vint_end" >> inl.csv
   let n = n + 1

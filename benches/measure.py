@@ -10,7 +10,7 @@ class MeasureError(Exception):
 
 
 def read_table(path, columns):
-    """Rows of floats from a whitespace table with exactly 'columns' fields a line."""
+    """Rows of floats from a whitespace table with exactly 'columns' fields a line (any count for None)."""
     try:
         with open(path) as stream:
             lines = [line.split() for line in stream if line.strip() and not line.startswith("#")]
@@ -20,7 +20,7 @@ def read_table(path, columns):
         raise MeasureError(f"{path} holds no rows")
     rows = []
     for number, words in enumerate(lines, 1):
-        if len(words) != columns:
+        if columns is not None and len(words) != columns:
             raise MeasureError(f"{path} row {number} has {len(words)} fields, not {columns}")
         try:
             values = [float(word) for word in words]
@@ -83,14 +83,61 @@ def ordered_by_k(rows):
     return [table[k] for k in range(len(table))]
 
 
+PERIOD = 100e-9
+NO_CROSSING = -1
+
+
+def crossing_error(k, t_discharge, t_cross, period=PERIOD):
+    """Clocks from the DISCHARGE edge to VINT crossing VRST, less 2k. The comparator output
+    switches one delay after that crossing, so this is its switching time less the delay."""
+    if t_cross < t_discharge - 10 * period:
+        raise MeasureError(f"k = {k}: crossing at {t_cross:.4e} s is long before the DISCHARGE edge")
+    return (t_cross - t_discharge) / period - 2 * k
+
+
+def crossing_margins(error, delay, period=PERIOD):
+    """Codes left before the code leaves 2k +- 1, late and early. The code is within 1 of 2k
+    for crossing errors in (-1.5 - d/T, 1.5 - d/T]."""
+    if delay < 0:
+        raise MeasureError(f"comparator delay {delay:.3e} s is negative")
+    late = 1.5 - delay / period - error
+    early = error + 1.5 + delay / period
+    return late, early
+
+
 def report_codes(path, figure):
-    pairs = []
-    for row in read_table(path, 8):
-        k, vdd, bits = int(row[0]), row[1], row[2:]
+    rows = read_table(path, None)
+    widths = {len(row) for row in rows}
+    if widths not in ({8}, {11}):
+        raise MeasureError(f"{path} rows have {sorted(widths)} fields, not 8 or 11")
+    pairs, lates, earlies = [], [], []
+    for row in rows:
+        k, vdd, bits = int(row[0]), row[1], row[2:8]
         code = decode_code(bits, vdd)
         print(f"code_k{k} = {code}")
         pairs.append((k, code))
+        if len(row) == 8:
+            continue
+        t_discharge, t_cross, t_switch = row[8:11]
+        if t_cross == NO_CROSSING:
+            if k != 0:
+                raise MeasureError(f"k = {k}: the comparator reads crossed at the DISCHARGE edge")
+            print(f"crossing_k{k}: crossed before the DISCHARGE edge, code floored at 0, no late error")
+            continue
+        delay = t_switch - t_cross
+        error = crossing_error(k, t_discharge, t_cross)
+        late, early = crossing_margins(error, delay)
+        print(f"crossing_error_k{k} = {error:.4f}")
+        print(f"delay_ns_k{k} = {delay * 1e9:.2f}")
+        lates.append((late, error))
+        earlies.append((early, error))
     print(f"{figure} = {code_error_max(pairs)}")
+    if lates:
+        late, error = min(lates)
+        print(f"crossing_late_error_max = {max(error for _, error in lates):.4f}")
+        print(f"crossing_early_error_min = {min(error for _, error in earlies):.4f}")
+        print(f"crossing_late_margin = {late:.4f}")
+        print(f"crossing_early_margin = {min(earlies)[0]:.4f}")
 
 
 def report_inl(path):

@@ -164,6 +164,8 @@ echo "wake_vbn_us = $&wake_vbn_us"
 let vcn_out = time * (abs(v(vcnw) - $vcn_op) gt (0.0005 * $vcn_op))
 let wake_vcn_us = (vecmax(vcn_out) - 1u) * 1e6
 echo "wake_vcn_us = $&wake_vcn_us"
+let wake_bias_us = max(max(wake_vrst_us, wake_vbn_us), wake_vcn_us)
+echo "wake_bias_us = $&wake_bias_us"
 
 * start-up from a VDD ramp ends on the running point
 meas tran vbn_up find v(vbnu) at=20u

@@ -17,14 +17,14 @@ set num_threads=1
 * stepping, which failed on the unpowered controller at ss_cold
 optran 0 0 0 50p 1u 0
 option reltol=1e-3
-save i(VDD) v(xdut.vddl) v(xdut.xarr.q0) v(xdut.xarr.q1)
+save i(VDD) v(xdut.vddl) v(xdut.xfront.q0) v(xdut.xfront.q1)
 tran 10n 31.4u 0 20n
 
 * current after the switched domain has settled, weights held
 meas tran idd avg i(VDD) from=25u to=31u
 meas tran vddl_end find v(xdut.vddl) at=31u
-meas tran q0_end find v(xdut.xarr.q0) at=31u
-meas tran q1_end find v(xdut.xarr.q1) at=31u
+meas tran q0_end find v(xdut.xfront.q0) at=31u
+meas tran q1_end find v(xdut.xfront.q1) at=31u
 let idd_standby_na = -idd * 1e9
 echo "idd_standby_na = $&idd_standby_na"
 let vddl_standby_mv = vddl_end * 1e3

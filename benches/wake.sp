@@ -15,10 +15,10 @@ set num_threads=1
 
 * operating point by a transient ramp of the sources in 50 ps steps, without gmin or source
 * stepping, which failed on the unpowered controller at ss_cold
-optran 0 0 0 50p 1u 0
+optran 0 0 0 1n 200n 0
 option reltol=1e-3
-save v(vdd) v(EN) v(CLK) v(READY) v(xdut.rstn) v(xdut.vddl) v(xdut.vrst) v(xdut.vbn)
-tran 10n 14.7u 0 20n
+save v(vdd) v(EN) v(CLK) v(xdut.rstn) v(xdut.vddl)
+tran 10n 1.4u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 
@@ -41,18 +41,5 @@ echo "vddl_at_release_pct = $&vddl_at_release_pct"
 echo "vddl_edge_droop_mv = $&vddl_edge_droop_mv"
 echo "release_ns = $&release_ns"
 
-* READY after WAKE, and the bias settled by then
-meas tran t_ready when v(READY)=half rise=1
-let wake_clocks = (t_ready - t_en) / 100n
-echo "wake_clocks = $&wake_clocks"
-let t_before = t_ready - 1u
-meas tran vrst_ready find v(xdut.vrst) at=$&t_ready
-meas tran vrst_before find v(xdut.vrst) at=$&t_before
-meas tran vbn_ready find v(xdut.vbn) at=$&t_ready
-meas tran vbn_before find v(xdut.vbn) at=$&t_before
-let vrst_drift_mv = abs(vrst_ready - vrst_before) * 1e3
-let vbn_drift_mv = abs(vbn_ready - vbn_before) * 1e3
-echo "vrst_last_us_drift_mv = $&vrst_drift_mv"
-echo "vbn_last_us_drift_mv = $&vbn_drift_mv"
 .endc
 .end

@@ -71,13 +71,15 @@ module cim_control (
           if (last_count) phase <= IDLE;
         end
 
+        // Run SETTLE from 16 to 63, 48 clocks, and INTEGRATE from 32 to 63
+        // VBN recovers within 0.2 mV in at most 41 clocks after every row
+        // switches on (vbn_step bench), so 48 clocks leave it settled.
         IDLE, DONE:
           if (start) begin
             phase <= SETTLE;
-            count <= '0;
+            count <= 6'd16;
           end
 
-        // Run INTEGRATE from 32 to 63 so that it ends on the same count
         SETTLE:
           if (last_count) begin
             phase <= INTEGRATE;

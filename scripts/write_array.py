@@ -8,9 +8,10 @@ ROWS = 16
 def array_netlist(rows=ROWS):
     ports = " ".join(
         [f"X{i}" for i in range(rows)] + [f"WL{i}" for i in range(rows)]
-        + ["BL", "BLW", "BLWB", "VBN", "VCN", "VDD", "VDDL", "VSS"])
+        + [f"Q{i}" for i in range(rows)] + [f"QB{i}" for i in range(rows)] + [f"XB{i}" for i in range(rows)]
+        + ["BLW", "BLWB", "VDD", "VDDL", "VSS"])
     lines = [
-        "* Weight array and unit branches",
+        "* Weight array and row inverters",
         f"* Written by scripts/write_array.py; edit that script, not this file.",
         "",
         f".subckt cim_array {ports}",
@@ -21,16 +22,12 @@ def array_netlist(rows=ROWS):
             f"* row {i}",
             f"XC{i} WL{i} BLW BLWB Q{i} QB{i} VDD VSS cim_bitcell",
             f"XI{i} XB{i} X{i} VDDL VSS sg13g2_inv_1",
-            f"XB{i} BL X{i} XB{i} Q{i} QB{i} VBN VCN VSS cim_branch",
         ]
     lines += [
         "",
-        "* wire loads along the column",
-        "XWBL BL VSS cparasitic C=20f",
+        "* write bitlines along the column",
         "XWBLW BLW VSS cparasitic C=15f",
         "XWBLWB BLWB VSS cparasitic C=15f",
-        "XWVBN VBN VSS cparasitic C=15f",
-        "XWVCN VCN VSS cparasitic C=15f",
         ".ends cim_array",
     ]
     return "\n".join(lines) + "\n"

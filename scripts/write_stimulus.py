@@ -30,7 +30,12 @@ LEAD = 30e-9
 RISE_OFFSET = PERIOD / 2
 
 # Clocks from EN rising to READY: two synchronizer edges, WAKE, and margin.
-WAKE_CLOCKS = 2 + 128 + 15
+WAKE_CLOCKS = 2 + 128 + 5
+SETTLE_CLOCKS = 48
+
+# The wake bench ends a few clocks after the synchronizer releases the controller's reset.
+RELEASE_CLOCKS = 12
+INTEGRATE_CLOCKS = 32
 
 WEIGHTS = 0xB5ED
 CODE_SEQUENCE = [(0xFFFF, 11), (0x006F, 5), (0x0003, 1), (0x4A12, 0)]
@@ -95,7 +100,7 @@ class Sequence:
                 self.set(f"X{i}", 1)
         self.time = self.edge_slot(1)
         self.set("START", 0)
-        clocks = 64 + 32 + 2 * expected_k + 12
+        clocks = SETTLE_CLOCKS + INTEGRATE_CLOCKS + 2 * expected_k + 8
         self.time = start + clocks * PERIOD
         for i in range(ROWS):
             if (rows_on >> i) & 1:
@@ -176,13 +181,13 @@ def edge_words(time, start, end, steps=1, hold=0, hold_time=0.0):
 def codes_sequence():
     sequence = Sequence()
     sequence.power(True)
-    sequence.wait(1e-6)
+    sequence.wait(0.5e-6)
     sequence.write(~WEIGHTS & 0xFFFF)
-    sequence.wait(0.5e-6)
+    sequence.wait(0.3e-6)
     sequence.write(WEIGHTS)
-    sequence.wait(0.5e-6)
+    sequence.wait(0.3e-6)
     sequence.power(False)
-    sequence.wait(3e-6)
+    sequence.wait(1e-6)
     sequence.power(True)
     sequence.time = sequence.edge_slot(WAKE_CLOCKS)
     for rows_on, k in CODE_SEQUENCE:
@@ -190,17 +195,6 @@ def codes_sequence():
         sequence.convert(rows_on, k)
     sequence.write(0xFFFF)
     sequence.convert(0xFFFF, 16)
-    return sequence
-
-
-def inl_sequence():
-    sequence = Sequence()
-    sequence.power(True)
-    sequence.wait(0.5e-6)
-    sequence.write(0xFFFF)
-    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
-    for k in range(ROWS + 1):
-        sequence.convert((1 << k) - 1, k)
     return sequence
 
 
@@ -217,7 +211,7 @@ def fullscale_sequence():
 def wake_sequence():
     sequence = Sequence()
     sequence.power(True)
-    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.time = sequence.edge_slot(RELEASE_CLOCKS)
     return sequence
 
 
@@ -234,8 +228,8 @@ def standby_sequence():
 
 SEQUENCES = {
     "codes": codes_sequence,
-    "inl": inl_sequence,
     "fullscale": fullscale_sequence,
+    "column": fullscale_sequence,
     "standby": standby_sequence,
     "wake": wake_sequence,
 }
@@ -308,6 +302,68 @@ def dnl_netlist():
     return "\n".join(lines) + "\n", stop
 
 
+# inl bench: the front end with its controls from the bench, no clock
+INL_FIRST_START = 1e-6
+INL_GAP = 0.3e-6
+
+
+def inl_netlist():
+    """X, reset and steering of the front end for k = 0 to 16, with SETTLE and INTEGRATE exactly
+    as long as the controller makes them; X rises LEAD ahead of the START edge and falls to 0
+    after each conversion."""
+    settle = SETTLE_CLOCKS * PERIOD
+    integrate = INTEGRATE_CLOCKS * PERIOD
+    rows = {row: [] for row in range(ROWS)}
+    reset, integ = [], []
+    edge = INL_FIRST_START
+    for k in range(ROWS + 1):
+        integ_rise = edge + settle
+        integ_fall = integ_rise + integrate
+        for row in range(k):
+            rows[row] += [(edge - LEAD, 0, 1), (integ_fall + INL_GAP / 3, 1, 0)]
+        reset += [(integ_rise, 1, 0), (integ_fall + INL_GAP / 3, 0, 1)]
+        integ += [(integ_rise, 0, 1), (integ_fall, 1, 0)]
+        edge = integ_fall + INL_GAP + LEAD
+
+    def pwl(edges, first=0):
+        words = [f"0 {level_word(first)}"] + [word for time, start, end in edges for word in edge_words(time, start, end)]
+        check_rising("inl", words)
+        return "pwl(" + " ".join(words) + ")"
+
+    def inverted(edges):
+        return [(time, 1 - start, 1 - end) for time, start, end in edges]
+
+    lines = [
+        "* inl stimulus",
+        "* Written by scripts/write_stimulus.py; edit that script, not this file.",
+        "",
+        "* every weight written to 1 at 0.1 us, all rows at once",
+        "VWD wd_raw 0 {vdd}",
+        "RWD wd_raw WD 2k",
+        f"VWL wl_raw 0 {pwl([(0.1e-6, 0, 1), (0.18e-6, 1, 0)])}",
+        "RWL wl_raw WL 2k",
+        "XWWL WL 0 cparasitic C=20f",
+        "",
+        "* reset and steering, each through a kit inverter as the isolation gates drive them",
+        f"VRSTI rsti_n 0 {pwl(inverted(reset), 0)}",
+        "XIRST RSTI rsti_n vdd 0 sg13g2_inv_1",
+        f"VINTEG integ_n 0 {pwl(inverted(integ), 1)}",
+        "XIINT INTEG integ_n vdd 0 sg13g2_inv_1",
+        "VDISCH disch_n 0 {vdd}",
+        "XIDIS DISCH disch_n vdd 0 sg13g2_inv_1",
+        "VCMPEN cmpen_n 0 {vdd}",
+        "XICMP CMPEN cmpen_n vdd 0 sg13g2_inv_1",
+        "",
+        "* row inputs, k rows on in conversion k, each through the driver's 2 kOhm and its wire",
+    ]
+    for row in range(ROWS):
+        lines.append(f"VX{row} x{row}_raw 0 {pwl(rows[row])}")
+        lines.append(f"RX{row} x{row}_raw X{row} 2k")
+        lines.append(f"XWX{row} X{row} 0 cparasitic C=10f")
+    stop = edge
+    return "\n".join(lines) + "\n", stop
+
+
 def deck_stop_time(path):
     """Stop time of the first 'tran STEP STOP' line of a deck, in seconds."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -321,7 +377,7 @@ def deck_stop_time(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Write a column bench's input waveforms.")
-    parser.add_argument("bench", choices=sorted(SEQUENCES) + ["dnl"])
+    parser.add_argument("bench", choices=sorted(SEQUENCES) + ["dnl", "inl"])
     parser.add_argument("output")
     parser.add_argument("--deck", help="deck whose tran stop time must cover the sequence")
     args = parser.parse_args(argv)
@@ -329,6 +385,9 @@ def main(argv):
     if args.bench == "dnl":
         text, stop = dnl_netlist()
         summary = f"{ROWS} rows"
+    elif args.bench == "inl":
+        text, stop = inl_netlist()
+        summary = f"{ROWS + 1} conversions"
     else:
         text, sequence = stimulus_netlist(args.bench)
         stop = sequence.time + PERIOD

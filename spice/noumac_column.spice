@@ -1,6 +1,6 @@
 * noumac column
 
-.include spice/cim_array.spice
+.include spice/noumac_front.spice
 
 .subckt noumac_column VDD VSS IBIAS EN CLK START
 + X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
@@ -37,25 +37,12 @@ XISO9 CODE2 CODE2_L ENI VDD VSS sg13g2_and2_1
 XISO10 CODE1 CODE1_L ENI VDD VSS sg13g2_and2_1
 XISO11 CODE0 CODE0_L ENI VDD VSS sg13g2_and2_1
 
-* write drivers
-* Sized to write all sixteen rows at once at ff_hot; buf_2 and inv_2 lost to the cells there.
-XWD1 BLW WD VDDL VSS sg13g2_buf_8
-XWD2 BLWB WD VDDL VSS sg13g2_inv_8
-
-* weights and unit branches
-XARR X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
+* weights, unit branches, reference, bias, mirror, integrator and comparator
+XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL BLW BLWB VBN VCN VDD VDDL VSS cim_array
-
-* analog blocks
-XBIAS IBIAS ENI ENN VBN VCN VRST VDD VSS cim_bias
-XINT BL VINT INTEG RSTI VBN VCN VRST VDD VSS cim_integrator
-XREF VINT DISCH VBN VCN VDD VSS cim_reference
-XCMP VINT VRST CMP CMPEN VBN VCN VDD VSS cim_comparator
++ WD IBIAS ENI ENN INTEG RSTI DISCH CMPEN CMP VDD VDDL VSS noumac_front
 
 * wire loads between the blocks
-XWVINT VINT VSS cparasitic C=10f
-XWVRST VRST VSS cparasitic C=10f
 XWCMP CMP VSS cparasitic C=3f
 XWVDDL VDDL VSS cparasitic C=20f
 XWCLK CLK VSS cparasitic C=10f

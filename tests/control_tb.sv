@@ -89,9 +89,9 @@ module control_tb;
   // Judge one conversion
   function automatic bit judge(input string name, input logic [5:0] result, input int expected);
     bit good;
-    good = result === 6'(expected) && integ_clocks == 32 && settle_clocks == 64
+    good = result === 6'(expected) && integ_clocks == 32 && settle_clocks == 48
            && cmp_en_lead == 8 && !ready_while_busy
-           && start_to_valid == 64 + 32 + disch_clocks;
+           && start_to_valid == 48 + 32 + disch_clocks;
     $display("  %-22s code %0d (expected %0d), settle %0d, integrate %0d, discharge %0d, cmp_en lead %0d, start to valid %0d",
              name, result, expected, settle_clocks, integ_clocks, disch_clocks, cmp_en_lead, start_to_valid);
     return good;

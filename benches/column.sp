@@ -1,0 +1,54 @@
+* column bench: wake and one full-scale conversion, controller through d_cosim
+
+.include spice/noumac_column.spice
+.include spice/cim_control_cosim.spice
+.include build/bench/column_stimulus.spice
+
+VDD vdd 0 {vdd}
+XDUT vdd 0 IBIAS EN CLK START
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WD CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID READY noumac_column
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
+
+* pause every 2 us of simulated time to report progress
+let mark = 2u
+while mark < 26u
+  stop when time > $&mark
+  let mark = mark + 2u
+end
+tran 10n 26.6u 0 20n
+let mark = 2
+while mark < 26
+  echo "progress_us = $&mark"
+  resume
+  let mark = mark + 2
+end
+
+* supply current from the START edge to VALID, bench reference included
+let half = v(vdd)[0] / 2
+meas tran t_start when v(START)=half rise=1
+meas tran t_valid when v(VALID)=half rise=1
+meas tran idd avg i(VDD) from=$&t_start to=$&t_valid
+let idd_avg_ua = -idd * 1e6
+let conversion_us = (t_valid - t_start) * 1e6
+echo "idd_avg_ua = $&idd_avg_ua"
+echo "conversion_us = $&conversion_us"
+
+* code one clock after VALID
+let t_read = t_valid + 100n
+meas tran b5 find v(CODE5) at=$&t_read
+meas tran b4 find v(CODE4) at=$&t_read
+meas tran b3 find v(CODE3) at=$&t_read
+meas tran b2 find v(CODE2) at=$&t_read
+meas tran b1 find v(CODE1) at=$&t_read
+meas tran b0 find v(CODE0) at=$&t_read
+let vdd_now = v(vdd)[0]
+shell rm -f codes.csv
+echo "16 $&vdd_now $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> codes.csv
+.endc
+.end
