@@ -323,6 +323,13 @@ def main(argv=None):
         dbu = layout.dbu
         print(f"checking cell {cell.name} of {arguments.gds}")
 
+        # Refuse a cell with nothing to check
+        # A cell drawn on other layer numbers would otherwise pass with no violations.
+        names = list(SUBSTRATE_LAYERS.values()) + list(METAL_LAYERS.values())
+        indices = [layout.find_layer(*layers[name]) for name in names]
+        if all(index is None or cell.begin_shapes_rec(index).at_end() for index in indices):
+            raise RuleError(f"cell {cell.name} has no shapes on the layers that the rules read")
+
         # Check LU.b
         latchup, latchup_worst = check_latchup(layout, cell, layers)
         latchup.sort(key=lambda violation: -violation[1])

@@ -239,6 +239,19 @@ def test_missing_cell_fails(gds_folder):
     assert_failed(run(str(gds_folder / "m1_break.gds"), "--cell", "nocell"))
 
 
+def test_cell_with_nothing_to_check_fails(tmp_path):
+    written = subprocess.run([sys.executable, WRITER, str(tmp_path), "--cases",
+                              os.path.join(CASES, "rules_nothing")], capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+    assert_failed(run(str(tmp_path / "top_metal1_only.gds"), "--cell", "top_metal1_only"))
+
+
+def test_only_top_cell_is_taken_by_default(gds_folder):
+    result = run(str(gds_folder / "lu_b_hierarchy.gds"))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["lu_b_violations"] == 1
+
+
 def test_missing_layer_map_fails(gds_folder, tmp_path):
     assert_failed(run(str(gds_folder / "m1_break.gds"), "--cell", "m1_break",
                       "--layers", str(tmp_path / "nokit.lyp")))
