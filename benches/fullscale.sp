@@ -15,7 +15,7 @@ set num_threads=1
 
 * operating point by a transient ramp of the sources in 50 ps steps, without gmin or source
 * stepping, which failed on the unpowered controller at ss_cold
-optran 0 0 0 50p 1u 0
+optran 0 0 0 1n 200n 0
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
 tran 10n 29.6u 0 20n

@@ -15,7 +15,7 @@ set num_threads=1
 
 * operating point by a transient ramp of the sources in 50 ps steps, without gmin or source
 * stepping, which failed on the unpowered controller at ss_cold
-optran 0 0 0 50p 1u 0
+optran 0 0 0 1n 200n 0
 option reltol=1e-3
 save i(VDD) v(xdut.vddl) v(xdut.xfront.q0) v(xdut.xfront.q1)
 tran 10n 31.4u 0 20n

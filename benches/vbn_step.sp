@@ -70,6 +70,8 @@ let overshoot_mv = (vbn_high - vbn_final) * 1e3
 let shift_mv = (vbn_final - vbn_before) * 1e3
 echo "vbn_dip_mv = $&dip_mv"
 echo "vbn_overshoot_mv = $&overshoot_mv"
+let overshoot_pct = overshoot_mv / dip_mv * 100
+echo "vbn_overshoot_pct = $&overshoot_pct"
 echo "vbn_shift_mv = $&shift_mv"
 let outside = time * (time gt 1u) * (abs(v(xfront.vbn) - vbn_final) gt 0.2m)
 let settle_clocks = (vecmax(outside) - 1u) / 100n

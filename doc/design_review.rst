@@ -22,9 +22,11 @@ and the test or run that covers it. Changes that the first cut made to the plan 
        of 32 clocks every cell starts INTEGRATE 4 to 16% low and the code at k = 16 falls by up
        to one code.
      - high
-     - SETTLE is 64 clocks and the static gate load on VBN is kept under 3.5 pF.
-     - codes bench (X goes from 0 to its pattern on each START edge, prints
-       ``vbn_deviation_max_mv``); inl bench returns X to 0 before each conversion
+     - SETTLE is long enough for VBN to settle within 0.2 mV, and the static gate load on VBN
+       is kept under 3.5 pF. The plan's 64 clocks became 48 once the VBN step bench showed at
+       most 41 (D12).
+     - VBN step bench at every corner; codes bench (X goes from 0 to its pattern on each START
+       edge); inl bench returns X to 0 before each conversion
    * - R2
      - At k = 0 the steering and reset edges leave VINT a few mV under VRST, the comparator reads
        "crossed" before DISCHARGE, and removing the synchronizer latency wraps the code to 61 or 62.
@@ -82,12 +84,9 @@ and the test or run that covers it. Changes that the first cut made to the plan 
      - The inl run is about 200 us of simulation, and a planted fault that reran it at every
        corner would double the CI time.
      - medium
-     - The inl bench wakes the column and writes the weights once (15 us), then runs the 17
-       conversions back to back with the controller in d_cosim; starting from a DC point with EN
-       high would leave the synchronizer's state to the operating-point solver. The seconds of
-       one core per simulated microsecond were measured on the first cut in ``signoff sim`` runs at
-       tt (codes, d_cosim: 17; fullscale, controller in transistors: 33), and each bench's
-       minutes set from them. CI still takes well over the 30 minutes planned (README).
+     - The inl bench runs the front end alone with no clock (D1), and planted circuit faults
+       are aimed at short rows. The seconds of one core per simulated microsecond are measured
+       for every bench, and each bench's minutes set from its slowest corner.
      - run times in the README
    * - R11
      - START during a conversion was sampled while READY stayed high.
@@ -129,6 +128,102 @@ and the test or run that covers it. Changes that the first cut made to the plan 
        so every cell is overwritten from the opposite value.
      - codes bench conversions at every corner
 
+Second review, after the first cut
+----------------------------------
+
+The first cut was read as netlists, benches and results, together with the changed plan, and each
+case below was shown by a run or by the plan's own numbers (D1 to D12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The inl bench ran 17 whole conversions, 70 to 95 minutes a corner, and CI took 95 to 100
+       minutes on 8 cores, which a 2-core machine cannot finish in time.
+     - high
+     - The inl bench runs the front end alone with no clock: bias, branches with their 6T cells,
+       mirror and integrator, with the reference and comparator as loads, and the reset and
+       steering driven from the bench through kit inverters. X switches at the start of each
+       SETTLE and VINT is read at the end of INTEGRATE, both as long as the controller makes them.
+     - inl bench at every corner; CI time and core-minutes in the README
+   * - D2
+     - The codes bench was 82 us of the whole column, over 25 minutes of one core at the slowest
+       corner, with its minutes set from the tt rate.
+     - high
+     - SETTLE is 48 clocks, chosen from the VBN step bench (D12), X is released 8 clocks after
+       DISCHARGE starts, and the writes and standby before WAKE are shorter, so the bench is
+       68 us. Each bench's minutes are 1.4 times its slowest corner's run.
+     - codes bench at every corner in CI
+   * - D3
+     - With the falling-edge capture and a 30 ns delay the code is 2k only for crossing errors in
+       (-0.8, 0.2], and nothing showed how far a code of 2k + 1 was from 2k + 2.
+     - medium
+     - The codes bench prints each conversion's crossing error and the least late and early
+       margin against 1.5 -/+ d/T, with d measured in the same conversion.
+     - rows ``codes_late_margin`` and ``codes_early_margin`` (at least 0.3 code) at every corner
+   * - D4
+     - At k = 0 the comparator can read crossed at the DISCHARGE edge, so a crossing time read
+       from that edge has no value and a failed measure voids the run.
+     - medium
+     - The bench checks the comparator at the DISCHARGE edge before it measures, writes no
+       crossing for such a conversion, and the measurement accepts that only at k = 0.
+     - codes bench k = 0 at every corner; tests of ``benches/measure.py``
+   * - D5
+     - The cim_core LVS schematic built from the leaf cells would hold their cparasitic wire
+       loads, which signoff's LVS refuses.
+     - high
+     - The core's LVS schematic is built from copies of the leaves without wire loads; the
+       schematic benches keep the loads.
+     - noumac_core LVS
+   * - D6
+     - Magic's generator writes rppd without EXTBlock, so LVS would fail on the bias resistor.
+     - medium
+     - The layout build adds EXTBlock over the resistor.
+     - noumac_core LVS
+   * - D7
+     - The integrator and comparator benches carried no row, so CI did not run them.
+     - medium
+     - Project rows at the Blocks table's budgets at every corner.
+     - integrator and comparator rows in CI
+   * - D8
+     - Thin margins before layout: Rout 1.18 GOhm at ff_hot, and a unit sigma of 2.21% from a
+       40-seed estimate good to about 11%.
+     - medium
+     - A 200-seed unit record and a 100-seed DNL record outside CI (``make mismatch``), and the
+       Rout margin kept on the extracted core.
+     - ``doc/records/mismatch.rst``; noumac_core rout row
+   * - D9
+     - The comparator's offset and the mirror's ratio mismatch are not budgeted.
+     - medium
+     - Mismatch runs of both and a model of the column that draws from them.
+     - not built yet; listed in ``signoff/pending``
+   * - D10
+     - At ss, 70 C and 1.08 V Rout was 1.033 GOhm at a bitline of 0.35 V, because the cascode top
+       was out of saturation there.
+     - high
+     - The composite cascode's bottom is 2/1 and the VCN chain 6 diodes, which gives 1.22 GOhm
+       there and 1.28 at ff_hot (doc/notes/branch-rout-hot-slow.rst).
+     - row ``rout_hot_slow`` (at least 1.18 GOhm at ss, 70 C, 1.08 V)
+   * - D11
+     - The comparator bench started its ramp at a fixed 0.45 V, below the trip point once the
+       enable edge lifted VRST, and printed a delay of 664 ns for 33 ns.
+     - medium
+     - The ramp starts a fixed step above VRST as the bench finds it.
+     - comparator rows at every corner
+   * - D12
+     - No bench showed the bias loop's response, and the codes bench's VBN figure read VBN while
+       it still recovered from the previous conversion.
+     - medium
+     - A bench with no clock switches all 16 cells on at once and prints VBN's overshoot and its
+       time to settle within 0.2 mV. The codes bench prints VBN's drift across INTEGRATE.
+     - rows ``vbn_settle`` (at most 48 clocks) and ``vbn_overshoot`` (at most 10% of the dip)
+
 Changes to the plan
 -------------------
 
@@ -136,9 +231,10 @@ The PMOS cascode bias of the mirror and the comparator's tail bias are made insi
 from VBN and VCN, so each PMOS bias tracks the devices that it biases and only the NMOS biases
 and VRST leave the bias generator.
 
-The cascode of each cell is a composite pair, 10/1 over 1/1 with one gate, because a single wide
-cascode gave under 1 GOhm at a bitline of 0.35 V. The reference units use the same composite, four
-in series.
+The cascode of each cell is a composite pair with one gate, because a single wide cascode gave
+under 1 GOhm at a bitline of 0.35 V. It is 10/1 over 2/1, with a VCN chain of 6 diodes, because
+10/1 over 1/1 left the top out of saturation at ss, 70 C and 1.08 V (D10). The reference units use
+the same composite, four in series.
 
 The source unit is 0.6/10 rather than 0.55/9, for the unit sigma, and the diode reference is
 eight strings of two units in series, which keeps the cells' current density.

@@ -107,6 +107,48 @@ def test_codes_table_with_a_level_between_rails_fails():
     assert run("codes", os.path.join(CASES, "codes_midlevel.csv")).returncode != 0
 
 
+# crossing error and margins
+
+def test_crossing_error_in_clocks_less_2k():
+    assert measure.crossing_error(5, 20e-6, 20e-6 + 10.3e-7) == pytest.approx(0.3)
+    assert measure.crossing_error(5, 20e-6, 20e-6 + 9.4e-7) == pytest.approx(-0.6)
+
+
+def test_margins_against_the_delay_shifted_window():
+    late, early = measure.crossing_margins(0.3, 30e-9)
+    assert late == pytest.approx(0.9)
+    assert early == pytest.approx(2.1)
+
+
+def test_negative_delay_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_margins(0.3, -5e-9)
+
+
+@pytest.mark.parametrize("name", ["codes_crossings.csv", "codes_crossings_reversed.csv"])
+def test_least_margins_in_either_order(name):
+    result = run("codes", os.path.join(CASES, name))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["code_error_max"] == 1
+    assert values["crossing_error_k11"] == pytest.approx(0.3)
+    assert values["crossing_error_k5"] == pytest.approx(-0.6)
+    assert values["crossing_late_margin"] == pytest.approx(0.9)
+    assert values["crossing_early_margin"] == pytest.approx(1.3)
+    assert values["crossing_late_error_max"] == pytest.approx(0.3)
+    assert values["crossing_early_error_min"] == pytest.approx(-0.6)
+    assert "crossing_error_k0" not in values
+    assert "crossing_k0: crossed before the DISCHARGE edge" in result.stdout
+
+
+def test_no_crossing_above_k0_fails():
+    assert run("codes", os.path.join(CASES, "codes_crossing_missing.csv")).returncode != 0
+
+
+def test_rows_of_two_widths_fail():
+    assert run("codes", os.path.join(CASES, "codes_widths_mixed.csv")).returncode != 0
+
+
 # bad tables
 
 def test_missing_table_fails(tmp_path):

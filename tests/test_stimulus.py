@@ -71,3 +71,29 @@ def test_dnl_writes_each_row_then_turns_rows_on_in_order():
     assert first_on[0] == pytest.approx(ws.DNL_STEP + ws.EDGE)
     wordline = points(sources["VWL3"][sources["VWL3"].index("(") + 1:-1])
     assert wordline[-1][1] == "0" and wordline[-1][0] < first_on[0]
+
+
+def test_inl_front_end_windows_match_the_controller():
+    text, stop = ws.inl_netlist()
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    integ_n = points(sources["VINTEG"][sources["VINTEG"].index("(") + 1:-1])
+    falls = [time for (time, value), (_, before) in zip(integ_n[1:], integ_n) if value == "0" and before == "{vdd}"]
+    rises = [time for (time, value), (_, before) in zip(integ_n[1:], integ_n) if value == "{vdd}" and before == "0"]
+    assert len(falls) == len(rises) == 17
+    widths = [rise - fall for fall, rise in zip(falls, rises)]
+    assert widths == pytest.approx([ws.INTEGRATE_CLOCKS * ws.PERIOD] * 17)
+
+    # row 15 is on only in the last conversion, from LEAD before its SETTLE
+    row15 = points(sources["VX15"][sources["VX15"].index("(") + 1:-1])
+    first_on = next(time for time, value in row15 if value == "{vdd}")
+    integ_start = falls[-1] - ws.EDGE
+    assert integ_start - first_on == pytest.approx(ws.SETTLE_CLOCKS * ws.PERIOD + ws.LEAD - ws.EDGE)
+    assert row15[-1][1] == "0" and stop > row15[-1][0]
+
+
+def test_inl_row_zero_stays_off_in_the_first_conversion():
+    text, _ = ws.inl_netlist()
+    row0 = next(line for line in text.splitlines() if line.startswith("VX0 "))
+    pairs = points(row0[row0.index("(") + 1:-1])
+    assert pairs[0] == (0.0, "0")
+    assert pairs[1][0] > ws.INL_FIRST_START + ws.SETTLE_CLOCKS * ws.PERIOD
