@@ -15,7 +15,7 @@ set num_threads=1
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(READY) v(START)
 + v(xdut.xfront.vbn) v(xdut.integ) v(xdut.disch) v(xdut.cmp) v(xdut.xfront.vint) v(xdut.xfront.vrst)
-tran 10n 68u 0 20n
+tran 10n 64.7u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 compose expected values 11 5 1 0 16

@@ -16,18 +16,20 @@ option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
 
 * pause every 2 us of simulated time to report progress
-let mark = 2u
-while mark < 26u
-  stop when time > $&mark
-  let mark = mark + 2u
-end
-tran 10n 26.6u 0 20n
 let mark = 2
-while mark < 26
+let mark_s = mark * 1e-6
+stop when time > $&mark_s
+tran 10n 23.4u 0 20n
+while mark < 22
   echo "progress_us = $&mark"
-  resume
+  delete all
   let mark = mark + 2
+  let mark_s = mark * 1e-6
+  stop when time > $&mark_s
+  resume
 end
+delete all
+resume
 
 * supply current from the START edge to VALID, bench reference included
 let half = v(vdd)[0] / 2

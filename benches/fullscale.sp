@@ -18,7 +18,7 @@ set num_threads=1
 optran 0 0 0 1n 200n 0
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
-tran 10n 29.6u 0 20n
+tran 10n 23.4u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 

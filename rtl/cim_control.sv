@@ -61,10 +61,15 @@ module cim_control (
       count <= '0;
     end else begin
       case (phase)
-        WAKE_FIRST: begin
-          count <= count + 1'b1;
-          if (last_count) phase <= WAKE_SECOND;
-        end
+        // Run WAKE for 96 clocks, 64 and then 32 from count 32
+        // The bias settles within 0.05% in at most 8.6 us after EN (rout bench).
+        WAKE_FIRST:
+          if (last_count) begin
+            phase <= WAKE_SECOND;
+            count <= 6'd32;
+          end else begin
+            count <= count + 1'b1;
+          end
 
         WAKE_SECOND: begin
           count <= count + 1'b1;

@@ -36,7 +36,7 @@ def main(argv):
         mark = progress(RUN_LOG)
         elapsed = time.time() - started
         if mark is not None and mark != shown and int(elapsed) % 20 < 2:
-            print(f"  {mark:4.0f} of 26.6 us simulated after {elapsed / 60:.1f} min", flush=True)
+            print(f"  {mark:4.0f} of 23.4 us simulated after {elapsed / 60:.1f} min", flush=True)
             shown = mark
     output = process.stdout.read()
     if process.returncode != 0:

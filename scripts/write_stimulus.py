@@ -30,7 +30,7 @@ LEAD = 30e-9
 RISE_OFFSET = PERIOD / 2
 
 # Clocks from EN rising to READY: two synchronizer edges, WAKE, and margin.
-WAKE_CLOCKS = 2 + 128 + 5
+WAKE_CLOCKS = 2 + 96 + 5
 SETTLE_CLOCKS = 48
 
 # The wake bench ends a few clocks after the synchronizer releases the controller's reset.

@@ -127,7 +127,7 @@ module control_tb;
       @(posedge clk) wake_clocks++;
       #1;
     end
-    if (wake_clocks != 128) begin
+    if (wake_clocks != 96) begin
       $display("wake took %0d clocks: FAIL", wake_clocks);
       failed++;
     end
