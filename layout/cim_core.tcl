@@ -133,6 +133,7 @@ set UNIT [make_device sg13_lv_nmos w 0.6 l 10 nf 1]
 set CASCODE_TOP [make_device sg13_lv_nmos w 10 l 1 nf 2]
 set CASCODE_BOTTOM [make_device sg13_lv_nmos w 2 l 1 nf 2]
 set SWITCH [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 0]
+set SWITCH_WIDE [make_device sg13_lv_nmos w 1 l 0.13 nf 1 topc 0]
 
 # Branch band: rows from the bottom
 set PITCH 6.6
@@ -144,8 +145,8 @@ set C1 {4.4 4.92 5.44 5.96 6.48 7.0 7.52 8.04}
 set Y_BOTTOM 9.8
 set Y_TOP 16.24
 set Y_UNIT 16.27
-set C2 {22.3 22.82 23.34}
-set Y_TIE_HIGH 24.0
+set C2 {22.3 22.82 23.34 23.86}
+set Y_TIE_HIGH 24.5
 
 proc c1 {k} { global C1; return [lindex $C1 $k] }
 proc c2 {k} { global C2; return [lindex $C2 $k] }
@@ -278,6 +279,232 @@ proc dummy_slice {x0} {
     ground_link [expr {$x0 + 6.52}]
 }
 
+
+# Centre of the branch band: the diode reference between two pairs of VRST
+# sinks, all on the same unit pitch, then the diode's composite cascodes
+proc centre_region {x0} {
+    global UNIT SWITCH SWITCH_WIDE Y_UNIT Y_TOP Y_BOTTOM Y_SWITCH Y_X Y_Q
+    set c {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend c [expr {$x0 + 0.8 + 1.6 * $i}]
+        place $UNIT [lindex $c end] $Y_UNIT 90
+        hook [expr {[lindex $c end] + 0.52}] [expr {$Y_UNIT - 4.55}] b.t1 [c1 1]
+    }
+
+    # VRST sinks MK1 to MK4
+    foreach i {0 1 18 19} {
+        hook [lindex $c $i] [expr {$Y_UNIT + 5.19}] b.s0 [c2 0]
+        hook [lindex $c $i] [expr {$Y_UNIT - 5.19}] b.vrst [c1 5]
+    }
+
+    # Eight strings of two units, joined at the top
+    for {set k 0} {$k < 8} {incr k} {
+        set a [lindex $c [expr {2 + 2 * $k}]]
+        set b [lindex $c [expr {3 + 2 * $k}]]
+        hook $a [expr {$Y_UNIT - 5.19}] b.drain [c1 6]
+        hook $b [expr {$Y_UNIT - 5.19}] b.t0 [c1 0]
+        via1 $a [expr {$Y_UNIT + 5.19}]
+        via1 $b [expr {$Y_UNIT + 5.19}]
+        rect m2 [expr {$a - 0.1}] [expr {$Y_UNIT + 5.09}] [expr {$b + 0.1}] [expr {$Y_UNIT + 5.29}]
+    }
+
+    # Disable switches MZ1 MZ2 MZ4: VSS pad under a gate stub, output pad between units
+    foreach i {1 3 5} track {b.t1 b.t3 b.vrst} k {1 3 5} {
+        set x [expr {[lindex $c $i] + 0.805}]
+        place $SWITCH $x [expr {$Y_SWITCH - 0.095}]
+        rect m1 [expr {$x - 0.13}] [expr {$Y_SWITCH - 0.75}] [expr {$x + 0.13}] [expr {$Y_SWITCH - 0.39}]
+        via1 $x [expr {$Y_SWITCH - 0.6}]
+        wire2 $x [expr {$Y_SWITCH - 0.6}] $Y_Q
+        via2 $x $Y_Q
+        track_point b.enb $Y_Q $x
+        hook [expr {$x - 0.255}] $Y_SWITCH b.t0 [c1 0]
+        hook [expr {$x + 0.255}] $Y_SWITCH $track [c1 $k]
+    }
+
+    # Enable pair MDE1 MDE2
+    set x1 [expr {[lindex $c 7] + 1.315}]
+    set x2 [expr {$x1 + 1.1}]
+    foreach x [list $x1 $x2] {
+        place $SWITCH_WIDE $x [expr {$Y_SWITCH - 0.095}]
+        rect m1 [expr {$x - 0.13}] [expr {$Y_SWITCH - 1.0}] [expr {$x + 0.13}] [expr {$Y_SWITCH - 0.64}]
+        via1 $x [expr {$Y_SWITCH - 0.85}]
+        wire2 $x [expr {$Y_SWITCH - 0.85}] $Y_X
+        via2 $x $Y_X
+        track_point b.en $Y_X $x
+    }
+    rect m1 [expr {$x1 + 0.125}] [expr {$Y_SWITCH - 0.13}] [expr {$x2 - 0.125}] [expr {$Y_SWITCH + 0.13}]
+    hook [expr {$x1 - 0.255}] $Y_SWITCH b.cascode [c1 7]
+    hook [expr {$x2 + 0.255}] $Y_SWITCH b.drain [c1 6]
+
+    # Diode cascodes MDT and MDB: IBIAS at the top, diode_mid on the outer strips
+    set stacks [list [expr {$x0 + 33.7}] [expr {$x0 + 37.2}]]
+    foreach xc $stacks {
+        cascode_stack $xc
+        hook $xc [expr {$Y_TOP + 4.7}] b.ibias [c2 3]
+        hook [expr {$xc - 0.69}] [expr {$Y_BOTTOM - 1.285}] b.t3 [c1 3]
+        hook $xc [expr {$Y_BOTTOM - 0.6}] b.cascode [c1 7]
+        foreach side {-1.38 1.38} {
+            set x [expr {$xc + $side}]
+            via1 $x [expr {$Y_TOP - 4.6}]
+            via1 $x [expr {$Y_BOTTOM + 0.6}]
+            wire2 $x [expr {$Y_BOTTOM + 0.6}] [expr {$Y_TOP - 4.6}]
+        }
+    }
+    rect m2 [expr {[lindex $stacks 0] - 1.48}] [expr {$Y_BOTTOM + 0.5}] \
+        [expr {[lindex $stacks 1] + 1.48}] [expr {$Y_BOTTOM + 0.7}]
+
+    ground_link [expr {$x0 + 9.0}]
+    ground_link [expr {$x0 + 27.0}]
+}
+
+# Branch band: dummy, slices 0 to 7, centre, slices 8 to 15, dummy
+set CENTRE [expr {9 * $PITCH}]
+set CENTRE_WIDTH 38.9
+proc slice_x {index} {
+    global PITCH CENTRE CENTRE_WIDTH
+    if {$index < 8} {
+        return [expr {($index + 1) * $PITCH}]
+    }
+    return [expr {$CENTRE + $CENTRE_WIDTH + ($index - 8) * $PITCH}]
+}
+set BAND_WIDTH [expr {[slice_x 16] + $PITCH}]
+
+proc branch_band {} {
+    global PITCH CENTRE BAND_WIDTH Y_TIE_LOW Y_TIE_HIGH Y_X Y_Q
+    dummy_slice 0
+    for {set i 0} {$i < 16} {incr i} {
+        branch_slice $i [slice_x $i]
+    }
+    centre_region $CENTRE
+    dummy_slice [slice_x 16]
+    tie_strip 0 $BAND_WIDTH $Y_TIE_LOW
+    tie_strip 0 $BAND_WIDTH $Y_TIE_HIGH
+    port_label BL m3 [expr {[slice_x 0] + 5.5}] [c2 1]
+    port_label VBN m3 [expr {$CENTRE + 0.4}] [c1 1]
+    port_label VCN m3 [expr {$CENTRE + 0.4}] [c1 3]
+    port_label VSS m3 [expr {$CENTRE + 0.4}] [c1 0]
+    port_label VRST m3 [expr {$CENTRE + 2.4}] [c1 5]
+    port_label IBIAS m3 [expr {$CENTRE + 35.45}] [c2 3]
+    port_label EN m3 [expr {$CENTRE + 13.8}] $Y_X
+    port_label ENB m3 [expr {$CENTRE + 5.5}] $Y_Q
+}
+
+
+# Reference band: 16 columns of four composite cascodes in series, turned
+# over in turn so that each output strip faces the next input strip, under
+# four series units at the same pitch
+set CASCODE_TOP_ONE [make_device sg13_lv_nmos w 10 l 1 nf 1]
+set CASCODE_BOTTOM_ONE [make_device sg13_lv_nmos w 2 l 1 nf 1]
+
+proc reference_column {index x0 y0} {
+    global CASCODE_TOP_ONE CASCODE_BOTTOM_ONE UNIT R2 Y_REF_UNIT
+    set c {}
+    for {set j 0} {$j < 4} {incr j} {
+        lappend c [expr {$x0 + 1.0 + 2.0 * $j}]
+    }
+    set c4 r.c4.$index
+
+    # Stacks: 10/1 over 2/1, then 2/1 over 10/1, joined by Metal1 bars
+    foreach j {0 1 2 3} {
+        set x [lindex $c $j]
+        if {$j % 2 == 0} {
+            set yb [expr {$y0 + 1.37}]
+            set yt [expr {$y0 + 7.81}]
+            set ya [expr {$yt - 4.6}]
+            set yd [expr {$yb + 0.6}]
+            set yh [expr {$y0 + 2.59}]
+            set ybar $yb
+        } else {
+            set yt [expr {$y0 + 5.37}]
+            set yb [expr {$y0 + 11.81}]
+            set ya [expr {$yt + 4.6}]
+            set yd [expr {$yb - 0.6}]
+            set yh [expr {$y0 + 10.59}]
+            set ybar $yb
+        }
+        place $CASCODE_TOP_ONE $x $yt
+        place $CASCODE_BOTTOM_ONE $x $yb
+
+        # Middle node from the 10/1 source to the 2/1 drain across the stack
+        via1 [expr {$x + 0.69}] $ya
+        via1 [expr {$x - 0.69}] $yd
+        wire2 [expr {$x + 0.69}] $ya $yh
+        wire2 [expr {$x - 0.69}] $yd $yh
+        rect m2 [expr {$x - 0.79}] [expr {$yh - 0.1}] [expr {$x + 0.79}] [expr {$yh + 0.1}]
+
+        hook $x [expr {$y0 + 13.03}] r.vcn [r2 0]
+        if {$j < 3} {
+            rect m1 [expr {$x + 0.56}] [expr {$ybar - 0.13}] [expr {$x + 1.44}] [expr {$ybar + 0.13}]
+        }
+    }
+    hook [expr {[lindex $c 0] - 0.69}] [expr {$y0 + 12.51}] r.sum [r2 2]
+    hook [expr {[lindex $c 3] + 0.69}] [expr {$y0 + 12.41}] $c4 [r2 5]
+
+    # Series units: c4 into position 3, VSS out of position 0
+    foreach j {0 1 2 3} {
+        place $UNIT [lindex $c $j] $Y_REF_UNIT 90
+    }
+    set top [expr {$Y_REF_UNIT + 5.19}]
+    set bottom [expr {$Y_REF_UNIT - 5.19}]
+    hook [lindex $c 3] $bottom $c4 [r2 5]
+    hook [lindex $c 0] $bottom r.t3 [r2 3]
+    foreach {a b y} [list 3 2 $top 2 1 $bottom 1 0 $top] {
+        via1 [lindex $c $a] $y
+        via1 [lindex $c $b] $y
+        rect m2 [expr {[lindex $c $b] - 0.1}] [expr {$y - 0.1}] [expr {[lindex $c $a] + 0.1}] [expr {$y + 0.1}]
+    }
+    foreach j {0 1 2 3} side {0.52 -0.52 0.52 -0.52} {
+        hook [expr {[lindex $c $j] + $side}] [expr {$Y_REF_UNIT - 4.55}] r.vbn [r2 4]
+    }
+    reference_ground [expr {$x0 + 2.0}]
+}
+
+proc reference_ground {x} {
+    global Y_REF_TIE_LOW Y_REF_TIE_HIGH
+    stack $x $Y_REF_TIE_LOW
+    stack $x $Y_REF_TIE_HIGH
+    wire4 $x $Y_REF_TIE_LOW $Y_REF_TIE_HIGH
+    link $x [r2 1] r.t1
+    link $x [r2 3] r.t3
+}
+
+# Dummy unit of the reference row, every terminal on VSS
+proc reference_dummy {x} {
+    global UNIT Y_REF_UNIT
+    place $UNIT $x $Y_REF_UNIT 90
+    foreach sign {1 -1} {
+        set y1 [expr {$Y_REF_UNIT + $sign * 4.9}]
+        set y2 [expr {$Y_REF_UNIT + $sign * 5.32}]
+        rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.6}] [expr {max($y1, $y2)}]
+    }
+    hook $x [expr {$Y_REF_UNIT - 5.19}] r.t3 [r2 3]
+}
+
+proc r2 {k} { global R2; return [lindex $R2 $k] }
+
+proc reference_band {x0 y0} {
+    global R2 Y_REF_UNIT Y_REF_TIE_LOW Y_REF_TIE_HIGH REF_WIDTH
+    set Y_REF_TIE_LOW [expr {$y0 + 0.3}]
+    set cascode [expr {$y0 + 0.8}]
+    set R2 {}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend R2 [expr {$cascode + 13.68 + 0.52 * $k}]
+    }
+    set Y_REF_UNIT [expr {[r2 5] + 0.5 + 5.19}]
+    set Y_REF_TIE_HIGH [expr {$Y_REF_UNIT + 5.9}]
+    set REF_WIDTH [expr {8.0 + 16 * 8.0}]
+    foreach offset {1.0 3.0} {
+        reference_dummy [expr {$x0 + $offset}]
+        reference_dummy [expr {$x0 + $REF_WIDTH - 4.0 + $offset}]
+    }
+    for {set u 0} {$u < 16} {incr u} {
+        reference_column $u [expr {$x0 + 4.0 + 8.0 * $u}] $cascode
+    }
+    reference_ground [expr {$x0 + 2.0}]
+    tie_strip $x0 [expr {$x0 + $REF_WIDTH}] $Y_REF_TIE_LOW
+    tie_strip $x0 [expr {$x0 + $REF_WIDTH}] $Y_REF_TIE_HIGH
+    return [expr {$Y_REF_TIE_HIGH + 0.25}]
+}
 # Test of one branch between dummies (CORE_ONLY=slice)
 if {$only eq "slice"} {
     dummy_slice 0
@@ -291,6 +518,10 @@ if {$only eq "slice"} {
     port_label VBN m3 [expr {$PITCH + 4.4}] [c1 1]
     port_label VCN m3 [expr {$PITCH + 4.5}] [c1 3]
     port_label VSS m3 [expr {$PITCH + 0.8}] [c1 0]
+} else {
+    branch_band
+    set top [reference_band 0 26.0]
+    draw_tracks
 }
 
 select top cell
