@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale standby wake dnl)
 CONFIG := signoff/noumac.toml
 
-.PHONY: all netlists stimuli column test signoff clean
+.PHONY: all netlists stimuli core column test signoff clean
 
-all: netlists control stimuli
+all: netlists control stimuli core
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,29 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $(<F)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# drawn core: Magic draws it, EXTBlock is added over the resistor, and the
+# LVS schematic takes the leaves without their estimated wire loads
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_LEAVES := cim_branch cim_reference cim_bias
+
+core: build/core/cim_core.gds build/core/cim_core.spice
+
+build/core/cim_core.gds: layout/cim_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f build/core/cim_core_magic.gds
+	CORE_GDS=build/core/cim_core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cim_core.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py build/core/cim_core_magic.gds $@
+
+build/core/cim_core.spice: spice/cim_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	{ echo "* Core with its leaves, without wire loads, for LVS"; \
+	  echo "* Written by make core from spice/cim_core.spice and the xschem leaves; edit those, not this file."; \
+	  echo; \
+	  cat spice/cim_core.spice; \
+	  for leaf in $(CORE_LEAVES); do echo; grep -v ' cparasitic ' build/xschem/$$leaf.spice; done; } > $@
+	@! grep -q cparasitic $@
 
 build/bench/%_stimulus.spice: scripts/write_stimulus.py benches/%.sp
 	@mkdir -p $(@D)

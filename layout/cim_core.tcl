@@ -16,7 +16,10 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
+set DRY 0
 proc rect {layer x1 y1 x2 y2} {
+    global DRY
+    if {$DRY} return
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -112,7 +115,7 @@ proc tie_strip {x1 x2 y} {
 # Devices: one generated cell for each size, placed by its centre
 proc make_device {type args} {
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::$type scratch {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    magic::gencell sg13g2::$type scratch guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 {*}$args
     set cell [instance list celldef scratch]
     select cell scratch
     delete
@@ -120,6 +123,8 @@ proc make_device {type args} {
 }
 
 proc place {cell x y {orient ""}} {
+    global DRY
+    if {$DRY} return
     if {$orient eq ""} {
         getcell $cell child 0 0 parent [um $x] [um $y]
     } else {
@@ -505,6 +510,331 @@ proc reference_band {x0 y0} {
     tie_strip $x0 [expr {$x0 + $REF_WIDTH}] $Y_REF_TIE_HIGH
     return [expr {$Y_REF_TIE_HIGH + 0.25}]
 }
+
+# Bias and steering band: an NMOS row with its terminals up into channel
+# one, a PMOS row with its terminals down into channel two. Sources on VSS
+# run down to a tie strip on Metal1, sources on VDD up to the well tie.
+# Each channel holds one track a net, packed left to right; a net in both
+# channels, or one that leaves the band, meets its other tracks on Metal4.
+set KINDS [dict create]
+proc kind {name cell dx head small left right} {
+    global KINDS
+    dict set KINDS $name [list $cell $dx $head $small $left $right]
+}
+kind n05 [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0] 0.255 0.47 1 0.405 0.95
+kind n10 [make_device sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0] 0.255 0.72 1 0.405 0.95
+kind n20 [make_device sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0] 0.255 1.22 1 0.405 0.95
+kind n11 [make_device sg13_lv_nmos w 1 l 1 nf 1 topc 1 botc 0] 0.69 0.72 0 0.84 0.84
+kind n14 [make_device sg13_lv_nmos w 1 l 4 nf 1 topc 1 botc 0] 2.19 0.72 0 2.34 2.34
+kind nu [make_device sg13_lv_nmos w 0.6 l 10 nf 1 topc 1 botc 0] 5.19 0.52 0 5.34 5.34
+kind t10 [make_device sg13_lv_nmos w 10 l 1 nf 1 topc 1 botc 0] 5.125 0 2 5.275 5.275
+kind t72 [make_device sg13_lv_nmos w 7.2 l 1 nf 1 topc 1 botc 0] 3.725 0 2 3.875 3.875
+kind p05 [make_device sg13_lv_pmos w 0.5 l 0.13 nf 1 topc 0 botc 1] 0.255 -0.47 1 0.405 0.95
+kind p10 [make_device sg13_lv_pmos w 1 l 0.13 nf 1 topc 0 botc 1] 0.255 -0.72 1 0.405 0.95
+kind p20 [make_device sg13_lv_pmos w 2 l 0.13 nf 1 topc 0 botc 1] 0.255 -1.22 1 0.405 0.95
+kind p14 [make_device sg13_lv_pmos w 1 l 4 nf 1 topc 0 botc 1] 2.19 -0.72 0 2.34 2.34
+kind p910 [make_device sg13_lv_pmos w 0.9 l 10 nf 1 topc 0 botc 1] 5.19 -0.67 0 5.34 5.34
+set RING_PMOS [make_device sg13_lv_pmos w 0.5 l 10 nf 1 topc 0 botc 1]
+box 0um 0um 0um 0um
+magic::gencell sg13g2::rppd scratch w 0.5 l 2 bar 0
+set RESISTOR [instance list celldef scratch]
+select cell scratch
+delete
+
+set STUBS [dict create]
+proc stub {channel net x y {cut 1}} {
+    global STUBS
+    dict lappend STUBS $channel [list $net $x $y $cut]
+}
+
+# One device of a row: pads and gate to the channel, supply sources on Metal1
+proc row_device {row kindname x nets} {
+    global KINDS Y_NROW Y_PROW Y_PTAP Y_NTAP
+    lassign [dict get $KINDS $kindname] cell dx head small left right
+    lassign $nets left_net gate_net right_net
+    if {$row eq "n"} {
+        set y $Y_NROW
+        set channel 1
+        set tie $Y_PTAP
+        set supply VSS
+    } else {
+        set y $Y_PROW
+        set channel 2
+        set tie $Y_NTAP
+        set supply VDD
+    }
+    if {$small == 2} {
+        # 10/1 and 7.2/1 lie on their side: strips above and below, gate at the right
+        place $cell $x $y 90
+        stub $channel $left_net [expr {$x - 2.0}] [expr {$y + 0.69}]
+        stub $channel $right_net [expr {$x - 3.0}] [expr {$y - 0.69}]
+        stub $channel $gate_net [expr {$x + $dx}] $y
+        return
+    }
+    place $cell $x [expr {$row eq "n" ? $y + 0.095 : $y - 0.095}]
+    foreach net [list $left_net $right_net] px [list [expr {$x - $dx}] [expr {$x + $dx}]] {
+        if {$net eq $supply} {
+            rect m1 [expr {$px - 0.13}] [expr {min($y, $tie)}] [expr {$px + 0.13}] [expr {max($y, $tie)}]
+        } else {
+            stub $channel $net $px $y
+        }
+    }
+    set gy [expr {$y + $head}]
+    if {$small} {
+        # Short gate: its contact is carried sideways clear of the pads
+        rect m1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.83}] [expr {$gy + 0.08}]
+        stub $channel $gate_net [expr {$x + 0.7}] $gy
+    } else {
+        stub $channel $gate_net $x $gy
+    }
+}
+
+proc row {row x0 devices} {
+    global KINDS
+    set x $x0
+    foreach {kindname nets} $devices {
+        lassign [dict get $KINDS $kindname] cell dx head small left right
+        set x [expr {$x + $left}]
+        row_device $row $kindname $x $nets
+        set x [expr {$x + $right + 0.4}]
+    }
+    return $x
+}
+
+# Poly resistor RG: R1 up, R2 carried sideways then up, guard ring to the tie strip
+proc resistor {x r1 r2} {
+    global RESISTOR Y_NROW Y_PTAP
+    place $RESISTOR $x $Y_NROW
+    stub 1 $r1 $x [expr {$Y_NROW + 1.24}] 0
+    rect m2 [expr {$x - 0.1}] [expr {$Y_NROW - 1.34}] [expr {$x + 0.7}] [expr {$Y_NROW - 1.14}]
+    stub 1 $r2 [expr {$x + 0.6}] [expr {$Y_NROW - 1.24}] 0
+    rect m1 [expr {$x - 0.2}] $Y_PTAP [expr {$x + 0.2}] [expr {$Y_NROW - 1.91}]
+}
+
+# Reset-level clamp MLV in its own well, tied to reset_level like its drain;
+# gate and source on VSS
+proc ring_pmos {x} {
+    global RING_PMOS Y_PROW Y_NTAP
+    place $RING_PMOS $x [expr {$Y_PROW - 0.095}]
+    rect nwell [expr {$x - 5.75}] [expr {$Y_PROW - 0.6}] [expr {$x + 5.75}] [expr {$Y_NTAP + 0.55}]
+    ntap_strip [expr {$x - 5.0}] [expr {$x + 5.0}] $Y_NTAP
+    stub 2 reset_level [expr {$x - 5.19}] $Y_PROW
+    stub 2 reset_level [expr {$x - 4.0}] $Y_NTAP
+    stub 2 VSS [expr {$x + 5.19}] $Y_PROW
+    stub 2 VSS $x [expr {$Y_PROW - 0.52}]
+}
+
+set N_ROW {
+    nu {copy_drain VBN VSS}
+    t10 {mirror_gate VBN copy_drain}
+    n11 {VCN VCN chain1} n11 {chain1 VCN chain2} n11 {chain2 VCN chain3}
+    n11 {chain3 VCN chain4} n11 {chain4 VCN chain5} n11 {chain5 VCN VSS}
+    n14 {VDD reset_level VRST}
+    n05 {reset_level ENB VSS}
+    t72 {kick VCN kick}
+    t10 {VINT gate_int sum} t10 {VINT gate_int sum} t10 {VINT gate_park VINT}
+    t10 {park gate_park sum} t10 {park gate_park sum}
+    n20 {VCN sel_int gate_int} n10 {gate_int low_int VSS}
+    n20 {VCN sel_park gate_park} n10 {gate_park low_park VSS}
+    n05 {disch_b DISCH VSS} n05 {int_n disch_b VSS} n05 {int_n sel_park VSS}
+    n05 {int_m int_n VSS} n05 {sel_int int_m VSS}
+    n05 {park_n DISCH VSS} n05 {park_n sel_int VSS}
+    n05 {park_m park_n VSS} n05 {sel_park park_m VSS}
+    n05 {low_int int_n VSS} n05 {low_int sel_int VSS}
+    n05 {low_park park_n VSS} n05 {low_park sel_park VSS}
+    n05 {kick int_m VSS}
+}
+set P_ROW {
+    p14 {mirror_gate mirror_gate VDD} p05 {mirror_gate EN VDD}
+    p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD}
+    p14 {reset_level mirror_gate VDD} p14 {reset_level mirror_gate VDD}
+    p14 {reset_level mirror_gate VDD} p14 {reset_level mirror_gate VDD}
+    p910 {park park VDD}
+    p10 {disch_b DISCH VDD}
+    p20 {xni_x disch_b VDD} p20 {int_n sel_park xni_x}
+    p10 {int_m int_n VDD} p10 {sel_int int_m VDD}
+    p20 {xnp_x DISCH VDD} p20 {park_n sel_int xnp_x}
+    p10 {park_m park_n VDD} p10 {sel_park park_m VDD}
+    p20 {xli_x int_n VDD} p20 {low_int sel_int xli_x}
+    p20 {xlp_x park_n VDD} p20 {low_park sel_park xlp_x}
+    p10 {kick int_m VDD}
+}
+
+# Metal4 links that leave the band, each at its own place in the centre
+set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VDD 72.4 IBIAS 73.0 VRST 73.6 EN 74.2 ENB 74.8 sum 75.4]
+
+proc spans {channel} {
+    global STUBS
+    set result [dict create]
+    foreach item [dict get $STUBS $channel] {
+        lassign $item net x
+        if {[dict exists $result $net]} {
+            lassign [dict get $result $net] a b
+            dict set result $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set result $net [list $x $x]
+        }
+    }
+    return $result
+}
+
+# Left-edge packing: a net takes the lowest track that is free over its span
+proc pack {spans} {
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0] [lindex $span 1]}]]
+    set ends {}
+    set tracks [dict create]
+    foreach item $order {
+        lassign $item net left right
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 1.01 > $left} {
+            incr k
+        }
+        if {$k == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $k $right
+        }
+        dict set tracks $net $k
+    }
+    return [list [llength $ends] $tracks]
+}
+
+proc misc_band {y0} {
+    global N_ROW P_ROW STUBS LINKS DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
+    set Y_PTAP [expr {$y0 + 0.5}]
+    set Y_NROW [expr {$Y_PTAP + 2.75}]
+
+    # Dry pass: the rows give the stubs' places, which set the channels
+    set DRY 1
+    set STUBS [dict create 1 {} 2 {}]
+    set Y_PROW 0
+    set Y_NTAP 0
+    set nend [row n 2.5 $N_ROW]
+    set pstart 1.0
+    set pend [row p $pstart $P_ROW]
+    ring_pmos [expr {$pend + 7.0}]
+    resistor 1.0 IBIAS VBN
+    set DRY 0
+
+    # Links: fixed ones for nets that leave, one near its span for a net in both channels
+    set s1 [spans 1]
+    set s2 [spans 2]
+    set links [dict create]
+    set used [dict values $LINKS]
+    dict for {net x} $LINKS {
+        if {[dict exists $s1 $net] || [dict exists $s2 $net]} {
+            dict set links $net $x
+        }
+    }
+    dict for {net span} $s1 {
+        if {![dict exists $s2 $net] || [dict exists $links $net]} continue
+        set x [expr {max([lindex $span 0], [lindex [dict get $s2 $net] 0])}]
+        set x [expr {round($x * 2.0) / 2.0 + 0.25}]
+        while {[llength [lmap u $used {expr {abs($u - $x) < 0.55 ? 1 : [continue]}}]]} {
+            set x [expr {$x + 0.5}]
+        }
+        lappend used $x
+        dict set links $net $x
+    }
+    foreach channel {1 2} {
+        set spans_here [expr {$channel == 1 ? $s1 : $s2}]
+        dict for {net x} $links {
+            if {[dict exists $spans_here $net]} {
+                lassign [dict get $spans_here $net] a b
+                dict set spans_here $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            }
+        }
+        set packed($channel) [pack $spans_here]
+    }
+    set first1 [expr {$Y_NROW + 1.8}]
+    set count1 [lindex $packed(1) 0]
+    set first2 [expr {$first1 + 0.52 * $count1}]
+    set count2 [lindex $packed(2) 0]
+    set top2 [expr {$first2 + 0.52 * ($count2 - 1)}]
+    set Y_PROW [expr {$top2 + 1.75}]
+    set Y_NTAP [expr {$Y_PROW + 1.6}]
+
+    # Rows for real
+    set STUBS [dict create 1 {} 2 {}]
+    row n 2.5 $N_ROW
+    row p $pstart $P_ROW
+    ring_pmos [expr {$pend + 7.0}]
+    resistor 1.0 IBIAS VBN
+    tie_strip 0 $nend $Y_PTAP
+    rect nwell [expr {$pstart - 0.6}] [expr {$Y_PROW - 1.45}] [expr {$pend + 0.2}] [expr {$Y_NTAP + 0.55}]
+    ntap_strip [expr {$pstart - 0.3}] [expr {$pend - 0.1}] $Y_NTAP
+
+    # Stubs onto their tracks
+    set MISC_TRACKS [dict create]
+    foreach channel {1 2} first [list $first1 $first2] {
+        set tracks [lindex $packed($channel) 1]
+        foreach item [dict get $STUBS $channel] {
+            lassign $item net x y cut
+            set yt [expr {$first + 0.52 * [dict get $tracks $net]}]
+            if {$cut} {
+                via1 $x $y
+            }
+            wire2 $x $y $yt
+            via2 $x $yt
+            track_point m$channel.$net $yt $x
+        }
+        dict for {net k} $tracks {
+            dict lappend MISC_TRACKS $net [list m$channel.$net [expr {$first + 0.52 * $k}]]
+        }
+    }
+
+    # Links inside the band
+    dict for {net x} $links {
+        if {[dict exists $LINKS $net]} continue
+        set ys {}
+        foreach item [dict get $MISC_TRACKS $net] {
+            lassign $item name y
+            link $x $y $name
+            lappend ys $y
+        }
+        wire4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+    port_label DISCH m3 [expr {[lindex [dict get $s1 DISCH] 0] + 0.4}] [lindex [dict get $MISC_TRACKS DISCH] 0 1]
+    port_label VINT m3 [expr {[lindex [dict get $s1 VINT] 0] + 0.4}] [lindex [dict get $MISC_TRACKS VINT] 0 1]
+    port_label VDD m1 [expr {$pstart + 0.5}] $Y_NTAP
+    return [expr {$Y_NTAP + 0.55}]
+}
+
+# Well tie strip: n+ diffusion, contacts and Metal1
+proc ntap_strip {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect nsc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.08}] [expr {$x2 - 0.02}] [expr {$y + 0.08}]
+}
+
+# Metal4 links that cross the bands: every track of the net, and the tie strips
+proc global_links {bands} {
+    global LINKS MISC_TRACKS Y_PTAP Y_NTAP
+    dict for {net x} $LINKS {
+        set ys {}
+        foreach item [dict get $bands $net] {
+            lassign $item name y
+            link $x $y $name
+            lappend ys $y
+        }
+        if {[dict exists $MISC_TRACKS $net]} {
+            foreach item [dict get $MISC_TRACKS $net] {
+                lassign $item name y
+                link $x $y $name
+                lappend ys $y
+            }
+        }
+        if {$net eq "VSS"} {
+            stack $x $Y_PTAP
+            lappend ys $Y_PTAP
+        }
+        if {$net eq "VDD"} {
+            stack $x $Y_NTAP
+            lappend ys $Y_NTAP
+        }
+        wire4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+}
 # Test of one branch between dummies (CORE_ONLY=slice)
 if {$only eq "slice"} {
     dummy_slice 0
@@ -520,7 +850,18 @@ if {$only eq "slice"} {
     port_label VSS m3 [expr {$PITCH + 0.8}] [c1 0]
 } else {
     branch_band
-    set top [reference_band 0 26.0]
+    set top [misc_band 25.0]
+    set top [reference_band 0 [expr {$top + 0.5}]]
+    global_links [dict create \
+        VBN [list [list b.t1 [c1 1]] [list r.vbn [r2 4]]] \
+        VCN [list [list b.t3 [c1 3]] [list r.vcn [r2 0]]] \
+        VSS [list [list b.t0 [c1 0]] [list r.t1 [r2 1]]] \
+        VDD {} \
+        IBIAS [list [list b.ibias [c2 3]]] \
+        VRST [list [list b.vrst [c1 5]]] \
+        EN [list [list b.en $Y_X]] \
+        ENB [list [list b.enb $Y_Q]] \
+        sum [list [list r.sum [r2 2]]]]
     draw_tracks
 }
 
