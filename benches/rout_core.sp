@@ -57,7 +57,7 @@ set supply = "$&supply_v"
 alter VBL ac=1
 echo "vbl_v,rout_ohm" > rout.csv
 echo "vbl_v,rout_bitline_ohm,rout_rows_off_ohm" > rout_bitline.csv
-let bitline_max_s = 0
+set g_max = 0
 foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   alter VBL dc=$point
   alter VX0 dc=$supply
@@ -65,6 +65,9 @@ foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   ac lin 1 1 1
   let g = real(-i(vbl))
   set g_on = "$&g"
+  if $g_on > $g_max
+    set g_max = "$g_on"
+  end
   destroy $curplot
   alter VX0 dc=0
   alter VXB0 dc=$supply
@@ -77,5 +80,7 @@ foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   echo "$point,$&bitline,$&rows_off" >> rout_bitline.csv
   destroy $curplot
 end
+let bitline_min_gohm = 1e-9 / $g_max
+echo "rout_bitline_min_gohm = $&bitline_min_gohm"
 .endc
 .end

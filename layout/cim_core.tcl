@@ -385,9 +385,9 @@ proc branch_band {} {
     tie_strip 0 $BAND_WIDTH $Y_TIE_LOW
     tie_strip 0 $BAND_WIDTH $Y_TIE_HIGH
     port_label BL m3 [expr {[slice_x 0] + 5.5}] [c2 1]
-    port_label VBN m3 [expr {$CENTRE + 0.4}] [c1 1]
-    port_label VCN m3 [expr {$CENTRE + 0.4}] [c1 3]
-    port_label VSS m3 [expr {$CENTRE + 0.4}] [c1 0]
+    port_label VBN m3 [expr {$CENTRE + 11.6}] [c1 1]
+    port_label VCN m3 [expr {$CENTRE + 20.0}] [c1 3]
+    port_label VSS m3 [expr {$CENTRE + 20.0}] [c1 0]
     port_label VRST m3 [expr {$CENTRE + 2.4}] [c1 5]
     port_label IBIAS m3 [expr {$CENTRE + 35.45}] [c2 3]
     port_label EN m3 [expr {$CENTRE + 13.8}] $Y_X
