@@ -453,7 +453,9 @@ proc reference_column {index x0 y0} {
     set bottom [expr {$Y_REF_UNIT - 5.19}]
     hook [lindex $c 3] $bottom $c4 [r2 5]
     hook [lindex $c 0] $bottom r.t3 [r2 3]
-    foreach {a b y} [list 3 2 $top 2 1 $bottom 1 0 $top] {
+    riser [lindex $c 2] $bottom $index
+    riser [lindex $c 1] $bottom [expr {15 - $index}]
+    foreach {a b y} [list 3 2 $top 1 0 $top] {
         via1 [lindex $c $a] $y
         via1 [lindex $c $b] $y
         rect m2 [expr {[lindex $c $b] - 0.1}] [expr {$y - 0.1}] [expr {[lindex $c $a] + 0.1}] [expr {$y + 0.1}]
@@ -462,6 +464,29 @@ proc reference_column {index x0 y0} {
         hook [expr {[lindex $c $j] + $side}] [expr {$Y_REF_UNIT - 4.55}] r.vbn [r2 4]
     }
     reference_ground [expr {$x0 + 2.0}]
+}
+
+# The units at positions 3 and 2 of column u belong to unit u, those at 1
+# and 0 to unit 15 - u, so every unit has the array's centroid. The middle
+# node s2 of unit u crosses the array on Metal5 over the units.
+proc s2_track {unit} {
+    global Y_REF_UNIT
+    return [expr {$Y_REF_UNIT - 4.0 + 0.5 * $unit}]
+}
+
+proc riser {x y unit} {
+    global S2_ENDS
+    via1 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect v2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    via3 $x $y
+    set yt [s2_track $unit]
+    wire4 $x $y $yt
+    rect m4 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    rect m5 [expr {$x - 0.15}] [expr {$yt - 0.1}] [expr {$x + 0.15}] [expr {$yt + 0.1}]
+    rect v4 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+    dict lappend S2_ENDS $unit $x
 }
 
 proc reference_ground {x} {
@@ -502,8 +527,15 @@ proc reference_band {x0 y0} {
         reference_dummy [expr {$x0 + $offset}]
         reference_dummy [expr {$x0 + $REF_WIDTH - 4.0 + $offset}]
     }
+    global S2_ENDS
+    set S2_ENDS [dict create]
     for {set u 0} {$u < 16} {incr u} {
         reference_column $u [expr {$x0 + 4.0 + 8.0 * $u}] $cascode
+    }
+    dict for {unit xs} $S2_ENDS {
+        set y [s2_track $unit]
+        rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
     }
     reference_ground [expr {$x0 + 2.0}]
     tie_strip $x0 [expr {$x0 + $REF_WIDTH}] $Y_REF_TIE_LOW
