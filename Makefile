@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale standby wake dnl)
 CONFIG := signoff/noumac.toml
 
-.PHONY: all netlists stimuli core column test signoff clean
+.PHONY: all netlists stimuli core picture column test signoff clean
 
 all: netlists control stimuli core
 
@@ -37,6 +37,10 @@ build/core/cim_core.gds: layout/cim_core.tcl layout/extblock.py
 	rm -f build/core/cim_core_magic.gds
 	CORE_GDS=build/core/cim_core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/cim_core.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py build/core/cim_core_magic.gds $@
+
+# committed picture of the core, redrawn by hand after a layout change
+picture: build/core/cim_core.gds
+	$(KLAYOUT_PYTHON) scripts/plot_core.py build/core/cim_core.gds doc/cim_core.png
 
 build/core/cim_core.spice: spice/cim_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)

@@ -99,10 +99,21 @@ proc link {x ytrack track} {
     track_point $track $ytrack $x
 }
 
+# Port labels go on last, once every track is drawn under them
+set LABELS {}
 proc port_label {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
+    global LABELS
+    lappend LABELS [list $name $layer $x $y]
+}
+
+proc draw_labels {} {
+    global LABELS
+    foreach item $LABELS {
+        lassign $item name layer x y
+        box [um $x] [um $y] [um $x] [um $y]
+        label $name c $layer
+        port make
+    }
 }
 
 # Substrate tie strip: p+ diffusion, contacts and Metal1
@@ -388,7 +399,7 @@ proc branch_band {} {
     port_label VBN m3 [expr {$CENTRE + 11.6}] [c1 1]
     port_label VCN m3 [expr {$CENTRE + 20.0}] [c1 3]
     port_label VSS m3 [expr {$CENTRE + 20.0}] [c1 0]
-    port_label VRST m3 [expr {$CENTRE + 2.4}] [c1 5]
+    port_label VRST m3 [expr {$CENTRE + 3.2}] [c1 5]
     port_label IBIAS m3 [expr {$CENTRE + 35.45}] [c2 3]
     port_label EN m3 [expr {$CENTRE + 13.8}] $Y_X
     port_label ENB m3 [expr {$CENTRE + 5.5}] $Y_Q
@@ -633,14 +644,13 @@ proc row {row x0 devices} {
     return $x
 }
 
-# Poly resistor RG: R1 up, R2 carried sideways then up, guard ring to the tie strip
+# Poly resistor RG on its side: R1 and R2 up, guard ring down to the tie strip
 proc resistor {x r1 r2} {
     global RESISTOR Y_NROW Y_PTAP
-    place $RESISTOR $x $Y_NROW
-    stub 1 $r1 $x [expr {$Y_NROW + 1.24}] 0
-    rect m2 [expr {$x - 0.1}] [expr {$Y_NROW - 1.34}] [expr {$x + 0.7}] [expr {$Y_NROW - 1.14}]
-    stub 1 $r2 [expr {$x + 0.6}] [expr {$Y_NROW - 1.24}] 0
-    rect m1 [expr {$x - 0.2}] $Y_PTAP [expr {$x + 0.2}] [expr {$Y_NROW - 1.91}]
+    place $RESISTOR $x $Y_NROW 90
+    stub 1 $r1 [expr {$x + 1.24}] $Y_NROW 0
+    stub 1 $r2 [expr {$x - 1.24}] $Y_NROW 0
+    rect m1 [expr {$x - 0.2}] $Y_PTAP [expr {$x + 0.2}] [expr {$Y_NROW - 0.8}]
 }
 
 # Reset-level clamp MLV in its own well, tied to reset_level like its drain;
@@ -663,7 +673,6 @@ set N_ROW {
     n11 {chain3 VCN chain4} n11 {chain4 VCN chain5} n11 {chain5 VCN VSS}
     n14 {VDD reset_level VRST}
     n05 {reset_level ENB VSS}
-    t72 {kick VCN kick}
     t10 {VINT gate_int sum} t10 {VINT gate_int sum} t10 {VINT gate_park VINT}
     t10 {park gate_park sum} t10 {park gate_park sum}
     n20 {VCN sel_int gate_int} n10 {gate_int low_int VSS}
@@ -675,13 +684,15 @@ set N_ROW {
     n05 {low_int int_n VSS} n05 {low_int sel_int VSS}
     n05 {low_park park_n VSS} n05 {low_park sel_park VSS}
     n05 {kick int_m VSS}
+    t72 {kick VCN kick}
 }
-set P_ROW {
+set P_MIRROR {
     p14 {mirror_gate mirror_gate VDD} p05 {mirror_gate EN VDD}
     p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD} p14 {VCN mirror_gate VDD}
     p14 {reset_level mirror_gate VDD} p14 {reset_level mirror_gate VDD}
     p14 {reset_level mirror_gate VDD} p14 {reset_level mirror_gate VDD}
-    p910 {park park VDD}
+}
+set P_LOGIC {
     p10 {disch_b DISCH VDD}
     p20 {xni_x disch_b VDD} p20 {int_n sel_park xni_x}
     p10 {int_m int_n VDD} p10 {sel_int int_m VDD}
@@ -690,6 +701,16 @@ set P_ROW {
     p20 {xli_x int_n VDD} p20 {low_int sel_int xli_x}
     p20 {xlp_x park_n VDD} p20 {low_park sel_park xlp_x}
     p10 {kick int_m VDD}
+}
+
+# PMOS groups under the NMOS devices that share their nets
+proc p_row {} {
+    global P_MIRROR P_LOGIC
+    row p 1.0 $P_MIRROR
+    row p 84.0 {p910 {park park VDD}}
+    set end [row p 108.0 $P_LOGIC]
+    ring_pmos [expr {$end + 7.0}]
+    return $end
 }
 
 # Metal4 links that leave the band, each at its own place in the centre
@@ -734,18 +755,17 @@ proc pack {spans} {
 proc misc_band {y0} {
     global N_ROW P_ROW STUBS LINKS DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
     set Y_PTAP [expr {$y0 + 0.5}]
-    set Y_NROW [expr {$Y_PTAP + 2.75}]
+    set Y_NROW [expr {$Y_PTAP + 1.8}]
 
     # Dry pass: the rows give the stubs' places, which set the channels
     set DRY 1
     set STUBS [dict create 1 {} 2 {}]
     set Y_PROW 0
     set Y_NTAP 0
-    set nend [row n 2.5 $N_ROW]
+    set nend [row n 5.0 $N_ROW]
     set pstart 1.0
-    set pend [row p $pstart $P_ROW]
-    ring_pmos [expr {$pend + 7.0}]
-    resistor 1.0 IBIAS VBN
+    set pend [p_row]
+    resistor 2.4 IBIAS VBN
     set DRY 0
 
     # Links: fixed ones for nets that leave, one near its span for a net in both channels
@@ -788,10 +808,9 @@ proc misc_band {y0} {
 
     # Rows for real
     set STUBS [dict create 1 {} 2 {}]
-    row n 2.5 $N_ROW
-    row p $pstart $P_ROW
-    ring_pmos [expr {$pend + 7.0}]
-    resistor 1.0 IBIAS VBN
+    row n 5.0 $N_ROW
+    p_row
+    resistor 2.4 IBIAS VBN
     tie_strip 0 $nend $Y_PTAP
     rect nwell [expr {$pstart - 0.6}] [expr {$Y_PROW - 1.45}] [expr {$pend + 0.2}] [expr {$Y_NTAP + 0.55}]
     ntap_strip [expr {$pstart - 0.3}] [expr {$pend - 0.1}] $Y_NTAP
@@ -828,7 +847,7 @@ proc misc_band {y0} {
     }
     port_label DISCH m3 [expr {[lindex [dict get $s1 DISCH] 0] + 0.4}] [lindex [dict get $MISC_TRACKS DISCH] 0 1]
     port_label VINT m3 [expr {[lindex [dict get $s1 VINT] 0] + 0.4}] [lindex [dict get $MISC_TRACKS VINT] 0 1]
-    port_label VDD m1 [expr {$pstart + 0.5}] $Y_NTAP
+    port_label VDD m1 [expr {$pstart + 2.34 + 2.19}] [expr {$Y_PROW + 1.0}]
     return [expr {$Y_NTAP + 0.55}]
 }
 
@@ -897,6 +916,7 @@ if {$only eq "slice"} {
     draw_tracks
 }
 
+draw_labels
 select top cell
 if {[info exists env(CORE_DRC)]} {
     drc check

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1600
+WIDTH = 1200
 
 
 def main(argv):
