@@ -12,12 +12,12 @@ IB 0 ibias 400n
 RB ibias 0 100Meg
 
 * row 0 on by its input and weight bit, rows 1 to 15 off by both
-VX0 xdrive 0 {vsup}
-RX0 xdrive xon 5k
-VXB0 xbdrive 0 0
-RXB0 xbdrive xbon 5k
-RQ0 vdd qon 5k
-RQB0 qbon 0 5k
+VON ondrive 0 {vsup}
+VONB onbdrive 0 0
+RX0 ondrive xon 5k
+RXB0 onbdrive xbon 5k
+RQ0 ondrive qon 5k
+RQB0 onbdrive qbon 5k
 RXOFF xoff 0 5k
 RXBOFF vdd xboff 5k
 
@@ -51,8 +51,8 @@ echo "i_bl_na = $&i_bl_na"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
 
-* At each point the bitline with row 0 on, then with row 0 switched off by
-* its input. The 15 rows that stay off take 15/16 of the second conductance,
+* At each point the bitline with row 0 on, then with row 0 switched off like
+* the others. The 15 rows that stay off take 15/16 of the second conductance,
 * which is taken out to leave the unit branch's own.
 alter VBL ac=1
 echo "vbl_v,rout_ohm" > rout.csv
@@ -60,8 +60,8 @@ echo "vbl_v,rout_bitline_ohm,rout_rows_off_ohm" > rout_bitline.csv
 set g_max = 0
 foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   alter VBL dc=$point
-  alter VX0 dc=$supply
-  alter VXB0 dc=0
+  alter VON dc=$supply
+  alter VONB dc=0
   ac lin 1 1 1
   let g = real(-i(vbl))
   set g_on = "$&g"
@@ -69,8 +69,8 @@ foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
     set g_max = "$g_on"
   end
   destroy $curplot
-  alter VX0 dc=0
-  alter VXB0 dc=$supply
+  alter VON dc=0
+  alter VONB dc=$supply
   ac lin 1 1 1
   let g_off = real(-i(vbl))
   let unit = 1 / ($g_on - g_off * 15 / 16)

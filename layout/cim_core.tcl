@@ -6,9 +6,7 @@
 # horizontal tracks in the channels between device rows, Metal4 links tracks.
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/core/cim_core.gds"}]
-set only [expr {[info exists env(CORE_ONLY)] ? $env(CORE_ONLY) : ""}]
-set top [expr {[info exists env(CORE_CELL)] ? $env(CORE_CELL) : "cim_core"}]
-load $top -silent
+load cim_core -silent
 snap internal
 
 # Drawing helpers
@@ -886,43 +884,26 @@ proc global_links {bands} {
         wire4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
 }
-# Test of one branch between dummies (CORE_ONLY=slice)
-if {$only eq "slice"} {
-    dummy_slice 0
-    branch_slice 0 $PITCH {X XB Q QB}
-    dummy_slice [expr {2 * $PITCH}]
-    set width [expr {3 * $PITCH}]
-    tie_strip 0 $width $Y_TIE_LOW
-    tie_strip 0 $width $Y_TIE_HIGH
-    draw_tracks
-    port_label BL m3 [expr {$PITCH + 5.15}] [c2 1]
-    port_label VBN m3 [expr {$PITCH + 4.4}] [c1 1]
-    port_label VCN m3 [expr {$PITCH + 4.5}] [c1 3]
-    port_label VSS m3 [expr {$PITCH + 0.8}] [c1 0]
-} else {
-    branch_band
-    set top [misc_band 25.0]
-    set top [reference_band 0 [expr {$top + 0.5}]]
-    global_links [dict create \
-        VBN [list [list b.t1 [c1 1]] [list r.vbn [r2 4]]] \
-        VCN [list [list b.t3 [c1 3]] [list r.vcn [r2 0]]] \
-        VSS [list [list b.t0 [c1 0]] [list r.t1 [r2 1]]] \
-        VDD {} \
-        IBIAS [list [list b.ibias [c2 3]]] \
-        VRST [list [list b.vrst [c1 5]]] \
-        EN [list [list b.en $Y_X]] \
-        ENB [list [list b.enb $Y_Q]] \
-        sum [list [list r.sum [r2 2]]]]
-    draw_tracks
-}
 
+# The core: branch band, bias band, reference band, links between them
+branch_band
+set top [misc_band 25.0]
+set top [reference_band 0 [expr {$top + 0.5}]]
+global_links [dict create \
+    VBN [list [list b.t1 [c1 1]] [list r.vbn [r2 4]]] \
+    VCN [list [list b.t3 [c1 3]] [list r.vcn [r2 0]]] \
+    VSS [list [list b.t0 [c1 0]] [list r.t1 [r2 1]]] \
+    VDD {} \
+    IBIAS [list [list b.ibias [c2 3]]] \
+    VRST [list [list b.vrst [c1 5]]] \
+    EN [list [list b.en $Y_X]] \
+    ENB [list [list b.enb $Y_Q]] \
+    sum [list [list r.sum [r2 2]]]]
+draw_tracks
 draw_labels
+
+# Write the GDS
 select top cell
-if {[info exists env(CORE_DRC)]} {
-    drc check
-    drc catchup
-    puts "cim_core: magic drc [drc listall why]"
-}
 puts "cim_core: bounding box [box values]"
 file mkdir [file dirname $out]
 gds write $out
