@@ -1,9 +1,9 @@
 # cim_core layout
 
 # Run by magic in batch from the project root (make core). Devices come from
-# the kit's Magic generators, wires are drawn here. Coordinates are in um.
-# Layers: devices own Metal1, Metal2 runs vertical stubs, Metal3 runs
-# horizontal tracks in the channels between device rows, Metal4 links tracks.
+# the kit's Magic generators and keep their own Metal1. Metal2 runs vertical
+# stubs, Metal3 horizontal tracks in the channels between device rows, and
+# Metal4 links tracks. Coordinates are in um.
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/core/cim_core.gds"}]
 load cim_core -silent
@@ -141,8 +141,8 @@ proc place {cell x y {orient ""}} {
     }
 }
 
-# Unit 0.6/10 is turned upright (gate length along y); pads at top and
-# bottom, gate contact strips on both sides.
+# Unit 0.6/10 is turned upright, with its gate length along y, its pads at
+# the top and bottom and its gate contact strips on both sides
 set UNIT [make_device sg13_lv_nmos w 0.6 l 10 nf 1]
 set CASCODE_TOP [make_device sg13_lv_nmos w 10 l 1 nf 2]
 set CASCODE_BOTTOM [make_device sg13_lv_nmos w 2 l 1 nf 2]
@@ -165,8 +165,8 @@ set Y_TIE_HIGH 24.5
 proc c1 {k} { global C1; return [lindex $C1 $k] }
 proc c2 {k} { global C2; return [lindex $C2 $k] }
 
-# Composite cascode: two fingers of 10/1 over two fingers of 2/1 sharing
-# the gate strip between them; outer strips are the middle node.
+# Composite cascode: two fingers of 10/1 over two fingers of 2/1 that share
+# the gate strip between them, with the middle node on the outer strips
 proc cascode_stack {x} {
     global CASCODE_TOP CASCODE_BOTTOM Y_TOP Y_BOTTOM
     place $CASCODE_BOTTOM $x $Y_BOTTOM
@@ -651,8 +651,8 @@ proc resistor {x r1 r2} {
     rect m1 [expr {$x - 0.2}] $Y_PTAP [expr {$x + 0.2}] [expr {$Y_NROW - 0.8}]
 }
 
-# Reset-level clamp MLV in its own well, tied to reset_level like its drain;
-# gate and source on VSS
+# Reset-level clamp MLV in its own well, tied to reset_level like its drain,
+# with gate and source on VSS
 proc ring_pmos {x} {
     global RING_PMOS Y_PROW Y_NTAP
     place $RING_PMOS $x [expr {$Y_PROW - 0.095}]
