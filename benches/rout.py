@@ -5,6 +5,7 @@ import os
 import sys
 
 HEADER = ["vbl_v", "rout_ohm"]
+BITLINE_HEADER = ["vbl_v", "g_row_on_s", "g_rows_off_s"]
 
 
 def read_points(path):
@@ -42,6 +43,40 @@ def read_points(path):
     return points
 
 
+def unit_points(path, rows):
+    """Rout of one unit branch from the bitline conductance with that row on and with every row
+    off: the rows that stay off take (rows - 1) / rows of the second, which is taken out."""
+    with open(path) as handle:
+        lines = [(number, line.strip()) for number, line in enumerate(handle, start=1) if line.strip()]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    if [field.strip() for field in lines[0][1].split(",")] != BITLINE_HEADER:
+        raise ValueError(f"{path} does not start with the header {','.join(BITLINE_HEADER)}")
+    units, bitline = [], []
+    for number, line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise ValueError(f"{path} line {number}: expected three fields, got {line!r}")
+        try:
+            voltage, g_on, g_off = (float(field) for field in fields)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in (voltage, g_on, g_off)):
+            raise ValueError(f"{path} line {number}: not finite in {line!r}")
+        if g_off < 0 or g_on <= 0:
+            raise ValueError(f"{path} line {number}: a conductance is negative in {line!r}")
+        g_unit = g_on - g_off * (rows - 1) / rows
+        if g_unit <= 0:
+            raise ValueError(f"{path} line {number}: the row adds no conductance in {line!r}")
+        units.append((voltage, 1 / g_unit))
+        bitline.append((voltage, 1 / g_on))
+    if len(units) < 2:
+        raise ValueError(f"{path} holds {len(units)} points, at least 2 are needed")
+    if len({voltage for voltage, _ in units}) != len(units):
+        raise ValueError(f"{path} repeats a bitline voltage")
+    return units, bitline
+
+
 def least(points):
     # Break a tie by the lower bitline voltage so that the sweep order does not matter.
     voltage, resistance = min(points, key=lambda point: (point[1], point[0]))
@@ -50,8 +85,15 @@ def least(points):
 
 def main(argv):
     # Take the file from the command line, else from the run folder
-    if len(argv) > 1:
-        path = argv[1]
+    args = argv[1:]
+    rows = None
+    if args[:1] == ["--rows"]:
+        if len(args) < 2 or not args[1].isdigit() or int(args[1]) < 2:
+            print("rout: --rows takes a whole number of at least 2", file=sys.stderr)
+            return 2
+        rows, args = int(args[1]), args[2:]
+    if args:
+        path = args[0]
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
@@ -62,7 +104,10 @@ def main(argv):
     # Read the sweep
     print(f"rout: reading {path}")
     try:
-        points = read_points(path)
+        if rows is None:
+            points, bitline = read_points(path), None
+        else:
+            points, bitline = unit_points(path, rows)
     except (OSError, ValueError) as error:
         print(f"rout: {error}", file=sys.stderr)
         return 1
@@ -73,6 +118,8 @@ def main(argv):
     resistance, voltage = least(points)
     print(f"rout_min_gohm = {resistance / 1e9:.6g}")
     print(f"rout_min_at_v = {voltage:.6g}")
+    if bitline:
+        print(f"rout_bitline_min_gohm = {least(bitline)[0] / 1e9:.6g}")
     return 0
 
 

@@ -51,36 +51,23 @@ echo "i_bl_na = $&i_bl_na"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
 
-* At each point the bitline with row 0 on, then with row 0 switched off like
-* the others. The 15 rows that stay off take 15/16 of the second conductance,
-* which is taken out to leave the unit branch's own.
+* bitline conductance at each point with row 0 on, then with row 0 off like the others
 alter VBL ac=1
-echo "vbl_v,rout_ohm" > rout.csv
-echo "vbl_v,rout_bitline_ohm,rout_rows_off_ohm" > rout_bitline.csv
-set g_max = 0
+echo "vbl_v,g_row_on_s,g_rows_off_s" > rout_core.csv
 foreach point 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   alter VBL dc=$point
   alter VON dc=$supply
   alter VONB dc=0
   ac lin 1 1 1
-  let g = real(-i(vbl))
-  set g_on = "$&g"
-  if $g_on > $g_max
-    set g_max = "$g_on"
-  end
+  let g_on = real(-i(vbl))
+  set g_on_text = "$&g_on"
   destroy $curplot
   alter VON dc=0
   alter VONB dc=$supply
   ac lin 1 1 1
   let g_off = real(-i(vbl))
-  let unit = 1 / ($g_on - g_off * 15 / 16)
-  let bitline = 1 / $g_on
-  let rows_off = 1 / g_off
-  echo "$point,$&unit" >> rout.csv
-  echo "$point,$&bitline,$&rows_off" >> rout_bitline.csv
+  echo "$point,$g_on_text,$&g_off" >> rout_core.csv
   destroy $curplot
 end
-let bitline_min_gohm = 1e-9 / $g_max
-echo "rout_bitline_min_gohm = $&bitline_min_gohm"
 .endc
 .end

@@ -89,3 +89,32 @@ def test_no_file_and_no_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = run(env=environment)
     assert result.returncode != 0
+
+
+# one row's share of the bitline
+
+def test_unit_share_takes_out_the_rows_left_off():
+    result = run("--rows", "16", case("rout_bitline.csv"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["rout_min_gohm"] == pytest.approx(1.0, rel=1e-4)
+    assert values["rout_min_at_v"] == pytest.approx(0.35)
+    assert values["rout_bitline_min_gohm"] == pytest.approx(1 / 1.75, rel=1e-4)
+
+
+def test_unit_share_with_the_wrong_row_count_differs():
+    result = run("--rows", "8", case("rout_bitline.csv"))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rout_min_gohm"] != pytest.approx(1.0, rel=0.01)
+
+
+def test_a_row_that_adds_no_conductance_fails():
+    assert run("--rows", "16", case("rout_bitline_no_unit.csv")).returncode != 0
+
+
+def test_a_bitline_table_read_as_a_plain_sweep_fails():
+    assert run(case("rout_bitline.csv")).returncode != 0
+
+
+def test_bad_row_count_fails():
+    assert run("--rows", "one", case("rout_bitline.csv")).returncode != 0
