@@ -88,103 +88,38 @@ XM16 vbnm vcnm vrstm vdd mirror_rig ibl=1.6u
 XM02 vbnm vcnm vrstm vdd mirror_rig ibl=0.2u
 .control
 set num_threads=1
-save v(vdd) v(bl16) v(xk16.xint.park) v(xk16.xref.park) v(xk16.xref.sum) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
+save v(vdd) v(bl16) v(xk16.xint.park) v(xk16.xref.park) v(xk16.xref.sum) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) v(xk0.xint.gate_int) v(xk0.xref.gate_int) v(xk16.xint.reset_gate) v(xk0.xint.reset_gate) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
 tran 1n 10.8u
 
-* measure the step across each edge with the integrating slope taken out
-let step_max = 0
-meas tran b1 find v(vint16) at=1.9600e-06
-meas tran b2 find v(vint16) at=1.9900e-06
-meas tran a1 find v(vint16) at=2.0150e-06
-meas tran a2 find v(vint16) at=2.0450e-06
-let step_reset_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_reset_off_k16_mv = $&step_reset_off_k16_mv"
-if abs(step_reset_off_k16_mv) > step_max
-  let step_max = abs(step_reset_off_k16_mv)
+* sample VINT around each steering and reset edge, timed by the switch's own gate
+* Closing the reset is left out, because it sets VINT to VRST rather than disturbing it.
+shell rm -f steps.csv
+let half = v(vdd)[0] / 2
+let vcn_half = v(vcn16)[0] / 2
+foreach k 16 0
+  meas tran t_reset_off when v(xk{$k}.xint.reset_gate)=half fall=1
+  meas tran t_integ_on when v(xk{$k}.xint.gate_int)=half fall=1
+  meas tran t_integ_off when v(xk{$k}.xint.gate_int)=half rise=1
+  meas tran t_disch_on when v(xk{$k}.xref.gate_int)=vcn_half rise=1
+  meas tran t_disch_off when v(xk{$k}.xref.gate_int)=vcn_half fall=1
+  compose edge_time values $&t_reset_off $&t_integ_on $&t_integ_off $&t_disch_on $&t_disch_off
+  let wave = v(vint{$k})
+  let n = 0
+  while n < 5
+    let edge = n + 1
+    let t_edge = edge_time[n]
+    let t_b1 = t_edge - 40n
+    let t_b2 = t_edge - 10n
+    let t_a1 = t_edge + 15n
+    let t_a2 = t_edge + 45n
+    meas tran b1 find wave at=$&t_b1
+    meas tran b2 find wave at=$&t_b2
+    meas tran a1 find wave at=$&t_a1
+    meas tran a2 find wave at=$&t_a2
+    echo "$k $&edge $&t_edge $&t_b1 $&b1 $&t_b2 $&b2 $&t_a1 $&a1 $&t_a2 $&a2" >> steps.csv
+    let n = n + 1
+  end
 end
-meas tran b1 find v(vint16) at=2.4600e-06
-meas tran b2 find v(vint16) at=2.4900e-06
-meas tran a1 find v(vint16) at=2.5150e-06
-meas tran a2 find v(vint16) at=2.5450e-06
-let step_integ_on_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_integ_on_k16_mv = $&step_integ_on_k16_mv"
-if abs(step_integ_on_k16_mv) > step_max
-  let step_max = abs(step_integ_on_k16_mv)
-end
-meas tran b1 find v(vint16) at=5.6600e-06
-meas tran b2 find v(vint16) at=5.6900e-06
-meas tran a1 find v(vint16) at=5.7150e-06
-meas tran a2 find v(vint16) at=5.7450e-06
-let step_integ_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_integ_off_k16_mv = $&step_integ_off_k16_mv"
-if abs(step_integ_off_k16_mv) > step_max
-  let step_max = abs(step_integ_off_k16_mv)
-end
-meas tran b1 find v(vint16) at=5.9600e-06
-meas tran b2 find v(vint16) at=5.9900e-06
-meas tran a1 find v(vint16) at=6.0150e-06
-meas tran a2 find v(vint16) at=6.0450e-06
-let step_disch_on_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_disch_on_k16_mv = $&step_disch_on_k16_mv"
-if abs(step_disch_on_k16_mv) > step_max
-  let step_max = abs(step_disch_on_k16_mv)
-end
-meas tran b1 find v(vint16) at=9.4600e-06
-meas tran b2 find v(vint16) at=9.4900e-06
-meas tran a1 find v(vint16) at=9.5150e-06
-meas tran a2 find v(vint16) at=9.5450e-06
-let step_disch_off_k16_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_disch_off_k16_mv = $&step_disch_off_k16_mv"
-if abs(step_disch_off_k16_mv) > step_max
-  let step_max = abs(step_disch_off_k16_mv)
-end
-meas tran b1 find v(vint0) at=1.9600e-06
-meas tran b2 find v(vint0) at=1.9900e-06
-meas tran a1 find v(vint0) at=2.0150e-06
-meas tran a2 find v(vint0) at=2.0450e-06
-let step_reset_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_reset_off_k0_mv = $&step_reset_off_k0_mv"
-if abs(step_reset_off_k0_mv) > step_max
-  let step_max = abs(step_reset_off_k0_mv)
-end
-meas tran b1 find v(vint0) at=2.4600e-06
-meas tran b2 find v(vint0) at=2.4900e-06
-meas tran a1 find v(vint0) at=2.5150e-06
-meas tran a2 find v(vint0) at=2.5450e-06
-let step_integ_on_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_integ_on_k0_mv = $&step_integ_on_k0_mv"
-if abs(step_integ_on_k0_mv) > step_max
-  let step_max = abs(step_integ_on_k0_mv)
-end
-meas tran b1 find v(vint0) at=5.6600e-06
-meas tran b2 find v(vint0) at=5.6900e-06
-meas tran a1 find v(vint0) at=5.7150e-06
-meas tran a2 find v(vint0) at=5.7450e-06
-let step_integ_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_integ_off_k0_mv = $&step_integ_off_k0_mv"
-if abs(step_integ_off_k0_mv) > step_max
-  let step_max = abs(step_integ_off_k0_mv)
-end
-meas tran b1 find v(vint0) at=5.9600e-06
-meas tran b2 find v(vint0) at=5.9900e-06
-meas tran a1 find v(vint0) at=6.0150e-06
-meas tran a2 find v(vint0) at=6.0450e-06
-let step_disch_on_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_disch_on_k0_mv = $&step_disch_on_k0_mv"
-if abs(step_disch_on_k0_mv) > step_max
-  let step_max = abs(step_disch_on_k0_mv)
-end
-meas tran b1 find v(vint0) at=6.2600e-06
-meas tran b2 find v(vint0) at=6.2900e-06
-meas tran a1 find v(vint0) at=6.3150e-06
-meas tran a2 find v(vint0) at=6.3450e-06
-let step_disch_off_k0_mv = ((a1 - (a2 - a1) / 2) - (b2 + (b2 - b1) / 3)) * 1e3
-echo "step_disch_off_k0_mv = $&step_disch_off_k0_mv"
-if abs(step_disch_off_k0_mv) > step_max
-  let step_max = abs(step_disch_off_k0_mv)
-end
-let step_max_mv = step_max
-echo "step_max_mv = $&step_max_mv"
 
 * report the bias levels
 meas tran vrst_k16 find v(vrst16) at=2.4u
@@ -236,22 +171,16 @@ let reset_error_10clk_mv = (vint_r10 - vrst_r10) * 1e3
 echo "reset_error_3clk_mv = $&reset_error_3clk_mv"
 echo "reset_error_10clk_mv = $&reset_error_10clk_mv"
 
-* take the mirror ratio as input over output current
-meas tran in32 avg i(v.xm32.vin) from=1u to=1.8u
-meas tran out32 avg i(v.xm32.vout) from=1u to=1.8u
-meas tran in16 avg i(v.xm16.vin) from=1u to=1.8u
-meas tran out16 avg i(v.xm16.vout) from=1u to=1.8u
-meas tran in02 avg i(v.xm02.vin) from=1u to=1.8u
-meas tran out02 avg i(v.xm02.vout) from=1u to=1.8u
-let mirror_ratio = in32 / out32
-let mirror_ratio_1u6 = in16 / out16
-let mirror_ratio_0u2 = in02 / out02
-echo "mirror_ratio = $&mirror_ratio"
-echo "mirror_ratio_1u6 = $&mirror_ratio_1u6"
-echo "mirror_ratio_0u2 = $&mirror_ratio_0u2"
+* mirror currents in and out at three bitline currents
+shell rm -f mirror.csv
+foreach rig 02 16 32
+  meas tran current_in avg i(v.xm{$rig}.vin) from=1u to=1.8u
+  meas tran current_out avg i(v.xm{$rig}.vout) from=1u to=1.8u
+  let current = $rig * 0.1u
+  echo "$&current $&current_in $&current_out" >> mirror.csv
+end
 
 * measure the break-before-make gaps
-let half = v(vdd)[0] / 2
 meas tran tpo when v(xk16.xint.gate_park)=half rise=1
 meas tran tio when v(xk16.xint.gate_int)=half fall=1
 meas tran tif when v(xk16.xint.gate_int)=half rise=1
@@ -260,7 +189,6 @@ let gap_integ_on_ns = (tio - tpo) * 1e9
 let gap_integ_off_ns = (tpf - tif) * 1e9
 echo "gap_integ_on_ns = $&gap_integ_on_ns"
 echo "gap_integ_off_ns = $&gap_integ_off_ns"
-let vcn_half = v(vcn16)[0] / 2
 meas tran tdpo when v(xk16.xref.gate_park)=vcn_half fall=1
 meas tran tdio when v(xk16.xref.gate_int)=vcn_half rise=1
 meas tran tdif when v(xk16.xref.gate_int)=vcn_half fall=1

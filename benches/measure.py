@@ -83,6 +83,61 @@ def ordered_by_k(rows):
     return [table[k] for k in range(len(table))]
 
 
+def rail_distance(low, high, vdd):
+    """How far a level held between 'low' and 'high' strays from the nearer rail."""
+    from_ground = max(abs(low), abs(high))
+    from_supply = max(abs(vdd - low), abs(vdd - high))
+    return min(from_ground, from_supply)
+
+
+def comparator_figures(rows):
+    """Enabled current, disabled current and disabled output level, each the worst over its windows."""
+    enabled, disabled, levels = [], [], []
+    for state, supply, low, high, vdd in rows:
+        if state not in (0, 1):
+            raise MeasureError(f"window state {state} is neither 0 (disabled) nor 1 (enabled)")
+        if vdd <= 0:
+            raise MeasureError(f"supply of {vdd} V")
+        if state:
+            enabled.append(supply)
+        else:
+            disabled.append(supply)
+            levels.append(rail_distance(low, high, vdd))
+    if not enabled or not disabled:
+        raise MeasureError("the table needs enabled and disabled windows")
+    return max(enabled), max(disabled), max(levels)
+
+
+EDGES = {1: "reset_off", 2: "integ_on", 3: "integ_off", 4: "disch_on", 5: "disch_off"}
+
+
+def extrapolate(time_1, value_1, time_2, value_2, time):
+    """Value at 'time' on the line through two samples."""
+    if time_2 == time_1:
+        raise MeasureError(f"two samples at one time, {time_1:g} s")
+    return value_2 + (value_2 - value_1) / (time_2 - time_1) * (time - time_2)
+
+
+def edge_step(row):
+    """Step across an edge, each side's slope taken out: k, edge, edge time, then two (time, value) before and two after."""
+    _, _, time, *samples = row
+    before = samples[:4]
+    after = samples[4:]
+    if not before[0] < before[2] <= time <= after[0] < after[2]:
+        raise MeasureError(f"samples at {samples[0::2]} do not lie two before and two after the edge at {time:g} s")
+    return extrapolate(*after, time) - extrapolate(*before, time)
+
+
+def mirror_error_pct(rows, ratio=8):
+    """Largest |input / output / ratio - 1| in percent over (current, input, output) rows."""
+    errors = []
+    for current, current_in, current_out in rows:
+        if current_in <= 0 or current_out <= 0:
+            raise MeasureError(f"mirror currents {current_in:g} A in and {current_out:g} A out at {current:g} A")
+        errors.append(abs(current_in / current_out / ratio - 1) * 100)
+    return errors
+
+
 def report_codes(path, figure):
     pairs = []
     for row in read_table(path, 8):
@@ -108,10 +163,37 @@ def report_dnl(path):
     print(f"dnl_worst_unit = {worst_dnl(currents):.5f}")
 
 
+def report_comparator(path):
+    enabled, disabled, level = comparator_figures(read_table(path, 5))
+    print(f"enabled_ua = {enabled * 1e6:.5g}")
+    print(f"disabled_na = {disabled * 1e9:.5g}")
+    print(f"disabled_out_mv = {level * 1e3:.5g}")
+
+
+def report_integrator(path, mirror_path):
+    steps = []
+    seen = set()
+    for row in read_table(path, 11):
+        k, edge = row[0], row[1]
+        if edge not in EDGES or k != int(k) or (k, edge) in seen:
+            raise MeasureError(f"edge {edge:g} at k = {k:g} is unknown or repeated")
+        seen.add((k, edge))
+        step = edge_step(row)
+        print(f"step_{EDGES[int(edge)]}_k{int(k)}_mv = {step * 1e3:.5g}")
+        steps.append(abs(step))
+    print(f"step_max_mv = {max(steps) * 1e3:.5g}")
+    rows = read_table(mirror_path, 3)
+    errors = mirror_error_pct(rows)
+    for (current, current_in, current_out), error in zip(rows, errors):
+        print(f"mirror_ratio_{current * 1e9:.0f}na = {current_in / current_out:.5f}")
+    print(f"mirror_error_pct = {max(errors):.5g}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its table.")
-    parser.add_argument("kind", choices=["codes", "inl", "dnl"])
+    parser.add_argument("kind", choices=["codes", "inl", "dnl", "comparator", "integrator"])
     parser.add_argument("table")
+    parser.add_argument("--mirror", help="mirror table of the integrator bench")
     parser.add_argument("--figure", default="code_error_max", help="name of the code error figure")
     args = parser.parse_args(argv)
     print(f"reading {args.table}")
@@ -120,6 +202,12 @@ def main(argv):
             report_codes(args.table, args.figure)
         elif args.kind == "inl":
             report_inl(args.table)
+        elif args.kind == "comparator":
+            report_comparator(args.table)
+        elif args.kind == "integrator":
+            if not args.mirror:
+                raise MeasureError("the integrator needs --mirror")
+            report_integrator(args.table, args.mirror)
         else:
             report_dnl(args.table)
     except MeasureError as error:

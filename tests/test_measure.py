@@ -127,3 +127,131 @@ def test_gap_in_k_fails(tmp_path):
     table = tmp_path / "gap.csv"
     table.write_text("0 0.40\n1 0.42\n3 0.46\n")
     assert run("inl", str(table)).returncode != 0
+
+
+# comparator windows
+
+def window(state, supply, low, high, vdd=1.2):
+    return [state, supply, low, high, vdd]
+
+
+def test_comparator_takes_the_worst_window_in_either_order():
+    rows = [window(0, 1e-9, 0, 0), window(1, 1.3e-6, 1.2, 1.2), window(1, 2.2e-6, 0, 0.002),
+            window(0, 15e-9, 0.001, 0.002)]
+    for order in (rows, list(reversed(rows))):
+        enabled, disabled, level = measure.comparator_figures(order)
+        assert enabled == pytest.approx(2.2e-6)
+        assert disabled == pytest.approx(15e-9)
+        assert level == pytest.approx(0.002)
+
+
+def test_output_level_is_measured_from_the_nearer_rail():
+    assert measure.rail_distance(0.0, 0.004, 1.2) == pytest.approx(0.004)
+    assert measure.rail_distance(1.19, 1.2, 1.2) == pytest.approx(0.010)
+    assert measure.rail_distance(-0.001, 0.0, 1.08) == pytest.approx(0.001)
+    assert measure.rail_distance(0.55, 0.6, 1.2) == pytest.approx(0.6)
+
+
+def test_comparator_table(tmp_path):
+    table = tmp_path / "comparator.csv"
+    table.write_text("0 2e-08 1e-06 2e-06 1.32\n1 1.3e-06 1.32 1.32 1.32\n1 2.3e-06 0 0 1.32\n"
+                     "0 3e-08 0 0.66 1.32\n")
+    result = run("comparator", str(table))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["enabled_ua"] == pytest.approx(2.3)
+    assert values["disabled_na"] == pytest.approx(30)
+    assert values["disabled_out_mv"] == pytest.approx(660)
+
+
+def test_comparator_without_a_disabled_window_fails(tmp_path):
+    table = tmp_path / "comparator.csv"
+    table.write_text("1 1.3e-06 1.2 1.2 1.2\n1 2.2e-06 0 0 1.2\n")
+    assert run("comparator", str(table)).returncode != 0
+
+
+def test_comparator_with_an_unknown_state_fails(tmp_path):
+    table = tmp_path / "comparator.csv"
+    table.write_text("0 1e-09 0 0 1.2\n2 1.3e-06 1.2 1.2 1.2\n")
+    assert run("comparator", str(table)).returncode != 0
+
+
+def test_garbled_comparator_table_fails():
+    assert run("comparator", os.path.join(CASES, "comparator_garbled.csv")).returncode != 0
+
+
+# integrator edges
+
+def edge_row(k, edge, step, slope_before=0.0, slope_after=1e5, time=2e-6, level=0.4):
+    """Samples of a line through 'level' at 'time', rising by 'step' across the edge."""
+    def before(t):
+        return level + slope_before * (t - time)
+
+    def after(t):
+        return level + step + slope_after * (t - time)
+    times = [time - 40e-9, time - 10e-9, time + 15e-9, time + 45e-9]
+    values = [before(times[0]), before(times[1]), after(times[2]), after(times[3])]
+    return [k, edge, time] + [x for pair in zip(times, values) for x in pair]
+
+
+def test_edge_step_takes_out_each_slope():
+    assert measure.edge_step(edge_row(16, 2, 0.0003)) == pytest.approx(0.0003, abs=1e-9)
+    assert measure.edge_step(edge_row(16, 3, 0.0, slope_before=1e5, slope_after=0)) == pytest.approx(0, abs=1e-9)
+
+
+def test_edge_step_keeps_its_sign():
+    assert measure.edge_step(edge_row(0, 4, -0.0002, slope_after=-1e5)) == pytest.approx(-0.0002, abs=1e-9)
+
+
+def test_edge_samples_out_of_order_fail():
+    row = edge_row(16, 1, 0.0001)
+    row[3], row[5] = row[5], row[3]
+    with pytest.raises(measure.MeasureError):
+        measure.edge_step(row)
+
+
+def write_rows(path, rows):
+    path.write_text("".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
+
+
+def test_integrator_table_takes_the_largest_step_in_either_order(tmp_path):
+    mirror = tmp_path / "mirror.csv"
+    write_rows(mirror, [[0.2e-6, 0.2e-6, 0.2e-6 / 8.016], [3.2e-6, 3.2e-6, 3.2e-6 / 7.96]])
+    steps = [edge_row(16, 2, 0.0002), edge_row(0, 5, -0.0004, slope_before=-1e5, slope_after=0)]
+    for order in (steps, list(reversed(steps))):
+        table = tmp_path / "steps.csv"
+        write_rows(table, order)
+        result = run("integrator", str(table), "--mirror", str(mirror))
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["step_integ_on_k16_mv"] == pytest.approx(0.2, abs=1e-4)
+        assert values["step_disch_off_k0_mv"] == pytest.approx(-0.4, abs=1e-4)
+        assert values["step_max_mv"] == pytest.approx(0.4, abs=1e-4)
+        assert values["mirror_error_pct"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_mirror_error_in_either_order():
+    rows = [[0.2e-6, 0.2e-6, 0.2e-6 / 8.016], [3.2e-6, 3.2e-6, 3.2e-6 / 7.96]]
+    assert max(measure.mirror_error_pct(rows)) == pytest.approx(0.5)
+    assert max(measure.mirror_error_pct(list(reversed(rows)))) == pytest.approx(0.5)
+
+
+def test_mirror_without_output_current_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.mirror_error_pct([[0.2e-6, 0.2e-6, 0.0]])
+
+
+def test_integrator_edge_repeated_or_unknown_fails(tmp_path):
+    mirror = tmp_path / "mirror.csv"
+    write_rows(mirror, [[3.2e-6, 3.2e-6, 0.4e-6]])
+    for rows in ([edge_row(16, 2, 0.0001), edge_row(16, 2, 0.0001)], [edge_row(16, 7, 0.0001)]):
+        table = tmp_path / "steps.csv"
+        write_rows(table, rows)
+        assert run("integrator", str(table), "--mirror", str(mirror)).returncode != 0
+
+
+def test_integrator_without_mirror_table_fails(tmp_path):
+    table = tmp_path / "steps.csv"
+    write_rows(table, [edge_row(16, 2, 0.0001)])
+    assert run("integrator", str(table)).returncode != 0
+    assert run("integrator", str(table), "--mirror", str(tmp_path / "absent.csv")).returncode != 0

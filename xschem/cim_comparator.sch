@@ -107,13 +107,13 @@ C {lab_pin.sym} 670 -330 0 0 {name=s33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 630 -300 0 0 {name=s34 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 670 -270 0 0 {name=s35 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 670 -300 0 0 {name=s36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=M2N1 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.5x MN1 for a faster second stage} 390 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=M2N1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {equal to MN1, so at most the tail current} 390 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 470 -130 0 0 {name=s37 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 430 -100 0 0 {name=s38 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 470 -70 0 0 {name=s39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 -100 0 0 {name=s40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=M2N2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=M2N2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M2N1} 590 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 -130 0 0 {name=s41 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 630 -100 0 0 {name=s42 sig_type=std_logic lab=X}

@@ -19,6 +19,7 @@ Fix
 The first stage now has diode loads with a cross-coupled pair at 0.8 of their size, so its
 outputs swing only a few tens of mV around one V_GS and its gain stays near 5 without
 hysteresis. A mirror-loaded second stage turns the two outputs into one, so the systematic
-offset cancels. With the tail at 1.4 uA the delay is 30 ns at tt and 31 ns at ss_cold and
+offset cancels. With the tail at 1.4 uA the delay was 30 ns at tt and 31 ns at ss_cold and
 ff_hot, with a trip offset of -3 mV, which is the ramp's 0.1 mV/ns times the delay (comparator
-bench, schematic, with cim_bias).
+bench, schematic, with cim_bias). The second stage was narrowed later, which added about 1 ns
+(comparator-enabled-current).
