@@ -109,6 +109,8 @@ def comparator_figures(rows):
 
 
 EDGES = {1: "reset_off", 2: "integ_on", 3: "integ_off", 4: "disch_on", 5: "disch_off"}
+EDGE_COUNTS = (0, 16)
+MIRROR_CURRENTS_NA = (200, 1600, 3200)
 
 
 def extrapolate(time_1, value_1, time_2, value_2, time):
@@ -181,10 +183,17 @@ def report_integrator(path, mirror_path):
         step = edge_step(row)
         print(f"step_{EDGES[int(edge)]}_k{int(k)}_mv = {step * 1e3:.5g}")
         steps.append(abs(step))
+    missing = {(k, edge) for k in EDGE_COUNTS for edge in EDGES} - seen
+    if missing:
+        raise MeasureError(f"no step for (k, edge) {sorted(missing)}")
     print(f"step_max_mv = {max(steps) * 1e3:.5g}")
+
     rows = read_table(mirror_path, 3)
+    currents = sorted(round(row[0] * 1e9) for row in rows)
+    if currents != sorted(MIRROR_CURRENTS_NA):
+        raise MeasureError(f"mirror currents {currents} nA, not {list(MIRROR_CURRENTS_NA)}")
     errors = mirror_error_pct(rows)
-    for (current, current_in, current_out), error in zip(rows, errors):
+    for current, current_in, current_out in rows:
         print(f"mirror_ratio_{current * 1e9:.0f}na = {current_in / current_out:.5f}")
     print(f"mirror_error_pct = {max(errors):.5g}")
 

@@ -214,10 +214,20 @@ def write_rows(path, rows):
     path.write_text("".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
 
 
+def full_edges(steps):
+    """Rows for k = 0 and 16 at every edge, 0.01 mV steps but where 'steps' names one."""
+    return [edge_row(k, edge, steps.get((k, edge), 0.00001), time=1e-6 * edge)
+            for k in (16, 0) for edge in range(1, 6)]
+
+
+def mirror_rows(high_ratio=7.96):
+    return [[0.2e-6, 0.2e-6, 0.2e-6 / 8.016], [1.6e-6, 1.6e-6, 0.2e-6], [3.2e-6, 3.2e-6, 3.2e-6 / high_ratio]]
+
+
 def test_integrator_table_takes_the_largest_step_in_either_order(tmp_path):
     mirror = tmp_path / "mirror.csv"
-    write_rows(mirror, [[0.2e-6, 0.2e-6, 0.2e-6 / 8.016], [3.2e-6, 3.2e-6, 3.2e-6 / 7.96]])
-    steps = [edge_row(16, 2, 0.0002), edge_row(0, 5, -0.0004, slope_before=-1e5, slope_after=0)]
+    write_rows(mirror, mirror_rows())
+    steps = full_edges({(16, 2): 0.0002, (0, 5): -0.0004})
     for order in (steps, list(reversed(steps))):
         table = tmp_path / "steps.csv"
         write_rows(table, order)
@@ -227,7 +237,19 @@ def test_integrator_table_takes_the_largest_step_in_either_order(tmp_path):
         assert values["step_integ_on_k16_mv"] == pytest.approx(0.2, abs=1e-4)
         assert values["step_disch_off_k0_mv"] == pytest.approx(-0.4, abs=1e-4)
         assert values["step_max_mv"] == pytest.approx(0.4, abs=1e-4)
+        assert values["mirror_ratio_3200na"] == pytest.approx(7.96, abs=1e-5)
         assert values["mirror_error_pct"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_integrator_table_missing_an_edge_or_a_current_fails(tmp_path):
+    mirror = tmp_path / "mirror.csv"
+    table = tmp_path / "steps.csv"
+    write_rows(mirror, mirror_rows())
+    write_rows(table, full_edges({})[:-1])
+    assert run("integrator", str(table), "--mirror", str(mirror)).returncode != 0
+    write_rows(table, full_edges({}))
+    write_rows(mirror, mirror_rows()[1:])
+    assert run("integrator", str(table), "--mirror", str(mirror)).returncode != 0
 
 
 def test_mirror_error_in_either_order():
@@ -243,8 +265,8 @@ def test_mirror_without_output_current_fails():
 
 def test_integrator_edge_repeated_or_unknown_fails(tmp_path):
     mirror = tmp_path / "mirror.csv"
-    write_rows(mirror, [[3.2e-6, 3.2e-6, 0.4e-6]])
-    for rows in ([edge_row(16, 2, 0.0001), edge_row(16, 2, 0.0001)], [edge_row(16, 7, 0.0001)]):
+    write_rows(mirror, mirror_rows())
+    for rows in (full_edges({}) + [edge_row(16, 2, 0.0001)], full_edges({}) + [edge_row(16, 7, 0.0001)]):
         table = tmp_path / "steps.csv"
         write_rows(table, rows)
         assert run("integrator", str(table), "--mirror", str(mirror)).returncode != 0
@@ -252,6 +274,6 @@ def test_integrator_edge_repeated_or_unknown_fails(tmp_path):
 
 def test_integrator_without_mirror_table_fails(tmp_path):
     table = tmp_path / "steps.csv"
-    write_rows(table, [edge_row(16, 2, 0.0001)])
+    write_rows(table, full_edges({}))
     assert run("integrator", str(table)).returncode != 0
     assert run("integrator", str(table), "--mirror", str(tmp_path / "absent.csv")).returncode != 0

@@ -21,5 +21,5 @@ outputs swing only a few tens of mV around one V_GS and its gain stays near 5 wi
 hysteresis. A mirror-loaded second stage turns the two outputs into one, so the systematic
 offset cancels. With the tail at 1.4 uA the delay was 30 ns at tt and 31 ns at ss_cold and
 ff_hot, with a trip offset of -3 mV, which is the ramp's 0.1 mV/ns times the delay (comparator
-bench, schematic, with cim_bias). The second stage was narrowed later, which added about 1 ns
+bench, schematic, with cim_bias). The second stage was narrowed later, which added up to 1.4 ns
 (comparator-enabled-current).

@@ -18,6 +18,6 @@ Fix
 
 M2N1 and M2N2 are now 1/1, the size of MN1, so the second stage copies at most the tail current.
 The enabled current is 2.12 to 2.31 uA over the corners and crossings, and the delay grew by
-about 1 ns to 30.9 to 34.0 ns. A series enable switch shared by the two sources was tried and
-dropped, because it moved the second stage's trip point by about 20 mV and made the delay negative
-at ss, 70 C and 1.08 V.
+up to 1.4 ns, to 30.9 to 34.0 ns. Enable switches in the second stage's sources, shared or one
+each, were tried and dropped, because they moved its trip point and made the delay negative at
+ss, 70 C and 1.08 V.
