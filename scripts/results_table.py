@@ -49,9 +49,21 @@ def cell(entries, lower_is_better):
     return f"{worst[0]:.4g} (worst of {len(entries)})"
 
 
+NETLISTS = {"schematic": "schematic", "layout": "extracted core"}
+
+
+def sources(figures):
+    """Netlists that a row's figures came from, in the words of the table."""
+    kinds = sorted({entry[2] for entries in figures.values() for entry in entries})
+    unknown = [kind for kind in kinds if kind not in NETLISTS]
+    if unknown:
+        raise ValueError(f"unknown netlist {unknown[0]!r}")
+    return ", ".join(NETLISTS[kind] for kind in kinds)
+
+
 def table(config, values_path):
     values = read_values(values_path)
-    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | From | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|---|"]
     for name, about, limit, unit in read_rows(config):
         figures = values.get(name, {})
         lower_is_better = limit.startswith("at most")
@@ -59,7 +71,7 @@ def table(config, values_path):
         if not any(cells):
             cells = ["not measured", "", ""]
         about = about.replace("|", "\\|")
-        lines.append(f"| {name}: {about} | {limit} | {unit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name}: {about} | {limit} | {unit} | {sources(figures)} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -46,3 +46,13 @@ def test_missing_values_file_fails(tmp_path):
                              str(tmp_path / "absent.csv")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not found" in result.stderr
+
+
+def test_source_of_each_row_is_named():
+    text = results_table.table(CONFIG, os.path.join(CASES, "values_samples.csv"))
+    assert "| schematic |" in row_line(text, "rout")
+
+
+def test_unknown_netlist_fails():
+    with pytest.raises(ValueError, match="unknown netlist"):
+        results_table.sources({"tt": [(1.0, "tt", "drawn")]})
