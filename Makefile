@@ -41,3 +41,15 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# records outside CI: each block's shortest bench at the crossings of the ranges, and mismatch
+# at typical with more samples than CI runs
+.PHONY: crossings mismatch
+
+crossings: all
+	python3 scripts/run_records.py crossings --config sweeps/crossings.toml --out build/crossings
+	python3 scripts/write_records.py crossings build/crossings doc/records/crossings.rst
+
+mismatch: all
+	python3 scripts/run_records.py mismatch --config signoff/noumac.toml --out build/mismatch
+	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst
