@@ -44,8 +44,9 @@ def own_corners(config):
 def run_one(job, total, lock_print):
     number, config, bench, corner, samples, cores, folder = job
     log = os.path.join(folder, f"{bench}.log")
+    out = os.path.join(folder, bench)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(cores), "--out", os.path.join(folder, bench)]
+               "-j", str(cores), "--out", out]
     lock_print(f"[{number}/{total}] {bench} at {corner}: started")
     start = time.monotonic()
     with open(log, "w") as stream:
@@ -58,7 +59,8 @@ def run_one(job, total, lock_print):
     seconds = time.monotonic() - start
     lock_print(f"[{number}/{total}] {bench} at {corner}: exit {code} after {seconds:.0f} s")
     return {"bench": bench, "corner": corner, "samples": samples, "command": " ".join(command),
-            "log": os.path.relpath(log, folder), "exit": code, "seconds": round(seconds, 1)}
+            "log": os.path.relpath(log, folder), "out": os.path.relpath(out, folder),
+            "exit": code, "seconds": round(seconds, 1)}
 
 
 def run_all(jobs, workers):
@@ -94,6 +96,7 @@ def crossings(arguments):
     runs = run_all(jobs, arguments.workers)
     for run in runs:
         run["log"] = os.path.join(run["corner"], run["log"])
+        run["out"] = os.path.join(run["corner"], run["out"])
 
     # Keep what was run beside the logs
     manifest = {"kind": "crossings", "command": "make crossings", "config": arguments.config,

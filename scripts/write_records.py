@@ -1,0 +1,572 @@
+#!/usr/bin/env python3
+"""Crossing and mismatch records."""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+GENERATED = "Written by scripts/write_records.py from the runs' logs; edit that script, not this file."
+
+# Benches in the order of the record, with the block that each one shows
+BENCH_BLOCKS = {
+    "rout": "unit branch and bias generator",
+    "vbn_step": "bias loop with every row switched on",
+    "integrator": "mirror, integrator and reference steering",
+    "comparator": "comparator",
+    "dnl": "bitcell writes and the array's current steps",
+    "wake": "header and reset release, controller on the kit's cells",
+}
+
+CLOCK_NS = 100.0
+WAKE_CLOCKS = 128
+SETTLE_CLOCKS = 48
+MIRROR_RATIO = 8.0
+
+
+class RunError(ValueError):
+    """A run whose output cannot be read as its figures."""
+
+
+class Bound:
+    """Bound of one figure; low and high are numbers or functions of the crossing's context."""
+
+    def __init__(self, bench, figure, source, low=None, high=None, text=None, stretch=False):
+        self.bench, self.figure, self.source = bench, figure, source
+        self.low, self.high, self.text, self.stretch = low, high, text, stretch
+
+    def limits(self, context):
+        # Evaluate either end; an end that needs a figure that is missing gives None
+        def value(end):
+            if end is None or not callable(end):
+                return end
+            try:
+                return end(context)
+            except (KeyError, TypeError):
+                return None
+        return value(self.low), value(self.high)
+
+    def describe(self):
+        if self.text:
+            return self.text
+        parts = []
+        if self.low is not None:
+            parts.append(f"at least {self.low:g}")
+        if self.high is not None:
+            parts.append(f"at most {self.high:g}")
+        return ", ".join(parts)
+
+    def judge(self, value, context):
+        # Return "met", "miss" or "unjudged"
+        low, high = self.limits(context)
+        if (self.low is not None and low is None) or (self.high is not None and high is None):
+            return "unjudged"
+        if not math.isfinite(value):
+            return "miss"
+        if low is not None and value < low:
+            return "miss"
+        if high is not None and value > high:
+            return "miss"
+        return "met"
+
+
+def figure_of(context, bench, figure):
+    # A figure that another bound needs must be printed once
+    values = context["figures"][bench][figure]
+    if len(values) != 1:
+        raise KeyError(figure)
+    return values[0]
+
+
+def project_bounds():
+    # Budgets of the plan's Blocks table and timing, held at every crossing
+    def vrst(context):
+        return figure_of(context, "integrator", "vrst_mv")
+
+    def comparator_delay_codes(context):
+        return figure_of(context, "comparator", "delay_ns") / CLOCK_NS
+
+    bounds = [
+        Bound("rout", "i_off_na", "off-cell leakage, 0.2% of a unit", high=0.4),
+        Bound("rout", "vrst_v", "VRST 0.40 V within 40 mV", low=0.36, high=0.44),
+        Bound("rout", "vrst_rout_kohm", "VRST output resistance", high=200),
+        Bound("rout", "wake_bias_us", f"bias settled within WAKE, {WAKE_CLOCKS} clocks",
+              high=WAKE_CLOCKS * CLOCK_NS / 1e3),
+        Bound("vbn_step", "vbn_settle_clocks", f"VBN within 0.2 mV within SETTLE, {SETTLE_CLOCKS} clocks",
+              high=SETTLE_CLOCKS),
+        Bound("vbn_step", "q_min_v", "every weight written to 1", low=lambda context: context["vdd"] / 2,
+              text="at least VDD / 2"),
+        Bound("integrator", "vrst_mv", "VRST 0.40 V within 40 mV", low=360, high=440),
+        Bound("integrator", "step_max_mv", "VINT step at each steering and reset edge", high=0.5),
+        Bound("integrator", "swing_k16_mv", "VINT range, VRST to VRST + 340 mV", high=340),
+        Bound("integrator", "bl_k16_mv", "bitline at full scale", low=350),
+        Bound("integrator", "park_reference_mv", "parked inside the VINT range",
+              low=lambda context: vrst(context) - 30, high=lambda context: vrst(context) + 340,
+              text="VRST - 30 to VRST + 340 mV"),
+        Bound("integrator", "park_mirror_mv", "parked inside the VINT range",
+              low=lambda context: vrst(context) - 30, high=lambda context: vrst(context) + 340,
+              text="VRST - 30 to VRST + 340 mV"),
+        Bound("integrator", "discharge_codes_k16", "crossing at k = 16 within 1.5 - d/T late, 1.5 + d/T early",
+              low=lambda context: 32 - 1.5 - comparator_delay_codes(context),
+              high=lambda context: 32 + 1.5 - comparator_delay_codes(context),
+              text="32 - 1.5 - d/T to 32 + 1.5 - d/T, d from the comparator bench"),
+        Bound("comparator", "delay_ns", "comparator delay", high=40),
+        Bound("comparator", "enabled_ua", "comparator current while enabled", high=2.5),
+        Bound("dnl", "q_min_v", "every weight written to 1", low=lambda context: context["vdd"] / 2,
+              text="at least VDD / 2"),
+        Bound("wake", "vddl_edge_droop_mv", "VDDL droop", high=30),
+        Bound("wake", "release_ns", "reset released at least 100 ns after EN", low=100),
+    ]
+    for name in ("mirror_ratio", "mirror_ratio_1u6", "mirror_ratio_0u2"):
+        bounds.append(Bound("integrator", name, "mirror ratio within 0.3% over 0.2 to 3.2 uA",
+                            low=MIRROR_RATIO * 0.997, high=MIRROR_RATIO * 1.003))
+    for name in ("gap_integ_on_ns", "gap_integ_off_ns", "gap_disch_on_ns", "gap_disch_off_ns"):
+        bounds.append(Bound("integrator", name, "break before make, gap under 1 ns", low=0, high=1,
+                            text="0 to 1"))
+    return bounds
+
+
+def specification_bounds(config):
+    # Rows of the configuration and its includes whose figure a bench prints
+    path = os.path.join(ROOT, config)
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    bounds = []
+    if data.get("include"):
+        bounds += specification_bounds(data["include"])
+    for row in data.get("spec", []):
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in BENCH_BLOCKS or "statistic" in row:
+            continue
+        owner = "specification" if config.endswith(".limits.toml") else "project"
+        bounds.append(Bound(bench, figure, f"{owner} row {row['name']}", low=row.get("min"), high=row.get("max"),
+                            stretch=row.get("stretch", False)))
+    return bounds
+
+
+# Reading the runs' output
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+SUMMARY_FIELD = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?$")
+LOG_FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
+MORE = re.compile(r"^(.*) and (\d+) more$")
+
+
+def parse_summary(text, bench, corner):
+    """Figures named in signoff's line 'BENCH CORNER: name=value, ...', which it cuts short."""
+    prefix = f"{bench} {corner}: "
+    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    if not lines:
+        raise RunError(f"no figures of {bench} at {corner} in the output")
+    if len(lines) > 1:
+        raise RunError(f"{len(lines)} figure lines of {bench} at {corner}")
+    fields = lines[0][len(prefix):].strip().split(", ")
+    more = MORE.match(fields[-1])
+    if more:
+        fields[-1] = more.group(1)
+    summary = {}
+    for field in fields:
+        match = SUMMARY_FIELD.match(field.strip())
+        if not match:
+            raise RunError(f"unreadable figure {field.strip()!r} of {bench} at {corner}")
+        name, least, greatest = match.groups()
+        if name in summary:
+            raise RunError(f"figure {name} printed twice by {bench} at {corner}")
+        summary[name] = (float(least), float(greatest if greatest is not None else least))
+    return summary
+
+
+def parse_log(text):
+    """Every 'name = number' line of a run's log, in order, with repeats kept."""
+    figures = {}
+    for line in text.splitlines():
+        match = LOG_FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def agrees(printed, values):
+    # The summary rounds to about five digits
+    least, greatest = min(values), max(values)
+    return all(math.isclose(a, b, rel_tol=1e-3, abs_tol=1e-15) or (math.isnan(a) and math.isnan(b))
+               for a, b in ((printed[0], least), (printed[1], greatest)))
+
+
+def read_figures(folder, run):
+    """Figures of one nominal run: its logs' lines, checked against signoff's own summary."""
+    bench, corner = run["bench"], run["corner"]
+    try:
+        with open(os.path.join(folder, run["log"])) as stream:
+            summary = parse_summary(stream.read(), bench, corner)
+    except OSError as error:
+        raise RunError(f"no run output ({error.strerror})") from None
+
+    # Read the simulator's log and the post script's, where there is one
+    run_folder = os.path.join(folder, run["out"], "spec", bench, corner)
+    texts = []
+    for name, needed in (("run.log", True), ("post.log", False)):
+        path = os.path.join(run_folder, name)
+        if not os.path.exists(path) and not needed:
+            continue
+        try:
+            with open(path) as stream:
+                texts.append(stream.read())
+        except OSError as error:
+            raise RunError(f"no {name} of the run ({error.strerror})") from None
+    logged = parse_log("\n".join(texts))
+
+    # Every figure that signoff printed must be in the logs with the same value
+    for name, printed in summary.items():
+        if name not in logged:
+            raise RunError(f"figure {name} of the summary is not in the run's logs")
+        if not agrees(printed, [float(value) for value in logged[name]]):
+            raise RunError(f"figure {name} reads {logged[name]} in the logs against {printed} in the summary")
+    return logged
+
+
+def read_run(folder, run):
+    # Return (figures, None) or (None, reason); a failed run is kept with its reason
+    try:
+        figures = read_figures(folder, run)
+    except RunError as error:
+        return None, f"{error}; exit {run['exit']}"
+    if run["exit"] != 0:
+        return None, f"exit {run['exit']} although figures were printed"
+    return figures, None
+
+
+def shown(values):
+    # One value as printed, or the range of a name printed more than once
+    if len(values) == 1:
+        return values[0]
+    numbers = [float(value) for value in values]
+    return f"{min(numbers):g} to {max(numbers):g} ({len(values)} values)"
+
+
+def read_manifest(folder, kind):
+    path = os.path.join(folder, "manifest.json")
+    try:
+        with open(path) as stream:
+            manifest = json.load(stream)
+    except (OSError, json.JSONDecodeError) as error:
+        raise RunError(f"{path}: {error}") from None
+    if manifest.get("kind") != kind:
+        raise RunError(f"{path} describes {manifest.get('kind')!r} runs, not {kind}")
+    for key in ("command", "config", "commit", "modified", "runs"):
+        if key not in manifest:
+            raise RunError(f"{path} has no {key}")
+    return manifest
+
+
+# Tables
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            text = str(cell) if str(cell) != "" else " "
+            lines.append(("   * - " if index == 0 else "     - ") + text)
+    return lines + [""]
+
+
+def run_description(manifest):
+    text = f"commit {manifest['commit']}"
+    if manifest["modified"]:
+        text += " with uncommitted changes to tracked files"
+    return text
+
+
+def passive_text(corner):
+    ends = {corner.get(name, "typ") for name in ("res", "cap")}
+    return ends.pop() if len(ends) == 1 else f"res {corner.get('res', 'typ')}, cap {corner.get('cap', 'typ')}"
+
+
+# Crossing record
+
+def crossing_record(folder):
+    manifest = read_manifest(folder, "crossings")
+    corners = manifest["corners"]
+    names = [corner["name"] for corner in corners]
+    bounds = specification_bounds(manifest["config"]) + project_bounds()
+
+    # Read every run, keeping failures
+    figures = {name: {} for name in names}
+    failures = {}
+    for run in manifest["runs"]:
+        if run["corner"] not in figures:
+            raise RunError(f"run at unknown crossing {run['corner']}")
+        values, reason = read_run(folder, run)
+        if values is None:
+            failures[(run["bench"], run["corner"])] = reason
+        else:
+            figures[run["corner"]][run["bench"]] = values
+    for bench in BENCH_BLOCKS:
+        for name in names:
+            if not any(run["bench"] == bench and run["corner"] == name for run in manifest["runs"]):
+                failures[(bench, name)] = "not run"
+
+    # Judge every bounded figure at every crossing
+    contexts = {}
+    for corner in corners:
+        numbers = {bench: {key: [float(value) for value in listed] for key, listed in values.items()}
+                   for bench, values in figures[corner["name"]].items()}
+        contexts[corner["name"]] = {"vdd": float(corner["vdd"]), "figures": numbers}
+    verdicts = {}
+    misses, unjudged = [], []
+    for bound in bounds:
+        for name in names:
+            values = contexts[name]["figures"].get(bound.bench)
+            if values is None:
+                continue
+            if bound.figure not in values:
+                misses.append((bound, name, "not printed"))
+                verdicts[(bound.bench, bound.figure, name, bound.source)] = "miss"
+                continue
+            # Every value printed under the name is judged
+            judged = {bound.judge(value, contexts[name]) for value in values[bound.figure]}
+            verdict = "miss" if "miss" in judged else "unjudged" if "unjudged" in judged else "met"
+            verdicts[(bound.bench, bound.figure, name, bound.source)] = verdict
+            if verdict == "miss":
+                misses.append((bound, name, shown(figures[name][bound.bench][bound.figure])))
+            elif verdict == "unjudged":
+                unjudged.append((bound, name))
+
+    lines = record_head("Crossings of the supply and temperature ranges", manifest)
+    lines += [
+        "Each block's shortest bench was run once at each crossing of the specification's supply",
+        "and temperature ranges, on the schematic netlists and without mismatch. Every run was",
+        f"``signoff sim {manifest['config']} BENCH --corner NAME --samples 0``, started by",
+        f"``{manifest['command']}`` on {run_description(manifest)}.",
+        "",
+        "Crossings",
+        "---------",
+        "",
+    ]
+    lines += list_table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Passives"],
+                        [[corner["name"], corner["process"], f"{float(corner['vdd']):g}", f"{float(corner['temp']):g}",
+                          passive_text(corner)] for corner in corners])
+
+    # Summary of misses and failures
+    lines += ["Misses and failures", "-------------------", ""]
+    order = {bench: index for index, bench in enumerate(BENCH_BLOCKS)}
+    misses.sort(key=lambda miss: (order[miss[0].bench], names.index(miss[1])))
+    gating = [miss for miss in misses if not miss[0].stretch]
+    stretch = [miss for miss in misses if miss[0].stretch]
+    if not gating and not failures and not unjudged:
+        lines += ["Every bounded figure met its bound at every crossing, and every run finished.", ""]
+    for bound, name, value in gating:
+        lines.append(f"- {bound.bench} ``{bound.figure}`` is {value} at {name}, against {bound.describe()} "
+                     f"({bound.source}).")
+    for bound, name in unjudged:
+        lines.append(f"- {bound.bench} ``{bound.figure}`` at {name} was not judged, because a figure that "
+                     f"its bound needs is missing ({bound.describe()}).")
+    for (bench, name), reason in sorted(failures.items()):
+        lines.append(f"- {bench} failed at {name}: {reason}.")
+    if gating or failures or unjudged:
+        lines.append("")
+    for bound, name, value in stretch:
+        lines.append(f"The stretch row {bound.source.split()[-1]} reads {value} at {name}, against "
+                     f"{bound.describe()}; it gates nothing.")
+    if stretch:
+        lines.append("")
+
+    # One table a bench
+    lines += ["Figures", "-------", "",
+              "A figure that misses its bound is marked (miss). A bound is a row of the specification",
+              "or of the project, or else a budget of the project's plan, as named beside it.", ""]
+    bounds_by_figure = {}
+    for bound in bounds:
+        bounds_by_figure.setdefault((bound.bench, bound.figure), []).append(bound)
+    for bench, block in BENCH_BLOCKS.items():
+        lines += [bench, "~" * len(bench), "", f"The {bench} bench shows the {block}.", ""]
+        printed = []
+        for name in names:
+            for figure in figures[name].get(bench, {}):
+                if figure not in printed:
+                    printed.append(figure)
+        rows = []
+        for figure in printed:
+            cells = [f"``{figure}``"]
+            for name in names:
+                value = figures[name].get(bench, {}).get(figure)
+                if value is None:
+                    cells.append("failed" if (bench, name) in failures else "not printed")
+                    continue
+                marks = {verdicts.get((bench, figure, name, bound.source))
+                         for bound in bounds_by_figure.get((bench, figure), []) if not bound.stretch}
+                cells.append(f"{shown(value)} (miss)" if "miss" in marks else shown(value))
+            described = [f"{bound.describe()} ({bound.source}{', stretch' if bound.stretch else ''})"
+                         for bound in bounds_by_figure.get((bench, figure), [])]
+            cells.append("; ".join(described))
+            rows.append(cells)
+        for name in names:
+            if (bench, name) in failures:
+                rows.append([f"run at {name}"] + ["failed" if other == name else "" for other in names] + [""])
+        lines += list_table(["Figure"] + names + ["Bound"], rows)
+
+    # Run times
+    lines += ["Run times", "---------", "",
+              "Seconds of one core for each run, two runs at a time.", ""]
+    seconds = {(run["bench"], run["corner"]): run["seconds"] for run in manifest["runs"]}
+    rows = [[bench] + [f"{seconds[(bench, name)]:.0f}" if (bench, name) in seconds else "" for name in names]
+            for bench in BENCH_BLOCKS]
+    lines += list_table(["Bench"] + names, rows)
+    total = sum(run["seconds"] for run in manifest["runs"]) / 60
+    lines += [f"The {len(manifest['runs'])} runs took {total:.1f} minutes of one core in all.", ""]
+    return lines, len(gating), len(failures) + len(unjudged)
+
+
+def record_head(title, manifest):
+    return [title, "=" * len(title), "", f".. {GENERATED}", ""]
+
+
+# Mismatch record
+
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (\S+)(?: (\S+))? \(([^)]*)\) at (.+)$")
+SAMPLE_SUMMARY = re.compile(rf"^({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)$")
+
+
+def parse_sampled(text, bench, row, figure, samples):
+    """Row value, its where text and the figure's least, greatest and sigma over the samples."""
+    rows = [ROW_LINE.match(line) for line in text.splitlines() if line.startswith(f"row {row},")]
+    if len(rows) != 1 or rows[0] is None:
+        raise RunError(f"no readable line of row {row}")
+    match = rows[0]
+    value, where = float(match.group(3)), match.group(6)
+    if not re.search(rf"\b{samples} (?:samples|values)\b", where):
+        raise RunError(f"row {row} does not read {samples} samples: {where!r}")
+    prefix = f"{bench} tt mismatch: "
+    summaries = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if len(summaries) != 1:
+        raise RunError(f"no mismatch summary of {bench} at tt")
+    found = None
+    for field in summaries[0].split(", "):
+        name, _, rest = field.strip().partition("=")
+        if name == figure:
+            found = SAMPLE_SUMMARY.match(rest)
+            if found is None:
+                raise RunError(f"unreadable summary of {figure}: {rest!r}")
+    if found is None:
+        raise RunError(f"no summary of {figure} in the mismatch line")
+    least, greatest, sigma = (float(found.group(index)) for index in (1, 2, 3))
+    return {"value": value, "status": match.group(2), "where": where,
+            "least": least, "greatest": greatest, "sigma": sigma}
+
+
+UNIT_SIGMA_AIM = 0.023
+
+
+def mismatch_record(folder):
+    manifest = read_manifest(folder, "mismatch")
+    runs = {run["bench"]: run for run in manifest["runs"]}
+    failures = {}
+    results = {}
+    wanted = {"unit": ("unit_sigma", "i_unit_na"), "dnl": ("dnl", "dnl_worst_unit")}
+    for bench, (row, figure) in wanted.items():
+        run = runs.get(bench)
+        if run is None:
+            failures[bench] = "not run"
+            continue
+        try:
+            with open(os.path.join(folder, run["log"])) as stream:
+                text = stream.read()
+            results[bench] = parse_sampled(text, bench, row, figure, run["samples"])
+            results[bench]["samples"] = run["samples"]
+            results[bench]["seconds"] = run["seconds"]
+        except OSError as error:
+            failures[bench] = f"no run output ({error.strerror})"
+        except RunError as error:
+            failures[bench] = f"{error}; exit {run['exit']}"
+
+    lines = record_head("Mismatch at the typical corner", manifest)
+    lines += [
+        "The unit and dnl benches were run with more mismatch samples than CI runs, at tt on the",
+        f"schematic netlists, with ``signoff sim {manifest['config']} BENCH --corner tt --samples N``,",
+        f"started by ``{manifest['command']}`` on {run_description(manifest)}. The samples take signoff's",
+        "fixed seeds 1 to N, so the 40 unit samples and 20 dnl samples of CI are among them.",
+        "",
+    ]
+    misses = 0
+
+    # Unit current
+    lines += ["Unit current", "------------", ""]
+    if "unit" in results:
+        unit = results["unit"]
+        count = unit["samples"]
+        spread = unit["value"] / math.sqrt(2 * count)
+        lines += list_table(["Figure", "Value"], [
+            ["Samples", str(count)],
+            ["Sigma over mean", f"{unit['value'] * 100:.3f}%"],
+            ["Standard error of that sigma, sigma / sqrt(2N)", f"{spread * 100:.3f}%"],
+            ["Interval of about 95%", f"{(unit['value'] - 2 * spread) * 100:.2f}% to "
+                                      f"{(unit['value'] + 2 * spread) * 100:.2f}%"],
+            ["Unit current, least to greatest", f"{unit['least']:g} to {unit['greatest']:g} nA"],
+            ["Sigma of the unit current", f"{unit['sigma']:g} nA"],
+            ["Limit of row unit_sigma (2.5%), held to these samples", unit["status"]],
+            ["Run time", f"{unit['seconds'] / 60:.1f} minutes"],
+        ])
+        if unit["value"] > UNIT_SIGMA_AIM:
+            misses += 1
+            lines += [f"The unit sigma over {count} samples is {unit['value'] * 100:.2f}%, above the 2.3% at which "
+                      "the plan enlarges M1.", ""]
+        else:
+            lines += [f"The unit sigma over {count} samples is {unit['value'] * 100:.2f}%, within the 2.3% at which "
+                      "the plan enlarges M1.", ""]
+    else:
+        lines += [f"The unit run failed: {failures['unit']}.", ""]
+
+    # Differential nonlinearity
+    lines += ["Differential nonlinearity", "-------------------------", ""]
+    if "dnl" in results:
+        dnl = results["dnl"]
+        lines += list_table(["Figure", "Value"], [
+            ["Samples", str(dnl["samples"])],
+            ["Worst DNL of all samples", f"{dnl['value']:g} unit"],
+            ["Worst DNL of a sample, least to greatest", f"{dnl['least']:g} to {dnl['greatest']:g} unit"],
+            ["Sigma of the worst DNL over the samples", f"{dnl['sigma']:g} unit"],
+            ["Limit of row dnl (0.5 unit), held to these samples", dnl["status"]],
+            ["Run time", f"{dnl['seconds'] / 60:.1f} minutes"],
+        ])
+        if dnl["value"] > 0.5:
+            misses += 1
+            lines += [f"The worst DNL, {dnl['value']:g} unit, is above the specification's 0.5 unit.", ""]
+    else:
+        lines += [f"The dnl run failed: {failures['dnl']}.", ""]
+    return lines, misses, len(failures)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["crossings", "mismatch"])
+    parser.add_argument("folder", help="folder of the runs, with manifest.json")
+    parser.add_argument("record", help="reStructuredText file to write")
+    arguments = parser.parse_args()
+
+    # Read the runs and write the record, failures included
+    print(f"records: reading the {arguments.kind} runs in {arguments.folder}")
+    try:
+        if arguments.kind == "crossings":
+            lines, misses, failures = crossing_record(arguments.folder)
+        else:
+            lines, misses, failures = mismatch_record(arguments.folder)
+    except RunError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(arguments.record)), exist_ok=True)
+    with open(arguments.record, "w") as stream:
+        stream.write("\n".join(lines).rstrip() + "\n")
+    print(f"records: wrote {arguments.record}, {misses} misses, {failures} failed or unjudged")
+
+    # A run that failed or could not be read fails the command
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

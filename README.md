@@ -91,6 +91,23 @@ the tests, runs `signoff run` on each configuration in `signoff/` and prints `si
 Only a sign-off whose last line reads SIGNOFF PASS is signed off; while rows stand in
 `signoff/pending` it ends SIGNOFF OPEN.
 
+## Records outside CI
+
+Two records are kept outside CI and rerun by hand when a circuit changes. Each names the commit
+that it ran on.
+
+    make crossings
+    make mismatch
+
+`make crossings` runs each block's shortest bench (rout, vbn_step, integrator, comparator, dnl
+and wake) once at each crossing of the specification's supply and temperature ranges that
+`sweeps/crossings.toml` adds to the sign-off configuration, without mismatch, two runs at a time.
+It writes `doc/records/crossings.rst`, which lists every figure that misses its row or budget and
+every run that failed. `make mismatch` runs the unit bench with 200 samples and the dnl bench
+with 100 at tt and writes `doc/records/mismatch.rst`. Both records are typed out of the runs'
+printed figures by `scripts/write_records.py`, which exits non-zero when a run failed or its
+output could not be read. Each target uses two cores at a time.
+
 ## Files
 
 | Path | What it holds |
@@ -102,5 +119,6 @@ Only a sign-off whose last line reads SIGNOFF PASS is signed off; while rows sta
 | `benches/` | ngspice decks, and the measurements that read their tables (`measure.py`, `rout.py`) |
 | `scripts/` | generators: array, schematics, bench stimulus, Verilog-to-SPICE |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | the crossings of the ranges, run outside CI |
 | `tests/` | pytest tests of the measurements, the generators and the stimulus; an Icarus test of the controller |
-| `doc/` | the design review (`design_review.rst`) and a note for each design failure met (`notes/`) |
+| `doc/` | the design review (`design_review.rst`), a note for each design failure met (`notes/`) and the records run outside CI (`records/`) |
