@@ -151,7 +151,7 @@ def specification_bounds(config):
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 SUMMARY_FIELD = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?$")
-LOG_FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
+LOG_FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+(?:at|from|to)=\s*(?:{NUMBER}))*\s*$")
 MORE = re.compile(r"^(.*) and (\d+) more$")
 
 

@@ -222,10 +222,12 @@ def test_parse_log():
             "b1                  =  3.686500e-01\n"
             "vddl_dip            =  1.067115e+00 at=  1.510096e-07\n"
             "step_max_mv = 0.2002\n"
+            "i_idle              =  -3.967692e-11 from=  3.000000e-07 to=  5.000805e-07\n"
             "b1                  =  6.714000e-01\n"
             "rout: reading rout.csv\n")
     assert write_records.parse_log(text) == {
-        "b1": ["3.686500e-01", "6.714000e-01"], "vddl_dip": ["1.067115e+00"], "step_max_mv": ["0.2002"]}
+        "b1": ["3.686500e-01", "6.714000e-01"], "vddl_dip": ["1.067115e+00"], "step_max_mv": ["0.2002"],
+        "i_idle": ["-3.967692e-11"]}
 
 
 # mismatch
