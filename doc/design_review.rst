@@ -77,7 +77,7 @@ and the test or run that covers it. Changes that the first cut made to the plan 
        sigma near 2.2% and minimum widths fail.
      - medium
      - Every matching unit is at least 0.5 um wide, and the cell source is two units in parallel.
-     - unit bench, 40 seeds
+     - unit bench, 40 seeds; 200 seeds outside CI (``doc/records/mismatch.rst``)
    * - R10
      - The inl run is about 200 us of simulation, and a planted fault that reran it at every
        corner would double the CI time.
@@ -105,7 +105,7 @@ and the test or run that covers it. Changes that the first cut made to the plan 
        0.26 V for the mirror output stack.
      - low
      - Kept as a crossing of the ranges to run before the corners are closed.
-     - not run yet; listed in ``signoff/pending``
+     - integrator bench at the crossing fast_hot_low (``doc/records/crossings.rst``)
    * - S1
      - The rout row is judged on the schematic, while the specification asks for Rout on the
        extracted core. A drawn core at 0.8 GOhm would pass a schematic at 1.3 GOhm.
