@@ -510,7 +510,7 @@ def mismatch_record(folder):
             ["Unit current, least to greatest", f"{unit['least']:g} to {unit['greatest']:g} nA"],
             ["Sigma of the unit current", f"{unit['sigma']:g} nA"],
             ["Limit of row unit_sigma (2.5%), held to these samples", unit["status"]],
-            ["Run time", f"{unit['seconds'] / 60:.1f} minutes"],
+            ["Run time, wall clock", f"{unit['seconds'] / 60:.1f} minutes"],
         ])
         if unit["value"] > UNIT_SIGMA_AIM:
             misses += 1
@@ -532,7 +532,7 @@ def mismatch_record(folder):
             ["Worst DNL of a sample, least to greatest", f"{dnl['least']:g} to {dnl['greatest']:g} unit"],
             ["Sigma of the worst DNL over the samples", f"{dnl['sigma']:g} unit"],
             ["Limit of row dnl (0.5 unit), held to these samples", dnl["status"]],
-            ["Run time", f"{dnl['seconds'] / 60:.1f} minutes"],
+            ["Run time, wall clock", f"{dnl['seconds'] / 60:.1f} minutes"],
         ])
         if dnl["value"] > 0.5:
             misses += 1
