@@ -338,7 +338,7 @@ def crossing_record(folder):
             elif verdict == "unjudged":
                 unjudged.append((bound, name))
 
-    lines = record_head("Crossings of the supply and temperature ranges", manifest)
+    lines = record_head("Crossings of the supply and temperature ranges")
     lines += [
         "Each block's shortest bench was run once at each crossing of the specification's supply",
         "and temperature ranges, on the schematic netlists and without mismatch. Every run was",
@@ -423,7 +423,7 @@ def crossing_record(folder):
     return lines, len(gating), len(failures) + len(unjudged)
 
 
-def record_head(title, manifest):
+def record_head(title):
     return [title, "=" * len(title), "", f".. {GENERATED}", ""]
 
 
@@ -485,7 +485,7 @@ def mismatch_record(folder):
         except RunError as error:
             failures[bench] = f"{error}; exit {run['exit']}"
 
-    lines = record_head("Mismatch at the typical corner", manifest)
+    lines = record_head("Mismatch at the typical corner")
     lines += [
         "The unit and dnl benches were run with more mismatch samples than CI runs, at tt on the",
         f"schematic netlists, with ``signoff sim {manifest['config']} BENCH --corner tt --samples N``,",
