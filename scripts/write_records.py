@@ -22,8 +22,6 @@ BENCH_BLOCKS = {
 }
 
 CLOCK_NS = 100.0
-WAKE_CLOCKS = 128
-SETTLE_CLOCKS = 48
 MIRROR_RATIO = 8.0
 
 
@@ -82,7 +80,7 @@ def figure_of(context, bench, figure):
 
 
 def project_bounds():
-    # Budgets of the plan's Blocks table and timing, held at every crossing
+    # Budgets of the plan's Blocks table and timing that no row of signoff/noumac.toml holds
     def vrst(context):
         return figure_of(context, "integrator", "vrst_mv")
 
@@ -93,14 +91,9 @@ def project_bounds():
         Bound("rout", "i_off_na", "off-cell leakage, 0.2% of a unit", high=0.4),
         Bound("rout", "vrst_v", "VRST 0.40 V within 40 mV", low=0.36, high=0.44),
         Bound("rout", "vrst_rout_kohm", "VRST output resistance", high=200),
-        Bound("rout", "wake_bias_us", f"bias settled within WAKE, {WAKE_CLOCKS} clocks",
-              high=WAKE_CLOCKS * CLOCK_NS / 1e3),
-        Bound("vbn_step", "vbn_settle_clocks", f"VBN within 0.2 mV within SETTLE, {SETTLE_CLOCKS} clocks",
-              high=SETTLE_CLOCKS),
         Bound("vbn_step", "q_min_v", "every weight written to 1", low=lambda context: context["vdd"] / 2,
               text="at least VDD / 2"),
         Bound("integrator", "vrst_mv", "VRST 0.40 V within 40 mV", low=360, high=440),
-        Bound("integrator", "step_max_mv", "VINT step at each steering and reset edge", high=0.5),
         Bound("integrator", "swing_k16_mv", "VINT range, VRST to VRST + 340 mV", high=340),
         Bound("integrator", "bl_k16_mv", "bitline at full scale", low=350),
         Bound("integrator", "park_reference_mv", "parked inside the VINT range",
@@ -113,8 +106,6 @@ def project_bounds():
               low=lambda context: 32 - 1.5 - comparator_delay_codes(context),
               high=lambda context: 32 + 1.5 - comparator_delay_codes(context),
               text="32 - 1.5 - d/T to 32 + 1.5 - d/T, d from the comparator bench"),
-        Bound("comparator", "delay_ns", "comparator delay", high=40),
-        Bound("comparator", "enabled_ua", "comparator current while enabled", high=2.5),
         Bound("dnl", "q_min_v", "every weight written to 1", low=lambda context: context["vdd"] / 2,
               text="at least VDD / 2"),
         Bound("wake", "vddl_edge_droop_mv", "VDDL droop", high=30),

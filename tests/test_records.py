@@ -62,7 +62,12 @@ def test_known_misses_are_listed(tmp_path):
     assert "- wake ``vddl_at_release_pct`` is 98.5 at slow, against at least 99 (project row wake_vddl)." in lines
     assert ("- vbn_step ``q_min_v`` is 0.5 at fast, against at least VDD / 2 (every weight written to 1)."
             in lines)
-    assert len(lines) == 12
+    # the case's logs hold no figure of four rows added later, each listed as not printed
+    missing = [line for line in lines if "is not printed" in line]
+    assert len(missing) == 8
+    assert all(any(row in line for row in ("vbn_overshoot", "mirror_ratio", "comparator_disabled"))
+               for line in missing)
+    assert len(lines) - len(missing) == 13
     assert "The stretch row rout_stretch reads 1.2 at slow, against at least 5; it gates nothing." in text
 
 
@@ -166,7 +171,7 @@ def test_name_printed_twice_is_judged_at_each_value(tmp_path):
     log.write_text(log.read_text() + "delay_ns = 45\n")
     edit(folder / "slow" / "comparator.log", "delay_ns=30", "delay_ns=30..45")
     result, text = write("crossings", folder, tmp_path)
-    assert "- comparator ``delay_ns`` is 30 to 45 (2 values) at slow, against at most 40 (comparator delay)." \
+    assert "- comparator ``delay_ns`` is 30 to 45 (2 values) at slow, against at most 40 (project row comparator_delay)." \
         in miss_lines(text)
 
 
