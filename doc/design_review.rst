@@ -266,3 +266,24 @@ The wake bench reads VDDL at the clock edge whose sampling releases the controll
 prints the droop that the same edge's switching current causes on its own. Read after that edge,
 VDDL showed the droop (98.7% at tt) rather than whether it had settled (100.0%), both from
 ``signoff sim`` runs of the wake bench at tt, schematic.
+
+SETTLE is 48 clocks and WAKE 96. The VBN step bench shows VBN within 0.2 mV at most 44 clocks
+after all 16 cells switch on (extracted core, ss, 70 C, 1.08 V), and the rout bench's wake copy
+shows the bias within 0.05% at most 8.6 us after EN (schematic, same crossing). Both shorten every
+run of the whole column.
+
+The front end (weights, core, mirror and integrator, comparator) is one subcircuit,
+``noumac_front``, which the column and the front-end benches share.
+
+The drawn core is 11,234 um^2 against the plan's 5,000 um^2, because every device is its own
+generator cell wired in channels and series devices do not share diffusion. It is listed in
+``signoff/pending``.
+
+The core's rout bench holds the whole bitline, where the 15 rows that are off conduct about
+0.7 nS together at ff_hot and a bitline of 0.35 V. It measures the bitline with row 0 on and with
+it off, and ``benches/rout.py --rows 16`` takes 15/16 of the second out to leave the unit
+branch's own Rout (doc/notes/core-rout-off-rows.rst). The whole bitline is printed beside it.
+
+The project's own LU.b and wide-metal measurement runs as a project test on the built core GDS
+(``tests/test_core_layout.py``), because signoff takes figures from a command bench only where
+the command reads the extracted netlist.
