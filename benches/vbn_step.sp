@@ -26,8 +26,8 @@ VWL wl_raw 0 pwl(0 0 0.1u 0 0.101u {vdd} 0.18u {vdd} 0.181u 0)
 RWL wl_raw WL 2k
 XWWL WL 0 cparasitic C=20f
 
-* all rows on at 1 us through the input drivers' 2 kOhm
-VX x_raw 0 pwl(0 0 1u 0 1.001u {vdd})
+* all rows on at 10 us, once the bias has woken, through the input drivers' 2 kOhm
+VX x_raw 0 pwl(0 0 10u 0 10.001u {vdd})
 RX0 x_raw X0 2k
 RX1 x_raw X1 2k
 RX2 x_raw X2 2k
@@ -51,20 +51,25 @@ XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 
 .control
 set num_threads=1
+
+* operating point by a transient ramp of the sources, as the column benches take it; gmin and
+* source stepping failed on the unwritten weights at ss_cold. The bias then wakes as after EN,
+* so the rows switch on only at 10 us.
+optran 0 0 0 1n 200n 0
 save v(xfront.vbn) v(xfront.vcn) v(xfront.q0) v(xfront.q15)
-tran 5n 10u 0 20n
+tran 5n 19u 0 20n
 
 * weights written
-meas tran q0 find v(xfront.q0) at=0.9u
-meas tran q15 find v(xfront.q15) at=0.9u
+meas tran q0 find v(xfront.q0) at=9.9u
+meas tran q15 find v(xfront.q15) at=9.9u
 let q_min_v = min(q0, q15)
 echo "q_min_v = $&q_min_v"
 
 * dip, overshoot and settling against the final value
-meas tran vbn_before find v(xfront.vbn) at=0.99u
-meas tran vbn_final find v(xfront.vbn) at=10u
-meas tran vbn_low min v(xfront.vbn) from=1u to=10u
-meas tran vbn_high max v(xfront.vbn) from=1u to=10u
+meas tran vbn_before find v(xfront.vbn) at=9.99u
+meas tran vbn_final find v(xfront.vbn) at=19u
+meas tran vbn_low min v(xfront.vbn) from=10u to=19u
+meas tran vbn_high max v(xfront.vbn) from=10u to=19u
 let dip_mv = (vbn_final - vbn_low) * 1e3
 let overshoot_mv = (vbn_high - vbn_final) * 1e3
 let shift_mv = (vbn_final - vbn_before) * 1e3
@@ -73,8 +78,8 @@ echo "vbn_overshoot_mv = $&overshoot_mv"
 let overshoot_pct = overshoot_mv / dip_mv * 100
 echo "vbn_overshoot_pct = $&overshoot_pct"
 echo "vbn_shift_mv = $&shift_mv"
-let outside = time * (time gt 1u) * (abs(v(xfront.vbn) - vbn_final) gt 0.2m)
-let settle_clocks = (vecmax(outside) - 1u) / 100n
+let outside = time * (time gt 10u) * (abs(v(xfront.vbn) - vbn_final) gt 0.2m)
+let settle_clocks = (vecmax(outside) - 10u) / 100n
 echo "vbn_settle_clocks = $&settle_clocks"
 .endc
 .end
