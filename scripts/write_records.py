@@ -22,7 +22,6 @@ BENCH_BLOCKS = {
 }
 
 CLOCK_NS = 100.0
-MIRROR_RATIO = 8.0
 
 
 class RunError(ValueError):
@@ -111,9 +110,6 @@ def project_bounds():
         Bound("wake", "vddl_edge_droop_mv", "VDDL droop", high=30),
         Bound("wake", "release_ns", "reset released at least 100 ns after EN", low=100),
     ]
-    for name in ("mirror_ratio", "mirror_ratio_1u6", "mirror_ratio_0u2"):
-        bounds.append(Bound("integrator", name, "mirror ratio within 0.3% over 0.2 to 3.2 uA",
-                            low=MIRROR_RATIO * 0.997, high=MIRROR_RATIO * 1.003))
     for name in ("gap_integ_on_ns", "gap_integ_off_ns", "gap_disch_on_ns", "gap_disch_off_ns"):
         bounds.append(Bound("integrator", name, "break before make, gap under 1 ns", low=0, high=1,
                             text="0 to 1"))

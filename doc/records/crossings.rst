@@ -6,7 +6,7 @@ Crossings of the supply and temperature ranges
 Each block's shortest bench was run once at each crossing of the specification's supply
 and temperature ranges, on the schematic netlists and without mismatch. Every run was
 ``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0``, started by
-``make crossings`` on commit 136cca0.
+``make crossings`` on commit e1b4998.
 
 Crossings
 ---------
@@ -53,12 +53,26 @@ Crossings
 Misses and failures
 -------------------
 
-- integrator ``park_mirror_mv`` is 733.744 at slow_cold_low, against VRST - 30 to VRST + 340 mV (parked inside the VINT range).
 - integrator ``park_reference_mv`` is 382.388 at slow_hot_low, against VRST - 30 to VRST + 340 mV (parked inside the VINT range).
-- integrator ``discharge_codes_k16`` is 32.1661 at slow_hot_low, against 32 - 1.5 - d/T to 32 + 1.5 - d/T, d from the comparator bench (crossing at k = 16 within 1.5 - d/T late, 1.5 + d/T early).
+- integrator ``mirror_ratio`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_1u6`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_0u2`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
 - integrator ``swing_k16_mv`` is 341.718 at fast_cold_low, against at most 340 (VINT range, VRST to VRST + 340 mV).
+- integrator ``mirror_ratio`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_1u6`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_0u2`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_1u6`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_0u2`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_1u6`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_0u2`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
 - integrator ``swing_k16_mv`` is 342.361 at typical_passives_bcs, against at most 340 (VINT range, VRST to VRST + 340 mV).
-- comparator ``delay_ns`` is 659.453 at slow_hot_low, against at most 40 (comparator delay).
+- integrator ``mirror_ratio`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_1u6`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator ``mirror_ratio_0u2`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
+- integrator failed at slow_cold_low: unreadable figure 'ngspice had not finished after 6 minutes (patience = 3 triples every time-out); see build/crossings/slow_cold_low/integrator/spec/integrator/slow_cold_low/run.log' of integrator at slow_cold_low; exit 1.
+- wake failed at fast_cold_low: unreadable figure 'ngspice had not finished after 2 minutes (patience = 3 triples every time-out); see build/crossings/fast_cold_low/wake/spec/wake/fast_cold_low/run.log' of wake at fast_cold_low; exit 1.
 
 The stretch row rout_stretch reads 3.52198 at slow_cold_low, against at least 5; it gates nothing.
 The stretch row rout_stretch reads 1.22396 at slow_hot_low, against at least 5; it gates nothing.
@@ -232,7 +246,7 @@ The rout bench shows the unit branch and bias generator.
      - 7.525
      - 7.755
      - 7.165
-     - at most 12.8 (bias settled within WAKE, 128 clocks)
+     - at most 9.6 (project row wake_bias)
    * - ``vbn_up``
      - 3.402906e-01
      - 3.046464e-01
@@ -272,7 +286,7 @@ The rout bench shows the unit branch and bias generator.
      - 1.28228
      - 2.53718
      - 2.53718
-     - at least 1 (specification row rout); at least 5 (specification row rout_stretch, stretch)
+     - at least 1 (specification row rout); at least 5 (specification row rout_stretch, stretch); at least 1.18 (project row rout_hot_slow)
    * - ``rout_min_at_v``
      - 0.35
      - 0.35
@@ -302,7 +316,7 @@ The vbn_step bench shows the bias loop with every row switched on.
      - 1.080000e+00
      - 1.080000e+00
      - 1.080000e+00
-     - 1.079996e+00
+     - 1.079997e+00
      - 1.200000e+00
      - 1.200000e+00
      -  
@@ -310,7 +324,7 @@ The vbn_step bench shows the bias loop with every row switched on.
      - 1.080000e+00
      - 1.080000e+00
      - 1.080000e+00
-     - 1.079996e+00
+     - 1.079997e+00
      - 1.200000e+00
      - 1.200000e+00
      -  
@@ -323,69 +337,77 @@ The vbn_step bench shows the bias loop with every row switched on.
      - 1.2
      - at least VDD / 2 (every weight written to 1)
    * - ``vbn_before``
-     - 3.402720e-01
-     - 3.046254e-01
-     - 2.567043e-01
-     - 2.204771e-01
-     - 2.847648e-01
-     - 2.847747e-01
+     - 3.402764e-01
+     - 3.046167e-01
+     - 2.567067e-01
+     - 2.204163e-01
+     - 2.847695e-01
+     - 2.847696e-01
      -  
    * - ``vbn_final``
-     - 3.402730e-01
-     - 3.046109e-01
-     - 2.566945e-01
-     - 2.199241e-01
-     - 2.847697e-01
-     - 2.847625e-01
+     - 3.402809e-01
+     - 3.046196e-01
+     - 2.566936e-01
+     - 2.199218e-01
+     - 2.847692e-01
+     - 2.847692e-01
      -  
    * - ``vbn_low``
-     - 2.630590e-01
-     - 2.295471e-01
-     - 1.917301e-01
-     - 1.569958e-01
-     - 2.131107e-01
-     - 2.122089e-01
+     - 2.605842e-01
+     - 2.288013e-01
+     - 1.922047e-01
+     - 1.592542e-01
+     - 2.128427e-01
+     - 2.125659e-01
      -  
    * - ``vbn_high``
-     - 3.416637e-01
-     - 3.057841e-01
-     - 2.576721e-01
-     - 2.211985e-01
-     - 2.858378e-01
-     - 2.858543e-01
+     - 3.413140e-01
+     - 3.054648e-01
+     - 2.574201e-01
+     - 2.209273e-01
+     - 2.855662e-01
+     - 2.855669e-01
      -  
    * - ``vbn_dip_mv``
-     - 77.214
-     - 75.0638
-     - 64.9644
-     - 62.9283
-     - 71.659
-     - 72.5536
+     - 79.6967
+     - 75.8183
+     - 64.4889
+     - 60.6676
+     - 71.9265
+     - 72.2033
      -  
    * - ``vbn_overshoot_mv``
-     - 1.3907
-     - 1.1732
-     - 0.9776
-     - 1.2744
-     - 1.0681
-     - 1.0918
+     - 1.0331
+     - 0.8452
+     - 0.7265
+     - 1.0055
+     - 0.797
+     - 0.7977
      -  
+   * - ``vbn_overshoot_pct``
+     - 1.29629
+     - 1.11477
+     - 1.12655
+     - 1.65739
+     - 1.10808
+     - 1.1048
+     - at most 10 (project row vbn_overshoot)
    * - ``vbn_shift_mv``
-     - 0.001
-     - -0.0145
-     - -0.0098
-     - -0.553
-     - 0.0049
-     - -0.0122
+     - 0.0045
+     - 0.0029
+     - -0.0131
+     - -0.4945
+     - -0.0003
+     - -0.0004
      -  
    * - ``vbn_settle_clocks``
-     - 35.0441
-     - 40.5595
-     - 32.8255
-     - 39.0127
-     - 36.2684
-     - 36.1006
-     - at most 48 (VBN within 0.2 mV within SETTLE, 48 clocks)
+     - 37.8337
+     - 44.9469
+     - 36.2351
+     - 42.8054
+     - 39.8487
+     - 39.8593
+     - at most 48 (project row vbn_settle)
 
 integrator
 ~~~~~~~~~~
@@ -403,24 +425,64 @@ The integrator bench shows the mirror, integrator and reference steering.
      - typical_passives_wcs
      - typical_passives_bcs
      - Bound
+   * - ``t_reset_off``
+     - failed
+     - 2.00083e-06 to 2.00083e-06 (2 values)
+     - 2.00071e-06 to 2.00071e-06 (2 values)
+     - 2.00069e-06 to 2.00069e-06 (2 values)
+     - 2.00071e-06 to 2.00071e-06 (2 values)
+     - 2.00071e-06 to 2.00071e-06 (2 values)
+     -  
+   * - ``t_integ_on``
+     - failed
+     - 2.50114e-06 to 2.50114e-06 (2 values)
+     - 2.50092e-06 to 2.50092e-06 (2 values)
+     - 2.50091e-06 to 2.50091e-06 (2 values)
+     - 2.50091e-06 to 2.50091e-06 (2 values)
+     - 2.50091e-06 to 2.50091e-06 (2 values)
+     -  
+   * - ``t_integ_off``
+     - failed
+     - 5.70092e-06 to 5.70092e-06 (2 values)
+     - 5.70077e-06 to 5.70077e-06 (2 values)
+     - 5.70075e-06 to 5.70075e-06 (2 values)
+     - 5.70077e-06 to 5.70077e-06 (2 values)
+     - 5.70077e-06 to 5.70077e-06 (2 values)
+     -  
+   * - ``t_disch_on``
+     - failed
+     - 6.00141e-06 to 6.00141e-06 (2 values)
+     - 6.00108e-06 to 6.00108e-06 (2 values)
+     - 6.00107e-06 to 6.00107e-06 (2 values)
+     - 6.00107e-06 to 6.00107e-06 (2 values)
+     - 6.00107e-06 to 6.00107e-06 (2 values)
+     -  
+   * - ``t_disch_off``
+     - failed
+     - 6.30126e-06 to 9.50126e-06 (2 values)
+     - 6.30098e-06 to 9.50098e-06 (2 values)
+     - 6.30097e-06 to 9.50096e-06 (2 values)
+     - 6.30098e-06 to 9.50098e-06 (2 values)
+     - 6.30098e-06 to 9.50098e-06 (2 values)
+     -  
    * - ``b1``
-     - 0.368645 to 0.671403 (10 values)
-     - 0.411459 to 0.716186 (10 values)
-     - 0.341814 to 0.710024 (10 values)
-     - 0.380171 to 0.744611 (10 values)
-     - 0.380917 to 0.683755 (10 values)
-     - 0.376253 to 0.744807 (10 values)
+     - failed
+     - 0.411349 to 0.716186 (10 values)
+     - 0.341711 to 0.710024 (10 values)
+     - 0.38007 to 0.744611 (10 values)
+     - 0.380833 to 0.683755 (10 values)
+     - 0.376151 to 0.744807 (10 values)
      -  
    * - ``b2``
-     - 0.366041 to 0.671403 (10 values)
-     - 0.408846 to 0.716186 (10 values)
-     - 0.338673 to 0.710023 (10 values)
-     - 0.37704 to 0.74461 (10 values)
-     - 0.378344 to 0.683755 (10 values)
-     - 0.373126 to 0.744807 (10 values)
+     - failed
+     - 0.408737 to 0.716186 (10 values)
+     - 0.33857 to 0.710023 (10 values)
+     - 0.376938 to 0.74461 (10 values)
+     - 0.37826 to 0.683755 (10 values)
+     - 0.373024 to 0.744807 (10 values)
      -  
    * - ``a1``
-     - 0.365008 to 0.671403 (10 values)
+     - failed
      - 0.407815 to 0.716187 (10 values)
      - 0.337462 to 0.710025 (10 values)
      - 0.375835 to 0.74462 (10 values)
@@ -428,103 +490,15 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.371916 to 0.744808 (10 values)
      -  
    * - ``a2``
-     - 0.36501 to 0.671403 (10 values)
+     - failed
      - 0.407816 to 0.716187 (10 values)
      - 0.337465 to 0.710025 (10 values)
      - 0.375836 to 0.744619 (10 values)
      - 0.377351 to 0.683755 (10 values)
      - 0.371919 to 0.744808 (10 values)
      -  
-   * - ``step_reset_off_k16_mv``
-     - 0.0038
-     - 0.002
-     - 0.00363333
-     - 0.00235
-     - 0.0026
-     - 0.00315
-     -  
-   * - ``step_integ_on_k16_mv``
-     - 0.1701
-     - 0.2067
-     - 0.187217
-     - 0.149133
-     - 0.163333
-     - 0.1895
-     -  
-   * - ``step_integ_off_k16_mv``
-     - 0.2002
-     - 0.203417
-     - 0.250533
-     - 0.256383
-     - 0.204667
-     - 0.256817
-     -  
-   * - ``step_disch_on_k16_mv``
-     - 0.0113
-     - -0.0124167
-     - 0.0156833
-     - 0.0127167
-     - 0.0543
-     - 0.0348833
-     -  
-   * - ``step_disch_off_k16_mv``
-     - -0.165017
-     - -0.1615
-     - -0.164583
-     - -0.15985
-     - -0.138317
-     - -0.1683
-     -  
-   * - ``step_reset_off_k0_mv``
-     - 0.00396667
-     - 0.0021
-     - 0.0036
-     - 0.0025
-     - 0.00255
-     - 0.0033
-     -  
-   * - ``step_integ_on_k0_mv``
-     - 0.0055
-     - -0.1629
-     - -0.182783
-     - -0.357983
-     - -0.149667
-     - -0.1826
-     -  
-   * - ``step_integ_off_k0_mv``
-     - 0.1095
-     - 0.109033
-     - 0.139567
-     - 0.140517
-     - 0.122967
-     - 0.149867
-     -  
-   * - ``step_disch_on_k0_mv``
-     - 0.155567
-     - 0.1271
-     - 0.187867
-     - 0.167533
-     - 0.161483
-     - 0.1963
-     -  
-   * - ``step_disch_off_k0_mv``
-     - -0.1652
-     - -0.161583
-     - -0.1648
-     - -0.16135
-     - -0.138517
-     - -0.168567
-     -  
-   * - ``step_max_mv``
-     - 0.2002
-     - 0.2067
-     - 0.250533
-     - 0.357983
-     - 0.204667
-     - 0.256817
-     - at most 0.5 (VINT step at each steering and reset edge)
    * - ``vrst_k16``
-     - 3.906045e-01
+     - failed
      - 4.344423e-01
      - 3.682059e-01
      - 4.053545e-01
@@ -532,7 +506,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 4.024709e-01
      -  
    * - ``vbn_k16``
-     - 3.402735e-01
+     - failed
      - 3.046204e-01
      - 2.566911e-01
      - 2.199279e-01
@@ -540,7 +514,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.847708e-01
      -  
    * - ``vcn_k16``
-     - 4.322750e-01
+     - failed
      - 4.034205e-01
      - 3.322735e-01
      - 3.010693e-01
@@ -548,7 +522,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.705403e-01
      -  
    * - ``vrst_mv``
-     - 390.605
+     - failed
      - 434.442
      - 368.206
      - 405.355
@@ -556,7 +530,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 402.471
      - at least 360, at most 440 (VRST 0.40 V within 40 mV)
    * - ``vbn_mv``
-     - 340.274
+     - failed
      - 304.62
      - 256.691
      - 219.928
@@ -564,7 +538,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 284.771
      -  
    * - ``vcn_mv``
-     - 432.275
+     - failed
      - 403.421
      - 332.274
      - 301.069
@@ -572,7 +546,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 370.54
      -  
    * - ``bl_full``
-     - 5.548757e-01
+     - failed
      - 5.814645e-01
      - 6.523877e-01
      - 6.821252e-01
@@ -580,7 +554,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.319099e-01
      -  
    * - ``bl_k16_mv``
-     - 554.876
+     - failed
      - 581.464
      - 652.388
      - 682.125
@@ -588,7 +562,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 731.91
      - at least 350 (bitline at full scale)
    * - ``park_ref``
-     - 3.830324e-01
+     - failed
      - 3.823884e-01
      - 4.896584e-01
      - 4.949530e-01
@@ -596,7 +570,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.535026e-01
      -  
    * - ``park_int``
-     - 7.337441e-01
+     - failed
      - 7.086168e-01
      - 6.163624e-01
      - 5.823265e-01
@@ -604,7 +578,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.735279e-01
      -  
    * - ``sum_ref``
-     - 2.114508e-01
+     - failed
      - 2.508116e-01
      - 1.990254e-01
      - 2.368669e-01
@@ -612,7 +586,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.213552e-01
      -  
    * - ``park_reference_mv``
-     - 383.032
+     - failed
      - 382.388 (miss)
      - 489.658
      - 494.953
@@ -620,7 +594,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 553.503
      - VRST - 30 to VRST + 340 mV (parked inside the VINT range)
    * - ``park_mirror_mv``
-     - 733.744 (miss)
+     - failed
      - 708.617
      - 616.362
      - 582.327
@@ -628,7 +602,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 673.528
      - VRST - 30 to VRST + 340 mV (parked inside the VINT range)
    * - ``sum_reference_mv``
-     - 211.451
+     - failed
      - 250.812
      - 199.025
      - 236.867
@@ -636,7 +610,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 221.355
      -  
    * - ``vend16``
-     - 6.714030e-01
+     - failed
      - 7.161865e-01
      - 7.100239e-01
      - 7.446135e-01
@@ -644,7 +618,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.448076e-01
      -  
    * - ``vend0``
-     - 3.911677e-01
+     - failed
      - 4.342924e-01
      - 3.683060e-01
      - 4.068194e-01
@@ -652,7 +626,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 4.024468e-01
      -  
    * - ``vint_end_k16_mv``
-     - 671.403
+     - failed
      - 716.187
      - 710.024
      - 744.614
@@ -660,7 +634,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 744.808
      -  
    * - ``vint_end_k0_mv``
-     - 391.168
+     - failed
      - 434.292
      - 368.306
      - 406.819
@@ -668,7 +642,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 402.447
      -  
    * - ``swing_k16_mv``
-     - 280.235
+     - failed
      - 281.894
      - 341.718 (miss)
      - 337.794
@@ -676,7 +650,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 342.361 (miss)
      - at most 340 (VINT range, VRST to VRST + 340 mV)
    * - ``tcross16``
-     - 9.206953e-06
+     - failed
      - 9.216606e-06
      - 9.216975e-06
      - 9.231091e-06
@@ -684,15 +658,15 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.226300e-06
      -  
    * - ``discharge_codes_k16``
-     - 32.0695
-     - 32.1661 (miss)
+     - failed
+     - 32.1661
      - 32.1697
      - 32.3109
      - 32.2808
      - 32.263
      - 32 - 1.5 - d/T to 32 + 1.5 - d/T, d from the comparator bench (crossing at k = 16 within 1.5 - d/T late, 1.5 + d/T early)
    * - ``vint_r3``
-     - 3.760885e-01
+     - failed
      - 4.186947e-01
      - 3.538936e-01
      - 3.895657e-01
@@ -700,7 +674,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.875692e-01
      -  
    * - ``vrst_r3``
-     - 3.767874e-01
+     - failed
      - 4.194464e-01
      - 3.541939e-01
      - 3.898633e-01
@@ -708,7 +682,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.878173e-01
      -  
    * - ``vint_r10``
-     - 3.868206e-01
+     - failed
      - 4.289995e-01
      - 3.657458e-01
      - 4.013312e-01
@@ -716,7 +690,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.993915e-01
      -  
    * - ``vrst_r10``
-     - 3.870329e-01
+     - failed
      - 4.293009e-01
      - 3.658060e-01
      - 4.014174e-01
@@ -724,7 +698,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.994497e-01
      -  
    * - ``reset_error_3clk_mv``
-     - -0.6989
+     - failed
      - -0.7517
      - -0.3003
      - -0.2976
@@ -732,87 +706,31 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.2481
      -  
    * - ``reset_error_10clk_mv``
-     - -0.2123
+     - failed
      - -0.3014
      - -0.0602
      - -0.0862
      - -0.0704
      - -0.0582
      -  
-   * - ``in32``
-     - 3.205540e-06
-     - 3.205807e-06
-     - 3.206516e-06
-     - 3.206806e-06
-     - 3.207311e-06
-     - 3.207311e-06
+   * - ``current_in``
+     - failed
+     - 2.07458e-07 to 3.20581e-06 (3 values)
+     - 2.07898e-07 to 3.20652e-06 (3 values)
+     - 2.08432e-07 to 3.20681e-06 (3 values)
+     - 2.08792e-07 to 3.20731e-06 (3 values)
+     - 2.08792e-07 to 3.20731e-06 (3 values)
      -  
-   * - ``out32``
-     - 4.006530e-07
-     - 4.007287e-07
-     - 4.009299e-07
-     - 4.009666e-07
-     - 4.010454e-07
-     - 4.010454e-07
+   * - ``current_out``
+     - failed
+     - 2.59375e-08 to 4.00729e-07 (3 values)
+     - 2.59818e-08 to 4.0093e-07 (3 values)
+     - 2.60804e-08 to 4.00967e-07 (3 values)
+     - 2.60988e-08 to 4.01045e-07 (3 values)
+     - 2.60987e-08 to 4.01045e-07 (3 values)
      -  
-   * - ``in16``
-     - 1.606019e-06
-     - 1.606365e-06
-     - 1.606996e-06
-     - 1.607358e-06
-     - 1.607818e-06
-     - 1.607818e-06
-     -  
-   * - ``out16``
-     - 2.007482e-07
-     - 2.007998e-07
-     - 2.008747e-07
-     - 2.009272e-07
-     - 2.009867e-07
-     - 2.009867e-07
-     -  
-   * - ``in02``
-     - 2.069342e-07
-     - 2.074581e-07
-     - 2.078977e-07
-     - 2.084318e-07
-     - 2.087924e-07
-     - 2.087924e-07
-     -  
-   * - ``out02``
-     - 2.586353e-08
-     - 2.593745e-08
-     - 2.598175e-08
-     - 2.608043e-08
-     - 2.609875e-08
-     - 2.609874e-08
-     -  
-   * - ``mirror_ratio``
-     - 8.00079
-     - 7.99994
-     - 7.9977
-     - 7.99769
-     - 7.99738
-     - 7.99738
-     - at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA)
-   * - ``mirror_ratio_1u6``
-     - 8.00017
-     - 7.99983
-     - 7.99999
-     - 7.9997
-     - 7.99962
-     - 7.99962
-     - at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA)
-   * - ``mirror_ratio_0u2``
-     - 8.001
-     - 7.9984
-     - 8.00168
-     - 7.99189
-     - 8.00009
-     - 8.0001
-     - at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA)
    * - ``tpo``
-     - 2.501000e-06
+     - failed
      - 2.500976e-06
      - 2.500814e-06
      - 2.500801e-06
@@ -820,7 +738,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.500803e-06
      -  
    * - ``tio``
-     - 2.501169e-06
+     - failed
      - 2.501144e-06
      - 2.500920e-06
      - 2.500908e-06
@@ -828,7 +746,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.500909e-06
      -  
    * - ``tif``
-     - 5.700949e-06
+     - failed
      - 5.700923e-06
      - 5.700768e-06
      - 5.700754e-06
@@ -836,7 +754,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.700767e-06
      -  
    * - ``tpf``
-     - 5.701118e-06
+     - failed
      - 5.701090e-06
      - 5.700874e-06
      - 5.700861e-06
@@ -844,7 +762,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.700872e-06
      -  
    * - ``gap_integ_on_ns``
-     - 0.169
+     - failed
      - 0.168
      - 0.106
      - 0.107
@@ -852,7 +770,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.106
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``gap_integ_off_ns``
-     - 0.169
+     - failed
      - 0.167
      - 0.106
      - 0.107
@@ -860,7 +778,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.105
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``tdpo``
-     - 6.001240e-06
+     - failed
      - 6.001215e-06
      - 6.000963e-06
      - 6.000953e-06
@@ -868,7 +786,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.000954e-06
      -  
    * - ``tdio``
-     - 6.001438e-06
+     - failed
      - 6.001407e-06
      - 6.001079e-06
      - 6.001066e-06
@@ -876,7 +794,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.001072e-06
      -  
    * - ``tdif``
-     - 9.501281e-06
+     - failed
      - 9.501257e-06
      - 9.500976e-06
      - 9.500964e-06
@@ -884,7 +802,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.500976e-06
      -  
    * - ``tdpf``
-     - 9.501503e-06
+     - failed
      - 9.501473e-06
      - 9.501105e-06
      - 9.501091e-06
@@ -892,7 +810,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.501107e-06
      -  
    * - ``gap_disch_on_ns``
-     - 0.198
+     - failed
      - 0.192
      - 0.116
      - 0.113
@@ -900,13 +818,141 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.118
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``gap_disch_off_ns``
-     - 0.222
+     - failed
      - 0.216
      - 0.129
      - 0.127
      - 0.13
      - 0.131
      - 0 to 1 (break before make, gap under 1 ns)
+   * - ``step_reset_off_k16_mv``
+     - failed
+     - 0.002
+     - 0.0038333
+     - 0.003
+     - 0.003
+     - 0.0025
+     -  
+   * - ``step_integ_on_k16_mv``
+     - failed
+     - 0.308
+     - 0.28517
+     - 0.24633
+     - 0.2435
+     - 0.288
+     -  
+   * - ``step_integ_off_k16_mv``
+     - failed
+     - 0.12233
+     - 0.168
+     - 0.17717
+     - 0.13767
+     - 0.175
+     -  
+   * - ``step_disch_on_k16_mv``
+     - failed
+     - -0.1815
+     - -0.12067
+     - -0.12667
+     - -0.0505
+     - -0.096667
+     -  
+   * - ``step_disch_off_k16_mv``
+     - failed
+     - -0.052167
+     - -0.060333
+     - -0.060167
+     - -0.054
+     - -0.065333
+     -  
+   * - ``step_reset_off_k0_mv``
+     - failed
+     - 0.002
+     - 0.004
+     - 0.002
+     - 0.003
+     - 0.004
+     -  
+   * - ``step_integ_on_k0_mv``
+     - failed
+     - -0.174
+     - -0.18533
+     - -0.358
+     - -0.152
+     - -0.18733
+     -  
+   * - ``step_integ_off_k0_mv``
+     - failed
+     - 0.109
+     - 0.13967
+     - 0.14033
+     - 0.124
+     - 0.1495
+     -  
+   * - ``step_disch_on_k0_mv``
+     - failed
+     - -0.004
+     - 0.085
+     - 0.0625
+     - 0.079667
+     - 0.098167
+     -  
+   * - ``step_disch_off_k0_mv``
+     - failed
+     - -0.051833
+     - -0.0625
+     - -0.0595
+     - -0.054333
+     - -0.067167
+     -  
+   * - ``step_max_mv``
+     - failed
+     - 0.308
+     - 0.28517
+     - 0.358
+     - 0.2435
+     - 0.288
+     - at most 0.5 (project row integrator_step)
+   * - ``mirror_ratio_200na``
+     - failed
+     - 7.99838
+     - 8.00168
+     - 7.99190
+     - 8.00009
+     - 8.00009
+     -  
+   * - ``mirror_ratio_1600na``
+     - failed
+     - 7.99980
+     - 8.00000
+     - 7.99972
+     - 7.99962
+     - 7.99962
+     -  
+   * - ``mirror_ratio_3200na``
+     - failed
+     - 7.99995
+     - 7.99771
+     - 7.99769
+     - 7.99738
+     - 7.99738
+     -  
+   * - ``mirror_error_pct``
+     - failed
+     - 0.020241
+     - 0.028683
+     - 0.10123
+     - 0.032727
+     - 0.032727
+     - at most 0.3 (project row mirror_ratio)
+   * - run at slow_cold_low
+     - failed
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
 
 comparator
 ~~~~~~~~~~
@@ -924,86 +970,134 @@ The comparator bench shows the comparator.
      - typical_passives_wcs
      - typical_passives_bcs
      - Bound
-   * - ``i_idle``
-     - -3.967692e-11
-     - -1.416408e-09
-     - -1.171340e-09
-     - -2.185017e-08
-     - -9.623557e-10
-     - -9.623553e-10
+   * - ``vrst_start``
+     - 3.907673e-01
+     - 4.348334e-01
+     - 3.685135e-01
+     - 4.076986e-01
+     - 4.027567e-01
+     - 4.027508e-01
      -  
-   * - ``i_on``
-     - -1.351875e-06
-     - -1.654614e-06
-     - -1.193135e-06
-     - -1.279446e-06
-     - -1.322532e-06
-     - -1.322475e-06
+   * - ``vint_start``
+     - 4.408259e-01
+     - 4.849455e-01
+     - 4.185619e-01
+     - 4.577974e-01
+     - 4.528372e-01
+     - 4.528122e-01
      -  
    * - ``t_cross``
-     - 1.663909e-06
-     - 5.470386e-07
-     - 1.744973e-06
-     - 1.391427e-06
-     - 1.531697e-06
-     - 1.436651e-06
+     - 1.556256e-06
+     - 1.559070e-06
+     - 1.455692e-06
+     - 1.458057e-06
+     - 1.557108e-06
+     - 1.456414e-06
      -  
    * - ``t_out``
-     - 1.695659e-06
-     - 1.206492e-06
-     - 1.777714e-06
-     - 1.424821e-06
-     - 1.562122e-06
-     - 1.466303e-06
+     - 1.589360e-06
+     - 1.593113e-06
+     - 1.488585e-06
+     - 1.491453e-06
+     - 1.588506e-06
+     - 1.486821e-06
      -  
    * - ``vint_trip``
-     - 3.876559e-01
-     - 4.320474e-01
-     - 3.646103e-01
-     - 4.036836e-01
-     - 3.997184e-01
-     - 3.992102e-01
+     - 3.875217e-01
+     - 4.312821e-01
+     - 3.645869e-01
+     - 4.034796e-01
+     - 3.995852e-01
+     - 3.990454e-01
      -  
    * - ``vrst_trip``
-     - 3.904985e-01
-     - 4.349187e-01
-     - 3.681791e-01
-     - 4.072821e-01
-     - 4.024271e-01
-     - 4.024234e-01
+     - 3.904925e-01
+     - 4.343351e-01
+     - 3.681766e-01
+     - 4.071210e-01
+     - 4.023935e-01
+     - 4.023612e-01
      -  
    * - ``delay_ns``
-     - 31.75
-     - 659.453 (miss)
-     - 32.741
-     - 33.394
-     - 30.425
-     - 29.652
-     - at most 40 (comparator delay)
-   * - ``idle_na``
-     - 0.0396769
-     - 1.41641
-     - 1.17134
-     - 21.8502
-     - 0.962356
-     - 0.962355
+     - 33.104
+     - 34.043
+     - 32.893
+     - 33.396
+     - 31.398
+     - 30.407
+     - at most 40 (project row comparator_delay)
+   * - ``start_step_mv``
+     - 50.0586
+     - 50.1121
+     - 50.0484
+     - 50.0988
+     - 50.0805
+     - 50.0614
+     -  
+   * - ``trip_offset_mv``
+     - -2.9708
+     - -3.053
+     - -3.5897
+     - -3.6414
+     - -2.8083
+     - -3.3158
+     -  
+   * - ``vrst_mv``
+     - 390.767
+     - 434.833
+     - 368.514
+     - 407.699
+     - 402.757
+     - 402.751
+     -  
+   * - ``window_current``
+     - -2.20124e-06 to -2.39225e-11 (4 values)
+     - -2.25035e-06 to -8.56139e-10 (4 values)
+     - -2.11938e-06 to -8.38063e-10 (4 values)
+     - -2.17702e-06 to -1.55751e-08 (4 values)
+     - -2.24381e-06 to -6.25718e-10 (4 values)
+     - -2.33432e-06 to -6.25718e-10 (4 values)
+     -  
+   * - ``window_low``
+     - 8.6853e-09 to 1.08 (4 values)
+     - 6.72121e-08 to 1.08 (4 values)
+     - 2.68751e-07 to 1.08 (4 values)
+     - 3.85846e-06 to 1.08 (4 values)
+     - 1.04824e-07 to 1.2 (4 values)
+     - 1.04823e-07 to 1.2 (4 values)
+     -  
+   * - ``window_high``
+     - 8.70733e-09 to 1.08 (4 values)
+     - 6.72453e-08 to 1.08 (4 values)
+     - 2.6877e-07 to 1.08 (4 values)
+     - 3.85856e-06 to 1.08 (4 values)
+     - 1.04841e-07 to 1.2 (4 values)
+     - 1.0484e-07 to 1.2 (4 values)
      -  
    * - ``enabled_ua``
-     - 1.35187
-     - 1.65461
-     - 1.19314
-     - 1.27945
-     - 1.32253
-     - 1.32248
-     - at most 2.5 (comparator current while enabled)
-   * - ``trip_offset_mv``
-     - -2.8426
-     - -2.8713
-     - -3.5688
-     - -3.5985
-     - -2.7087
-     - -3.2132
-     -  
+     - 2.2012
+     - 2.2504
+     - 2.1194
+     - 2.177
+     - 2.2438
+     - 2.3343
+     - at most 2.5 (project row comparator_enabled)
+   * - ``disabled_na``
+     - 6.3353
+     - 8.7469
+     - 8.2027
+     - 20.871
+     - 8.2797
+     - 8.833
+     - at most 100 (project row comparator_disabled)
+   * - ``disabled_out_mv``
+     - 8.7118e-06
+     - 6.7251e-05
+     - 0.00026878
+     - 0.0038586
+     - 0.00010484
+     - 0.00010484
+     - at most 50 (project row comparator_disabled_output)
 
 dnl
 ~~~
@@ -1038,52 +1132,52 @@ The dnl bench shows the bitcell writes and the array's current steps.
      - 1.2
      - at least VDD / 2 (every weight written to 1)
    * - ``i_k``
-     - 4.85841e-12 to 3.16736e-06 (17 values)
-     - 7.47231e-11 to 3.17783e-06 (17 values)
-     - 2.66138e-10 to 3.1705e-06 (17 values)
-     - 2.78569e-09 to 3.14794e-06 (17 values)
-     - 1.37408e-10 to 3.17443e-06 (17 values)
-     - 1.37577e-10 to 3.17445e-06 (17 values)
+     - 1.68437e-12 to 3.16616e-06 (17 values)
+     - 6.8858e-11 to 3.1761e-06 (17 values)
+     - 2.22496e-10 to 3.16982e-06 (17 values)
+     - 2.79716e-09 to 3.14674e-06 (17 values)
+     - 1.16812e-10 to 3.17351e-06 (17 values)
+     - 1.16808e-10 to 3.17353e-06 (17 values)
      -  
    * - ``i_mid``
-     - 3.161154e-06
-     - 3.169487e-06
-     - 3.164832e-06
-     - 3.140315e-06
-     - 3.167577e-06
-     - 3.167644e-06
+     - 3.157289e-06
+     - 3.164946e-06
+     - 3.162044e-06
+     - 3.137038e-06
+     - 3.164194e-06
+     - 3.164244e-06
      -  
    * - ``i_end``
-     - 3.167359e-06
-     - 3.177835e-06
-     - 3.170497e-06
-     - 3.147938e-06
-     - 3.174427e-06
-     - 3.174453e-06
+     - 3.166155e-06
+     - 3.176101e-06
+     - 3.169818e-06
+     - 3.146744e-06
+     - 3.173510e-06
+     - 3.173532e-06
      -  
    * - ``settle_ppm``
-     - 1959.05
-     - 2626.95
-     - 1786.79
-     - 2421.59
-     - 2157.87
-     - 2144.94
+     - 2800.24
+     - 3512.17
+     - 2452.51
+     - 3084.46
+     - 2935.55
+     - 2926.71
      -  
    * - ``unit_na``
-     - 197.9597
-     - 198.6097
-     - 198.1396
-     - 196.5721
-     - 198.3933
-     - 198.3945
+     - 197.8843
+     - 198.5019
+     - 198.0998
+     - 196.4964
+     - 198.3371
+     - 198.3383
      -  
    * - ``dnl_worst_unit``
-     - 0.00093
+     - 0.00112
+     - 0.00122
      - 0.00096
-     - 0.00076
-     - 0.00856
-     - 0.00075
-     - 0.00074
+     - 0.00805
+     - 0.00100
+     - 0.00099
      - at most 0.5 (specification row dnl)
 
 wake
@@ -1103,25 +1197,25 @@ The wake bench shows the header and reset release, controller on the kit's cells
      - typical_passives_bcs
      - Bound
    * - ``vddl_start_mv``
-     - 0.0408345
-     - 0.0938256
-     - 0.0942605
-     - 0.207245
-     - 0.0855642
-     - 0.085514
+     - 0.0478307
+     - 0.121102
+     - failed
+     - 0.230202
+     - 0.0969059
+     - 0.0967807
      -  
    * - ``t_en``
-     - 2.052724e-08
-     - 2.052750e-08
-     - 2.052465e-08
-     - 2.052489e-08
-     - 2.052850e-08
-     - 2.052453e-08
+     - 2.052722e-08
+     - 2.052742e-08
+     - failed
+     - 2.052462e-08
+     - 2.052828e-08
+     - 2.052431e-08
      -  
    * - ``t_release``
      - 1.512323e-07
      - 1.511998e-07
-     - 1.510092e-07
+     - failed
      - 1.509961e-07
      - 1.510061e-07
      - 1.509994e-07
@@ -1129,51 +1223,59 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``t_edge``
      - 1.505570e-07
      - 1.505596e-07
-     - 1.505649e-07
+     - failed
      - 1.505676e-07
      - 1.505682e-07
      - 1.505645e-07
      -  
    * - ``vddl_edge``
-     - 1.082201e+00
-     - 1.081867e+00
-     - 1.080278e+00
-     - 1.078576e+00
-     - 1.200134e+00
-     - 1.200165e+00
+     - 1.082191e+00
+     - 1.081859e+00
+     - failed
+     - 1.078579e+00
+     - 1.200132e+00
+     - 1.200163e+00
      -  
    * - ``vddl_dip``
-     - 1.067115e+00
-     - 1.066376e+00
-     - 1.063017e+00
-     - 1.059735e+00
-     - 1.180735e+00
-     - 1.181008e+00
+     - 1.067179e+00
+     - 1.066443e+00
+     - failed
+     - 1.059823e+00
+     - 1.180824e+00
+     - 1.181098e+00
      -  
    * - ``vddl_at_release_pct``
-     - 100.204
-     - 100.173
-     - 100.026
-     - 99.8681
+     - 100.203
+     - 100.172
+     - failed
+     - 99.8684
      - 100.011
      - 100.014
      - at least 99 (project row wake_vddl)
    * - ``vddl_edge_droop_mv``
-     - 15.086
-     - 15.491
-     - 17.261
-     - 18.841
-     - 19.399
-     - 19.157
+     - 15.012
+     - 15.416
+     - failed
+     - 18.756
+     - 19.308
+     - 19.065
      - at most 30 (VDDL droop)
    * - ``release_ns``
      - 130.03
      - 130.032
-     - 130.04
+     - failed
      - 130.043
      - 130.04
      - 130.04
      - at least 100 (reset released at least 100 ns after EN)
+   * - run at fast_cold_low
+     -  
+     -  
+     - failed
+     -  
+     -  
+     -  
+     -  
 
 Run times
 ---------
@@ -1191,46 +1293,46 @@ Seconds of one core for each run, two runs at a time.
      - typical_passives_wcs
      - typical_passives_bcs
    * - rout
-     - 21
-     - 18
-     - 19
-     - 18
-     - 17
-     - 18
+     - 37
+     - 34
+     - 32
+     - 33
+     - 34
+     - 35
    * - vbn_step
+     - 20
+     - 18
      - 17
-     - 14
-     - 9
-     - 8
-     - 8
-     - 12
+     - 17
+     - 17
+     - 18
    * - integrator
-     - 233
-     - 204
-     - 237
-     - 192
-     - 220
-     - 222
+     - 361
+     - 334
+     - 356
+     - 232
+     - 240
+     - 221
    * - comparator
-     - 2
-     - 2
-     - 2
-     - 2
      - 3
-     - 2
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
    * - dnl
-     - 39
-     - 36
-     - 41
-     - 36
-     - 40
-     - 39
+     - 56
+     - 50
+     - 42
+     - 44
+     - 42
+     - 43
    * - wake
-     - 57
-     - 57
-     - 62
-     - 60
-     - 57
-     - 57
+     - 122
+     - 117
+     - 124
+     - 112
+     - 98
+     - 119
 
-The 36 runs took 34.7 minutes of one core in all.
+The 36 runs took 50.7 minutes of one core in all.
