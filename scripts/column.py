@@ -55,7 +55,7 @@ def main(argv):
     code = int(float(figures["code_k16"]))
     print(f"k = 16: CODE = {code} against 2k = 32, conversion {float(figures['conversion_us']):.2f} us, "
           f"supply {float(figures['idd_avg_ua']):.2f} uA without the controller, which runs in d_cosim "
-          f"(schematic, tt, {(time.time() - started) / 60:.1f} min)")
+          f"(schematic leaves, extracted core, tt, {(time.time() - started) / 60:.1f} min)")
     return 0 if abs(code - 32) <= 1 else 1
 
 

@@ -10,7 +10,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def read_rows(config):
-    """Rows of a configuration and its includes, in order: name, about, limit text, unit."""
+    """Rows of a configuration and its includes, in order: name, about, limit text, unit, bench."""
     rows = []
     with open(config, "rb") as stream:
         data = tomllib.load(stream)
@@ -23,7 +23,8 @@ def read_rows(config):
             limits.append(f"at least {spec['min']:g}")
         if "max" in spec:
             limits.append(f"at most {spec['max']:g}")
-        rows.append((spec["name"], spec.get("about", spec["name"]), ", ".join(limits), spec.get("unit", "")))
+        bench = spec["figure"].split(".")[0]
+        rows.append((spec["name"], spec.get("about", spec["name"]), ", ".join(limits), spec.get("unit", ""), bench))
     return rows
 
 
@@ -52,26 +53,30 @@ def cell(entries, lower_is_better):
 NETLISTS = {"schematic": "schematic", "layout": "extracted core"}
 
 
-def sources(figures):
-    """Netlists that a row's figures came from, in the words of the table."""
+def sources(figures, with_core=False):
+    """Netlists that a row's figures came from, in the words of the table. A bench that holds the
+    drawn core runs it extracted, while signoff names the run after the schematic leaves beside it."""
     kinds = sorted({entry[2] for entries in figures.values() for entry in entries})
     unknown = [kind for kind in kinds if kind not in NETLISTS]
     if unknown:
         raise ValueError(f"unknown netlist {unknown[0]!r}")
-    return ", ".join(NETLISTS[kind] for kind in kinds)
+    words = [NETLISTS[kind] for kind in kinds]
+    if with_core and words == ["schematic"]:
+        return "schematic, extracted core"
+    return ", ".join(words)
 
 
-def table(config, values_path):
+def table(config, values_path, core_benches=()):
     values = read_values(values_path)
     lines = ["| Row | Limit | Unit | From | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|---|"]
-    for name, about, limit, unit in read_rows(config):
+    for name, about, limit, unit, bench in read_rows(config):
         figures = values.get(name, {})
         lower_is_better = limit.startswith("at most")
         cells = [cell(figures.get(corner, []), lower_is_better) for corner in CORNERS]
         if not any(cells):
             cells = ["not measured", "", ""]
         about = about.replace("|", "\\|")
-        lines.append(f"| {name}: {about} | {limit} | {unit} | {sources(figures)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name}: {about} | {limit} | {unit} | {sources(figures, bench in core_benches)} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -79,13 +84,15 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Print the results table of a sign-off run.")
     parser.add_argument("config")
     parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("--core-benches", default="", help="benches whose deck holds the drawn core, comma-separated")
     args = parser.parse_args(argv)
     for path in (args.config, args.values):
         if not os.path.isfile(path):
             print(f"error: {path} not found", file=sys.stderr)
             return 1
     print(f"reading {args.values}", file=sys.stderr)
-    sys.stdout.write(table(args.config, args.values))
+    core_benches = [name for name in args.core_benches.split(",") if name]
+    sys.stdout.write(table(args.config, args.values, core_benches))
     return 0
 
 

@@ -328,7 +328,9 @@ def crossing_record(folder):
     lines = record_head("Crossings of the supply and temperature ranges")
     lines += [
         "Each block's shortest bench was run once at each crossing of the specification's supply",
-        "and temperature ranges, on the schematic netlists and without mismatch. Every run was",
+        "and temperature ranges, without mismatch, on the netlists that the sign-off configuration",
+        "gives it: the benches that hold the drawn core (vbn_step, dnl, wake) run it extracted, the",
+        "others run the schematic leaves. Every run was",
         f"``signoff sim {manifest['config']} BENCH --corner NAME --samples 0``, started by",
         f"``{manifest['command']}`` on {run_description(manifest)}.",
         "",

@@ -56,3 +56,9 @@ def test_source_of_each_row_is_named():
 def test_unknown_netlist_fails():
     with pytest.raises(ValueError, match="unknown netlist"):
         results_table.sources({"tt": [(1.0, "tt", "drawn")]})
+
+
+def test_rows_of_benches_that_hold_the_core_say_so():
+    text = results_table.table(CONFIG, os.path.join(CASES, "values_samples.csv"), core_benches=["dnl"])
+    assert "| schematic, extracted core |" in row_line(text, "dnl")
+    assert "| schematic |" in row_line(text, "rout")

@@ -4,9 +4,11 @@ Crossings of the supply and temperature ranges
 .. Written by scripts/write_records.py from the runs' logs; edit that script, not this file.
 
 Each block's shortest bench was run once at each crossing of the specification's supply
-and temperature ranges, on the schematic netlists and without mismatch. Every run was
+and temperature ranges, without mismatch, on the netlists that the sign-off configuration
+gives it: the benches that hold the drawn core (vbn_step, dnl, wake) run it extracted, the
+others run the schematic leaves. Every run was
 ``signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0``, started by
-``make crossings`` on commit e1b4998.
+``make crossings`` on commit 559ee41 with uncommitted changes to tracked files.
 
 Crossings
 ---------
@@ -53,26 +55,10 @@ Crossings
 Misses and failures
 -------------------
 
+- integrator ``park_mirror_mv`` is 733.744 at slow_cold_low, against VRST - 30 to VRST + 340 mV (parked inside the VINT range).
 - integrator ``park_reference_mv`` is 382.388 at slow_hot_low, against VRST - 30 to VRST + 340 mV (parked inside the VINT range).
-- integrator ``mirror_ratio`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_1u6`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_0u2`` is not printed at slow_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
 - integrator ``swing_k16_mv`` is 341.718 at fast_cold_low, against at most 340 (VINT range, VRST to VRST + 340 mV).
-- integrator ``mirror_ratio`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_1u6`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_0u2`` is not printed at fast_cold_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_1u6`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_0u2`` is not printed at fast_hot_low, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_1u6`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_0u2`` is not printed at typical_passives_wcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
 - integrator ``swing_k16_mv`` is 342.361 at typical_passives_bcs, against at most 340 (VINT range, VRST to VRST + 340 mV).
-- integrator ``mirror_ratio`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_1u6`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator ``mirror_ratio_0u2`` is not printed at typical_passives_bcs, against at least 7.976, at most 8.024 (mirror ratio within 0.3% over 0.2 to 3.2 uA).
-- integrator failed at slow_cold_low: unreadable figure 'ngspice had not finished after 6 minutes (patience = 3 triples every time-out); see build/crossings/slow_cold_low/integrator/spec/integrator/slow_cold_low/run.log' of integrator at slow_cold_low; exit 1.
-- wake failed at fast_cold_low: unreadable figure 'ngspice had not finished after 2 minutes (patience = 3 triples every time-out); see build/crossings/fast_cold_low/wake/spec/wake/fast_cold_low/run.log' of wake at fast_cold_low; exit 1.
 
 The stretch row rout_stretch reads 3.52198 at slow_cold_low, against at least 5; it gates nothing.
 The stretch row rout_stretch reads 1.22396 at slow_hot_low, against at least 5; it gates nothing.
@@ -426,7 +412,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - typical_passives_bcs
      - Bound
    * - ``t_reset_off``
-     - failed
+     - 2.00086e-06 to 2.00086e-06 (2 values)
      - 2.00083e-06 to 2.00083e-06 (2 values)
      - 2.00071e-06 to 2.00071e-06 (2 values)
      - 2.00069e-06 to 2.00069e-06 (2 values)
@@ -434,7 +420,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.00071e-06 to 2.00071e-06 (2 values)
      -  
    * - ``t_integ_on``
-     - failed
+     - 2.50117e-06 to 2.50117e-06 (2 values)
      - 2.50114e-06 to 2.50114e-06 (2 values)
      - 2.50092e-06 to 2.50092e-06 (2 values)
      - 2.50091e-06 to 2.50091e-06 (2 values)
@@ -442,7 +428,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.50091e-06 to 2.50091e-06 (2 values)
      -  
    * - ``t_integ_off``
-     - failed
+     - 5.70095e-06 to 5.70095e-06 (2 values)
      - 5.70092e-06 to 5.70092e-06 (2 values)
      - 5.70077e-06 to 5.70077e-06 (2 values)
      - 5.70075e-06 to 5.70075e-06 (2 values)
@@ -450,7 +436,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.70077e-06 to 5.70077e-06 (2 values)
      -  
    * - ``t_disch_on``
-     - failed
+     - 6.00144e-06 to 6.00144e-06 (2 values)
      - 6.00141e-06 to 6.00141e-06 (2 values)
      - 6.00108e-06 to 6.00108e-06 (2 values)
      - 6.00107e-06 to 6.00107e-06 (2 values)
@@ -458,7 +444,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.00107e-06 to 6.00107e-06 (2 values)
      -  
    * - ``t_disch_off``
-     - failed
+     - 6.30128e-06 to 9.50128e-06 (2 values)
      - 6.30126e-06 to 9.50126e-06 (2 values)
      - 6.30098e-06 to 9.50098e-06 (2 values)
      - 6.30097e-06 to 9.50096e-06 (2 values)
@@ -466,7 +452,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.30098e-06 to 9.50098e-06 (2 values)
      -  
    * - ``b1``
-     - failed
+     - 0.368534 to 0.671403 (10 values)
      - 0.411349 to 0.716186 (10 values)
      - 0.341711 to 0.710024 (10 values)
      - 0.38007 to 0.744611 (10 values)
@@ -474,7 +460,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.376151 to 0.744807 (10 values)
      -  
    * - ``b2``
-     - failed
+     - 0.36593 to 0.671403 (10 values)
      - 0.408737 to 0.716186 (10 values)
      - 0.33857 to 0.710023 (10 values)
      - 0.376938 to 0.74461 (10 values)
@@ -482,7 +468,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.373024 to 0.744807 (10 values)
      -  
    * - ``a1``
-     - failed
+     - 0.365008 to 0.671403 (10 values)
      - 0.407815 to 0.716187 (10 values)
      - 0.337462 to 0.710025 (10 values)
      - 0.375835 to 0.74462 (10 values)
@@ -490,7 +476,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.371916 to 0.744808 (10 values)
      -  
    * - ``a2``
-     - failed
+     - 0.36501 to 0.671403 (10 values)
      - 0.407816 to 0.716187 (10 values)
      - 0.337465 to 0.710025 (10 values)
      - 0.375836 to 0.744619 (10 values)
@@ -498,7 +484,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.371919 to 0.744808 (10 values)
      -  
    * - ``vrst_k16``
-     - failed
+     - 3.906045e-01
      - 4.344423e-01
      - 3.682059e-01
      - 4.053545e-01
@@ -506,7 +492,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 4.024709e-01
      -  
    * - ``vbn_k16``
-     - failed
+     - 3.402735e-01
      - 3.046204e-01
      - 2.566911e-01
      - 2.199279e-01
@@ -514,7 +500,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.847708e-01
      -  
    * - ``vcn_k16``
-     - failed
+     - 4.322750e-01
      - 4.034205e-01
      - 3.322735e-01
      - 3.010693e-01
@@ -522,7 +508,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.705403e-01
      -  
    * - ``vrst_mv``
-     - failed
+     - 390.605
      - 434.442
      - 368.206
      - 405.355
@@ -530,7 +516,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 402.471
      - at least 360, at most 440 (VRST 0.40 V within 40 mV)
    * - ``vbn_mv``
-     - failed
+     - 340.274
      - 304.62
      - 256.691
      - 219.928
@@ -538,7 +524,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 284.771
      -  
    * - ``vcn_mv``
-     - failed
+     - 432.275
      - 403.421
      - 332.274
      - 301.069
@@ -546,7 +532,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 370.54
      -  
    * - ``bl_full``
-     - failed
+     - 5.548757e-01
      - 5.814645e-01
      - 6.523877e-01
      - 6.821252e-01
@@ -554,7 +540,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.319099e-01
      -  
    * - ``bl_k16_mv``
-     - failed
+     - 554.876
      - 581.464
      - 652.388
      - 682.125
@@ -562,7 +548,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 731.91
      - at least 350 (bitline at full scale)
    * - ``park_ref``
-     - failed
+     - 3.830324e-01
      - 3.823884e-01
      - 4.896584e-01
      - 4.949530e-01
@@ -570,7 +556,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.535026e-01
      -  
    * - ``park_int``
-     - failed
+     - 7.337441e-01
      - 7.086168e-01
      - 6.163624e-01
      - 5.823265e-01
@@ -578,7 +564,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.735279e-01
      -  
    * - ``sum_ref``
-     - failed
+     - 2.114508e-01
      - 2.508116e-01
      - 1.990254e-01
      - 2.368669e-01
@@ -586,7 +572,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.213552e-01
      -  
    * - ``park_reference_mv``
-     - failed
+     - 383.032
      - 382.388 (miss)
      - 489.658
      - 494.953
@@ -594,7 +580,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 553.503
      - VRST - 30 to VRST + 340 mV (parked inside the VINT range)
    * - ``park_mirror_mv``
-     - failed
+     - 733.744 (miss)
      - 708.617
      - 616.362
      - 582.327
@@ -602,7 +588,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 673.528
      - VRST - 30 to VRST + 340 mV (parked inside the VINT range)
    * - ``sum_reference_mv``
-     - failed
+     - 211.451
      - 250.812
      - 199.025
      - 236.867
@@ -610,7 +596,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 221.355
      -  
    * - ``vend16``
-     - failed
+     - 6.714030e-01
      - 7.161865e-01
      - 7.100239e-01
      - 7.446135e-01
@@ -618,7 +604,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.448076e-01
      -  
    * - ``vend0``
-     - failed
+     - 3.911677e-01
      - 4.342924e-01
      - 3.683060e-01
      - 4.068194e-01
@@ -626,7 +612,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 4.024468e-01
      -  
    * - ``vint_end_k16_mv``
-     - failed
+     - 671.403
      - 716.187
      - 710.024
      - 744.614
@@ -634,7 +620,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 744.808
      -  
    * - ``vint_end_k0_mv``
-     - failed
+     - 391.168
      - 434.292
      - 368.306
      - 406.819
@@ -642,7 +628,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 402.447
      -  
    * - ``swing_k16_mv``
-     - failed
+     - 280.235
      - 281.894
      - 341.718 (miss)
      - 337.794
@@ -650,7 +636,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 342.361 (miss)
      - at most 340 (VINT range, VRST to VRST + 340 mV)
    * - ``tcross16``
-     - failed
+     - 9.206953e-06
      - 9.216606e-06
      - 9.216975e-06
      - 9.231091e-06
@@ -658,7 +644,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.226300e-06
      -  
    * - ``discharge_codes_k16``
-     - failed
+     - 32.0695
      - 32.1661
      - 32.1697
      - 32.3109
@@ -666,7 +652,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 32.263
      - 32 - 1.5 - d/T to 32 + 1.5 - d/T, d from the comparator bench (crossing at k = 16 within 1.5 - d/T late, 1.5 + d/T early)
    * - ``vint_r3``
-     - failed
+     - 3.760885e-01
      - 4.186947e-01
      - 3.538936e-01
      - 3.895657e-01
@@ -674,7 +660,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.875692e-01
      -  
    * - ``vrst_r3``
-     - failed
+     - 3.767874e-01
      - 4.194464e-01
      - 3.541939e-01
      - 3.898633e-01
@@ -682,7 +668,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.878173e-01
      -  
    * - ``vint_r10``
-     - failed
+     - 3.868206e-01
      - 4.289995e-01
      - 3.657458e-01
      - 4.013312e-01
@@ -690,7 +676,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.993915e-01
      -  
    * - ``vrst_r10``
-     - failed
+     - 3.870329e-01
      - 4.293009e-01
      - 3.658060e-01
      - 4.014174e-01
@@ -698,7 +684,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 3.994497e-01
      -  
    * - ``reset_error_3clk_mv``
-     - failed
+     - -0.6989
      - -0.7517
      - -0.3003
      - -0.2976
@@ -706,7 +692,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.2481
      -  
    * - ``reset_error_10clk_mv``
-     - failed
+     - -0.2123
      - -0.3014
      - -0.0602
      - -0.0862
@@ -714,7 +700,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.0582
      -  
    * - ``current_in``
-     - failed
+     - 2.06934e-07 to 3.20554e-06 (3 values)
      - 2.07458e-07 to 3.20581e-06 (3 values)
      - 2.07898e-07 to 3.20652e-06 (3 values)
      - 2.08432e-07 to 3.20681e-06 (3 values)
@@ -722,7 +708,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.08792e-07 to 3.20731e-06 (3 values)
      -  
    * - ``current_out``
-     - failed
+     - 2.58635e-08 to 4.00653e-07 (3 values)
      - 2.59375e-08 to 4.00729e-07 (3 values)
      - 2.59818e-08 to 4.0093e-07 (3 values)
      - 2.60804e-08 to 4.00967e-07 (3 values)
@@ -730,7 +716,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.60987e-08 to 4.01045e-07 (3 values)
      -  
    * - ``tpo``
-     - failed
+     - 2.501000e-06
      - 2.500976e-06
      - 2.500814e-06
      - 2.500801e-06
@@ -738,7 +724,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.500803e-06
      -  
    * - ``tio``
-     - failed
+     - 2.501169e-06
      - 2.501144e-06
      - 2.500920e-06
      - 2.500908e-06
@@ -746,7 +732,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 2.500909e-06
      -  
    * - ``tif``
-     - failed
+     - 5.700949e-06
      - 5.700923e-06
      - 5.700768e-06
      - 5.700754e-06
@@ -754,7 +740,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.700767e-06
      -  
    * - ``tpf``
-     - failed
+     - 5.701118e-06
      - 5.701090e-06
      - 5.700874e-06
      - 5.700861e-06
@@ -762,7 +748,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 5.700872e-06
      -  
    * - ``gap_integ_on_ns``
-     - failed
+     - 0.169
      - 0.168
      - 0.106
      - 0.107
@@ -770,7 +756,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.106
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``gap_integ_off_ns``
-     - failed
+     - 0.169
      - 0.167
      - 0.106
      - 0.107
@@ -778,7 +764,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.105
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``tdpo``
-     - failed
+     - 6.001240e-06
      - 6.001215e-06
      - 6.000963e-06
      - 6.000953e-06
@@ -786,7 +772,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.000954e-06
      -  
    * - ``tdio``
-     - failed
+     - 6.001438e-06
      - 6.001407e-06
      - 6.001079e-06
      - 6.001066e-06
@@ -794,7 +780,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 6.001072e-06
      -  
    * - ``tdif``
-     - failed
+     - 9.501281e-06
      - 9.501257e-06
      - 9.500976e-06
      - 9.500964e-06
@@ -802,7 +788,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.500976e-06
      -  
    * - ``tdpf``
-     - failed
+     - 9.501503e-06
      - 9.501473e-06
      - 9.501105e-06
      - 9.501091e-06
@@ -810,7 +796,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 9.501107e-06
      -  
    * - ``gap_disch_on_ns``
-     - failed
+     - 0.198
      - 0.192
      - 0.116
      - 0.113
@@ -818,7 +804,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.118
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``gap_disch_off_ns``
-     - failed
+     - 0.222
      - 0.216
      - 0.129
      - 0.127
@@ -826,7 +812,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.131
      - 0 to 1 (break before make, gap under 1 ns)
    * - ``step_reset_off_k16_mv``
-     - failed
+     - 0.004
      - 0.002
      - 0.0038333
      - 0.003
@@ -834,7 +820,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.0025
      -  
    * - ``step_integ_on_k16_mv``
-     - failed
+     - 0.2725
      - 0.308
      - 0.28517
      - 0.24633
@@ -842,7 +828,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.288
      -  
    * - ``step_integ_off_k16_mv``
-     - failed
+     - 0.11633
      - 0.12233
      - 0.168
      - 0.17717
@@ -850,7 +836,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.175
      -  
    * - ``step_disch_on_k16_mv``
-     - failed
+     - -0.154
      - -0.1815
      - -0.12067
      - -0.12667
@@ -858,7 +844,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.096667
      -  
    * - ``step_disch_off_k16_mv``
-     - failed
+     - -0.055
      - -0.052167
      - -0.060333
      - -0.060167
@@ -866,7 +852,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.065333
      -  
    * - ``step_reset_off_k0_mv``
-     - failed
+     - 0.004
      - 0.002
      - 0.004
      - 0.002
@@ -874,7 +860,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.004
      -  
    * - ``step_integ_on_k0_mv``
-     - failed
+     - 0.0105
      - -0.174
      - -0.18533
      - -0.358
@@ -882,7 +868,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.18733
      -  
    * - ``step_integ_off_k0_mv``
-     - failed
+     - 0.11033
      - 0.109
      - 0.13967
      - 0.14033
@@ -890,7 +876,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.1495
      -  
    * - ``step_disch_on_k0_mv``
-     - failed
+     - 0.028
      - -0.004
      - 0.085
      - 0.0625
@@ -898,7 +884,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.098167
      -  
    * - ``step_disch_off_k0_mv``
-     - failed
+     - -0.054333
      - -0.051833
      - -0.0625
      - -0.0595
@@ -906,7 +892,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - -0.067167
      -  
    * - ``step_max_mv``
-     - failed
+     - 0.2725
      - 0.308
      - 0.28517
      - 0.358
@@ -914,7 +900,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 0.288
      - at most 0.5 (project row integrator_step)
    * - ``mirror_ratio_200na``
-     - failed
+     - 8.00101
      - 7.99838
      - 8.00168
      - 7.99190
@@ -922,7 +908,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 8.00009
      -  
    * - ``mirror_ratio_1600na``
-     - failed
+     - 8.00018
      - 7.99980
      - 8.00000
      - 7.99972
@@ -930,7 +916,7 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.99962
      -  
    * - ``mirror_ratio_3200na``
-     - failed
+     - 8.00079
      - 7.99995
      - 7.99771
      - 7.99769
@@ -938,21 +924,13 @@ The integrator bench shows the mirror, integrator and reference steering.
      - 7.99738
      -  
    * - ``mirror_error_pct``
-     - failed
+     - 0.012566
      - 0.020241
      - 0.028683
      - 0.10123
      - 0.032727
      - 0.032727
      - at most 0.3 (project row mirror_ratio)
-   * - run at slow_cold_low
-     - failed
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
 
 comparator
 ~~~~~~~~~~
@@ -1199,7 +1177,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``vddl_start_mv``
      - 0.0478307
      - 0.121102
-     - failed
+     - 0.107391
      - 0.230202
      - 0.0969059
      - 0.0967807
@@ -1207,7 +1185,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``t_en``
      - 2.052722e-08
      - 2.052742e-08
-     - failed
+     - 2.052444e-08
      - 2.052462e-08
      - 2.052828e-08
      - 2.052431e-08
@@ -1215,7 +1193,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``t_release``
      - 1.512323e-07
      - 1.511998e-07
-     - failed
+     - 1.510092e-07
      - 1.509961e-07
      - 1.510061e-07
      - 1.509994e-07
@@ -1223,7 +1201,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``t_edge``
      - 1.505570e-07
      - 1.505596e-07
-     - failed
+     - 1.505649e-07
      - 1.505676e-07
      - 1.505682e-07
      - 1.505645e-07
@@ -1231,7 +1209,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``vddl_edge``
      - 1.082191e+00
      - 1.081859e+00
-     - failed
+     - 1.080277e+00
      - 1.078579e+00
      - 1.200132e+00
      - 1.200163e+00
@@ -1239,7 +1217,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``vddl_dip``
      - 1.067179e+00
      - 1.066443e+00
-     - failed
+     - 1.063094e+00
      - 1.059823e+00
      - 1.180824e+00
      - 1.181098e+00
@@ -1247,7 +1225,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``vddl_at_release_pct``
      - 100.203
      - 100.172
-     - failed
+     - 100.026
      - 99.8684
      - 100.011
      - 100.014
@@ -1255,7 +1233,7 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``vddl_edge_droop_mv``
      - 15.012
      - 15.416
-     - failed
+     - 17.183
      - 18.756
      - 19.308
      - 19.065
@@ -1263,19 +1241,11 @@ The wake bench shows the header and reset release, controller on the kit's cells
    * - ``release_ns``
      - 130.03
      - 130.032
-     - failed
+     - 130.04
      - 130.043
      - 130.04
      - 130.04
      - at least 100 (reset released at least 100 ns after EN)
-   * - run at fast_cold_low
-     -  
-     -  
-     - failed
-     -  
-     -  
-     -  
-     -  
 
 Run times
 ---------
@@ -1293,26 +1263,26 @@ Seconds of one core for each run, two runs at a time.
      - typical_passives_wcs
      - typical_passives_bcs
    * - rout
-     - 37
-     - 34
+     - 36
      - 32
-     - 33
-     - 34
-     - 35
+     - 32
+     - 32
+     - 32
+     - 32
    * - vbn_step
-     - 20
-     - 18
-     - 17
-     - 17
-     - 17
-     - 18
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
    * - integrator
-     - 361
-     - 334
-     - 356
-     - 232
-     - 240
-     - 221
+     - 203
+     - 174
+     - 191
+     - 163
+     - 166
+     - 169
    * - comparator
      - 3
      - 3
@@ -1321,18 +1291,18 @@ Seconds of one core for each run, two runs at a time.
      - 3
      - 3
    * - dnl
-     - 56
-     - 50
-     - 42
-     - 44
-     - 42
      - 43
+     - 44
+     - 37
+     - 40
+     - 37
+     - 37
    * - wake
-     - 122
-     - 117
-     - 124
-     - 112
-     - 98
-     - 119
+     - 62
+     - 62
+     - 63
+     - 59
+     - 61
+     - 61
 
-The 36 runs took 50.7 minutes of one core in all.
+The 36 runs took 33.0 minutes of one core in all.

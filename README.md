@@ -8,75 +8,105 @@ integrator for 32 clocks, and a 400 nA reference then discharges it while a coun
 count of k active cells becomes the 6-bit code 2k at a 10 MHz clock.
 
 Every cell source is a CS-CG cascode whose cascode gate comes from a wide-swing bias, so the unit
-current holds while the bitline moves from 0.35 V to 0.9 V.
+current holds while the bitline moves from 0.35 V to 0.9 V. The branches, the reference array and
+the bias generator are drawn as one cell, cim_core, and the column runs on its extracted netlist.
 
 ## Block diagram
 
 ```
- IBIAS --> cim_bias --VBN,VCN,VRST------------+----------------------+
-                                              |                      |
- X(i),W(i) --> cim_branch x16 == BL ==> cim_integrator --VINT--+--> cim_comparator --CMP--+
- (cim_bitcell x16, written by WL, WD)   (8:1 PMOS cascode,     |                          |
-                                         steering, 4 pF,       +<-- cim_reference x16     |
-                                         reset to VRST)             (25 nA units, steered)|
- CLK, START, EN --> always-on glue --> cim_header --VDDL--> cim_control <-----------------+
+          +------------------------- cim_core (drawn, extracted) -------------------------+
+ IBIAS -->| cim_bias --VBN,VCN-------------+-----------------------+                      |
+          |    |  VRST                     |                       |                      |
+ X(i) --->| cim_branch x16 ======= BL =====|=====+                 |                      |
+ Q(i) --->|                                |     |   cim_reference x16 (25 nA units) --+  |
+          +--------------------------------|-----|------------------------------------|--+
+ (cim_bitcell x16, written by WL, WD)      |     v                                    | VINT
+                                           |  cim_integrator --VINT--+--> cim_comparator --CMP--+
+                                           |  (8:1 PMOS cascode,     |                           |
+                                           |   steering, 4 pF,       +<---------------------------+
+                                           |   reset to VRST)                                     |
+ CLK, START, EN --> always-on glue --> cim_header --VDDL--> cim_control <--------------------------+
                                                               +--> CODE[5:0], VALID, READY
 ```
 
 ## Results
 
-First cut, schematic only: every figure comes from the schematic netlists (xschem leaf cells with
-junction areas and the kit's `cparasitic` wire loads, hand-written levels above them). Nothing is
-drawn or extracted yet. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 70 C).
-The table comes from `signoff run signoff/noumac.toml` inside `.ci/run` on a clean clone at commit
-c87a6ee, on 2026-12-25, which took 95 minutes on 8 cores; `scripts/results_table.py` typed it
-out of that run's `spec/values.csv`. Sampled rows show their worst sample. Later commits moved the
-dnl bench's waveforms into the stimulus writer (same waveforms) and dropped `m=1` from the benches'
-MIM capacitors; the dnl and rout benches gave the same figures in `signoff sim` runs at tt after
-that.
+Every figure below comes from `.ci/run` on a clean clone at commit e1b4998, on 2026-12-25 (the
+last CI run). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V,
+70 C, passives bcs). The column "From" says which netlist made the figure. "Schematic, extracted
+core" means the xschem leaves outside the core with cim_core itself extracted from its layout
+(Magic, capacitance only); the run's own table calls these schematic, but each run's netlist holds
+the 493 extracted devices of the core, which was checked in every such run of that CI. Sampled
+rows show their worst sample. `scripts/results_table.py` typed the tables out of the run's
+`spec/values.csv`.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| rout: Unit branch output resistance at 200 nA, least over a bitline of 0.35 to 0.9 V | at least 1 | GOhm | 2.949 | 4.983 | 1.181 |
-| rout_stretch: Unit branch output resistance, stretch | at least 5 | GOhm | 2.949 | 4.983 | 1.181 |
-| codes: Largest \|CODE - 2k\| over k = 0, 1, 5, 11 and 16, with the weights written and read through the column | at most 1 | code | 1 | 1 | 1 |
-| inl: INL of the integrator voltage at the end of integration over k = 0 to 16, endpoint fit | at most 0.5 | unit | 0.00466 | 0.00537 | 0.01826 |
-| unit_sigma: Unit current sigma over its mean, 40 seeds | at most 0.025 |  | 0.02211 |  |  |
-| dnl: Worst DNL of the DC column current, each of 20 seeds | at most 0.5 | unit | 0.05037 (worst of 20) |  |  |
-| supply: Supply current averaged over a full-scale conversion, bench reference included | at most 15 | uA | 8.925 |  |  |
-| standby: Supply current with EN low, CLK stopped and the bench reference off | at most 300 | nA |  |  | 177.7 |
-| function_typical: Full-scale conversion with the controller in transistors, \|CODE - 32\| | at most 1 | code | 1 |  |  |
-| noise_stretch: Noise at the end of a conversion, estimated from .noise, stretch | at most 0.05 | unit | not measured |  |  |
-| model_inl: Largest difference over k between the model's INL and the transistors' | at most 0.25 | unit | not measured |  |  |
-| logic_bench: Failures of the controller's self-checking bench | at most 0 |  | not measured |  |  |
-| logic_reset: Controller outputs that are unknown after reset in Icarus | at most 0 |  | not measured |  |  |
-| flow_setup: Worst setup slack of the routed controller at slow and fast, 5% derate | at least 0 | ns | not measured |  |  |
-| flow_hold: Worst hold slack of the routed controller at slow and fast, 5% derate | at least 0 | ns | not measured |  |  |
-| flow_routed: Violations left in the routed controller | at most 0 |  | not measured |  |  |
-| wake_vddl: Switched supply VDDL when the synchronizer releases the controller's reset, as a share of VDD | at least 99 | % | 100 | 100.2 | 99.35 |
+Column, `signoff/noumac.toml` (SIGNOFF OPEN, every miss is a row not built yet and stands in
+`signoff/pending`):
 
-The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 0, 33 at tt, 23, 10, 2, 1, 32 at ss_cold and
-23, 11, 2, 0, 33 at ff_hot. A code one above 2k comes from the comparator's delay of about 30 ns,
-a third of a clock, which adds to the discharge (doc/notes/comparator-delay.rst).
+| Row | Limit | Unit | From | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rout: Unit branch output resistance at 200 nA, least over a bitline of 0.35 to 0.9 V | at least 1 | GOhm | schematic | 2.537 | 3.522 | 1.284 |
+| rout_stretch: Unit branch output resistance, stretch | at least 5 | GOhm | schematic | 2.537 | 3.522 | 1.284 |
+| codes: Largest \|CODE - 2k\| over k = 0, 1, 5, 11 and 16, with the weights written and read through the column | at most 1 | code | schematic, extracted core | 1 | 1 | 1 |
+| inl: INL of the integrator voltage at the end of integration over k = 0 to 16, endpoint fit | at most 0.5 | unit | schematic, extracted core | 0.02637 | 0.1107 | 0.02428 |
+| unit_sigma: Unit current sigma over its mean, 40 seeds | at most 0.025 |  | schematic | 0.01641 |  |  |
+| dnl: Worst DNL of the DC column current, each of 20 seeds | at most 0.5 | unit | schematic, extracted core | 0.05936 (worst of 20) |  |  |
+| supply: Supply current averaged over a full-scale conversion, bench reference included | at most 15 | uA | schematic, extracted core | 8.912 |  |  |
+| standby: Supply current with EN low, CLK stopped and the bench reference off | at most 300 | nA | schematic, extracted core |  |  | 170.1 |
+| function_typical: Full-scale conversion with the controller in transistors, \|CODE - 32\| | at most 1 | code | schematic, extracted core | 1 |  |  |
+| noise_stretch: Noise at the end of a conversion, estimated from .noise, stretch | at most 0.05 | unit |  | not measured |  |  |
+| model_inl: Largest difference over k between the model's INL and the transistors' | at most 0.25 | unit |  | not measured |  |  |
+| logic_bench: Failures of the controller's self-checking bench | at most 0 |  |  | not measured |  |  |
+| logic_reset: Controller outputs that are unknown after reset in Icarus | at most 0 |  |  | not measured |  |  |
+| flow_setup: Worst setup slack of the routed controller at slow and fast, 5% derate | at least 0 | ns |  | not measured |  |  |
+| flow_hold: Worst hold slack of the routed controller at slow and fast, 5% derate | at least 0 | ns |  | not measured |  |  |
+| flow_routed: Violations left in the routed controller | at most 0 |  |  | not measured |  |  |
+| wake_vddl: Switched supply VDDL when the synchronizer releases the controller's reset, as a share of VDD | at least 99 | % | schematic, extracted core | 100 | 100.2 | 99.36 |
+| rout_hot_slow: Unit branch output resistance at ss, 70 C, 1.08 V, held to the margin that ff_hot has | at least 1.18 | GOhm | schematic |  | 1.224 |  |
+| wake_bias: Time from EN to VBN, VCN and VRST within 0.05%, against the 96 clocks of WAKE | at most 9.6 | us | schematic | 7.445 | 7.675 | 7.445 |
+| vbn_settle: Clocks for VBN to settle within 0.2 mV after all 16 cells switch on, against the 48 of SETTLE | at most 48 | clocks | schematic, extracted core | 39.86 | 37.83 | 43.58 |
+| vbn_overshoot: VBN overshoot after all 16 cells switch on, as a share of its dip | at most 10 | % | schematic, extracted core | 1.106 | 1.296 | 0.9595 |
+| codes_late_margin: Least late margin of a conversion, 1.5 - d/T less its crossing error | at least 0.3 | code | schematic, extracted core | 0.858 | 0.648 | 0.703 |
+| codes_early_margin: Least early margin of a conversion, its crossing error plus 1.5 + d/T | at least 0.3 | code | schematic, extracted core | 1.799 | 1.745 | 1.876 |
+| integrator_step: Largest VINT step at a steering edge or at the reset's release, k = 0 and 16 | at most 0.5 | mV | schematic | 0.2622 | 0.2725 | 0.3583 |
+| mirror_ratio: Largest departure of the mirror ratio from 8 at 0.2, 1.6 and 3.2 uA | at most 0.3 | % | schematic | 0.03223 | 0.01257 | 0.1426 |
+| comparator_delay: Comparator delay after VINT crosses VRST on a 10 mV-per-clock ramp | at most 40 | ns | schematic | 30.94 | 33.1 | 31.78 |
+| comparator_enabled: Comparator supply current while enabled, before and after the crossing | at most 2.5 | uA | schematic | 2.277 | 2.201 | 2.305 |
+| comparator_disabled: Comparator supply current while disabled with the bias on, before enable and after disable | at most 100 | nA | schematic | 8.548 | 6.335 | 23.15 |
+| comparator_disabled_output: Comparator output's distance from a rail while disabled | at most 50 | mV | schematic | 0.0001048 | 8.712e-06 | 0.003779 |
+
+Drawn core, `signoff/noumac_core.toml` (SIGNOFF PASS: DRC zero errors in the kit's KLayout deck,
+LVS matched with 488 devices, the rout row on the extracted core at every corner):
+
+| Row | Limit | Unit | From | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rout: Unit branch output resistance at 200 nA, least over a bitline of 0.35 to 0.9 V, on the extracted core | at least 1 | GOhm | extracted core | 2.538 | 3.522 | 1.292 |
+
+The core's rout bench holds the whole bitline with row 0 on and the other 15 rows off, and takes
+the off rows' share out to leave row 0's own Rout (`benches/rout.py --rows 16`). The whole bitline
+reads 2.40, 3.50 and 0.68 GOhm at tt, ss_cold and ff_hot, because the 15 off rows conduct about
+0.7 nS together at ff_hot and a bitline of 0.35 V.
+
+The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 0, 33 at tt. A code one above 2k comes from
+the comparator's delay of about 31 ns, a third of a clock (doc/notes/comparator-delay.rst); the
+least late margin before a code would reach 2k + 2 is 0.65 code (ss_cold). The project's own LU.b
+and wide-metal measurement (`layout/rules.py`) finds no violation on the core, with every N+ area
+within 13.1 um of a substrate tie (`tests/test_core_layout.py`, same run).
+
+The drawn core is 157.8 by 71.2 um, 11,234 um^2 (`cim_core.area_um2`, same run):
+
+![cim_core layout](doc/cim_core.png)
 
 Rows not built yet, and every figure not yet met, stand in `signoff/pending`, which CI prints.
 
-### Run times
-
-Seconds of one core per simulated microsecond, each bench run alone with `signoff sim` at tt on
-an otherwise idle machine: codes (controller in d_cosim) 17 s/us (81.8 us in 23 min); fullscale
-(controller in the kit's cells) 33 s/us (29.6 us in 16.2 min). Under `.ci/run`, with eight runs on
-eight cores, each run is about 1.2 to 1.4 times slower. The longest run is inl, 230 us of the whole
-column, 70 to 95 minutes a corner. The whole of `.ci/run` took 95 minutes on 8 cores.
-
 ## Set-up
 
-The project needs the tools of the kit's machine image on PATH: ngspice, xschem, Yosys, Icarus
-Verilog and `signoff`, the project's sign-off command, with `PDK_ROOT` pointing at the kit. Only
-a run whose last line reads SIGNOFF PASS is signed off. Python's pytest is installed from
-requirements.txt.
+The project needs the tools of the kit's machine image on PATH: ngspice, xschem, Magic, Yosys,
+Icarus Verilog and `signoff`, the project's sign-off command, with `PDK_ROOT` pointing at the kit.
+Only a run whose last line reads SIGNOFF PASS is signed off. Python's pytest and KLayout module are
+installed from requirements.txt.
 
-Run one full-scale conversion of the whole column at typical, which prints the code:
+Run one full-scale conversion of the whole column at typical:
 
     make column
 
@@ -84,12 +114,38 @@ Run the project's tests:
 
     make test
 
-`make column` prints the full-scale code (`code_k16`, expected 32 within 1) and the average supply
-current; it takes about 16 minutes of one core. `make signoff` runs the whole sign-off, and
-`.ci/run` does everything that CI does: it installs what the tests use, builds from source, runs
-the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
-Only a sign-off whose last line reads SIGNOFF PASS is signed off; while rows stand in
-`signoff/pending` it ends SIGNOFF OPEN.
+`make column` builds everything, wakes the column, converts with all 16 rows active and ends with
+one line that gives k, the code against 2k, the conversion time and the supply current. The
+controller runs in d_cosim there, so that supply figure leaves it out; the fullscale bench of the
+sign-off, with the controller on the kit's cells, gives the whole supply current. It prints its
+progress every 2 us of simulated time and takes about 7 minutes of one core.
+
+`make signoff` runs the sign-off of the column, and `.ci/run` does everything that CI does: it
+installs what the tests use, builds from source (leaf netlists, the controller, the drawn core),
+runs the tests, runs `signoff run` on both configurations in `signoff/` side by side and prints
+`signoff/pending` and its own time. While rows stand in `signoff/pending` a sign-off ends SIGNOFF
+OPEN.
+
+### Run times
+
+The last `.ci/run` (commit e1b4998) took 27 min 54 s on 8 cores, and its processes 120.5
+core-minutes in all. Three runs of the crossing record shared the machine for the first 26
+minutes. The longest runs, in minutes of one core on that machine:
+
+| Bench | Runs | Slowest run | All runs | Simulated |
+|---|---|---|---|---|
+| codes | 3 | 27.3 (ff_hot) | 73.1 | 64.7 us, whole column, controller in d_cosim |
+| fullscale | 1 | 15.1 | 15.1 | 23.4 us, whole column, controller on the kit's cells |
+| dnl | 20 | 1.3 | 20.1 | 51 us, front end without a clock |
+| integrator | 3 | 4.2 | 11.6 | 10.8 us |
+| inl | 3 | 3.3 | 8.6 | 143 us, front end without a clock |
+| wake | 3 | 1.6 | 4.3 | 1.4 us, whole column, controller on the kit's cells |
+| standby | 1 | 2.6 | 2.6 | 31.4 us, clock stopped |
+
+The codes bench is the long pole: its slowest run passes the 25 minutes of one core that a run
+should stay under, by about 10% on a loaded machine (24.2 minutes at ff_hot in the CI run before,
+which shared the machine with nothing). Each bench's `minutes` is 1.4 times its slowest corner's
+run in that earlier CI run.
 
 ## Records outside CI
 
@@ -106,19 +162,27 @@ It writes `doc/records/crossings.rst`, which lists every figure that misses its 
 every run that failed. `make mismatch` runs the unit bench with 200 samples and the dnl bench
 with 100 at tt and writes `doc/records/mismatch.rst`. Both records are typed out of the runs'
 printed figures by `scripts/write_records.py`, which exits non-zero when a run failed or its
-output could not be read. Each target uses two cores at a time.
+output could not be read.
+
+The crossing record now in `doc/records/crossings.rst` ran on commit 559ee41 (the circuits of the
+last CI run). Every row of the sign-off held at every crossing; four budgets of the plan for the
+integrator's parked nodes and its swing at k = 16 were missed by 2 to 22 mV, and stand in
+`signoff/pending`. The mismatch record in `doc/records/mismatch.rst` ran on commit 555677b, with
+the core still a schematic: the unit sigma over 200 seeds is 1.86% (about 1.67 to 2.04% at 95%),
+and the worst DNL over 100 seeds is 0.056 unit.
 
 ## Files
 
 | Path | What it holds |
 |---|---|
 | `xschem/` | leaf cells: cim_branch, cim_bitcell, cim_bias, cim_integrator, cim_reference, cim_comparator, cim_header (some typed out by `scripts/`, which say so) |
-| `spice/` | hand-written levels: the column top, and the d_cosim wrapper of the controller; `cim_array.spice` is written by `scripts/write_array.py` |
+| `spice/` | the levels above the leaves: the core, the front end, the column top and the d_cosim wrapper of the controller; `cim_array.spice` is written by `scripts/write_array.py` |
+| `layout/` | the Magic script that draws cim_core, the EXTBlock step, and the project's own LU.b and wide-metal rule measurement |
 | `rtl/` | the conversion controller in SystemVerilog, and its d_cosim top |
 | `synth/` | Yosys synthesis onto the kit's sg13g2_stdcell cells, the SPICE netlist of the result and the Icarus model for d_cosim (all built into `build/control/`) |
 | `benches/` | ngspice decks, and the measurements that read their tables (`measure.py`, `rout.py`) |
-| `scripts/` | generators: array, schematics, bench stimulus, Verilog-to-SPICE |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | generators: array, schematics, bench stimulus, Verilog-to-SPICE, rule cases, records, the core's picture |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | the crossings of the ranges, run outside CI |
-| `tests/` | pytest tests of the measurements, the generators and the stimulus; an Icarus test of the controller |
-| `doc/` | the design review (`design_review.rst`), a note for each design failure met (`notes/`) and the records run outside CI (`records/`) |
+| `tests/` | pytest tests of the measurements, the generators, the stimulus and the rule script; an Icarus test of the controller; the planted faults (`faults/`) |
+| `doc/` | the design review (`design_review.rst`), a note for each design failure met (`notes/`), the records run outside CI (`records/`) and the core's picture |
