@@ -3,18 +3,11 @@ import os
 import subprocess
 import sys
 
+from printed import figures  # noqa: E402
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CORE_GDS = os.path.join(ROOT, "build", "core", "cim_core.gds")
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def test_core_keeps_both_rules():

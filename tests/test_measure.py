@@ -10,21 +10,14 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 
+from printed import figures  # noqa: E402
+
 CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "benches", "measure.py")
 
 
 def run(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def ramp(unit=0.02, start=0.4, points=17):

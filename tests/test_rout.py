@@ -6,6 +6,8 @@ import sys
 
 import pytest
 
+from printed import figures  # noqa: E402
+
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "benches", "rout.py")
@@ -13,15 +15,6 @@ SCRIPT = os.path.join(HERE, "..", "benches", "rout.py")
 
 def run(*args, env=None):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True, env=env)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def case(name):

@@ -10,6 +10,8 @@ import sys
 
 import pytest
 
+from printed import figures  # noqa: E402
+
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "layout", "rules.py")
@@ -57,15 +59,6 @@ COUNTS = {
     "tm2_short_run": (0, 0),
     "tm2_width_at_limit": (0, 0),
 }
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def run(*args, env=None):
