@@ -178,7 +178,7 @@ def report_codes(path, figure):
         if t_cross == NO_CROSSING:
             if k != 0:
                 raise MeasureError(f"k = {k}: the comparator reads crossed at the DISCHARGE edge")
-            print(f"crossing_k{k}: crossed before the DISCHARGE edge, code floored at 0, no late error")
+            print(f"crossing_k{k}: crossed before the DISCHARGE edge, no late error")
             continue
         delay = t_switch - t_cross
         error = crossing_error(k, t_discharge, t_cross)

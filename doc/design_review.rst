@@ -110,8 +110,9 @@ and the test or run that covers it. Changes that the first cut made to the plan 
        extracted core. A drawn core at 0.8 GOhm would pass a schematic at 1.3 GOhm.
      - high
      - A configuration of kind analog for the drawn core, with DRC, LVS and the rout row on its
-       extracted netlist at every corner. The core is not drawn yet.
-     - listed in ``signoff/pending`` until the core is drawn and extracted
+       extracted netlist at every corner.
+     - ``signoff/noumac_core.toml``: DRC, LVS and the rout row on the extracted core at every
+       corner; the column's benches also run on the extracted core
    * - S2
      - The controller's reset could be released with VDDL still rising behind a slow header,
        so the phase register leaves WAKE early at ss_cold.

@@ -31,12 +31,11 @@ the bias generator are drawn as one cell, cim_core, and the column runs on its e
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit e1b4998, on 2026-12-25 (the
-last CI run). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V,
+Every figure below comes from `.ci/run` on a clean clone at commit 501545f, on 2026-12-26. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V,
 70 C, passives bcs). The column "From" says which netlist made the figure. "Schematic, extracted
 core" means the xschem leaves outside the core with cim_core itself extracted from its layout
 (Magic, capacitance only); the run's own table calls these schematic, but each run's netlist holds
-the 493 extracted devices of the core, which was checked in every such run of that CI. Sampled
+the 493 extracted devices of the core, which was checked in every such run of that CI run. Sampled
 rows show their worst sample. `scripts/results_table.py` typed the tables out of the run's
 `spec/values.csv`.
 
@@ -87,9 +86,12 @@ the off rows' share out to leave row 0's own Rout (`benches/rout.py --rows 16`).
 reads 2.40, 3.50 and 0.68 GOhm at tt, ss_cold and ff_hot, because the 15 off rows conduct about
 0.7 nS together at ff_hot and a bitline of 0.35 V.
 
-The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 0, 33 at tt. A code one above 2k comes from
-the comparator's delay of about 31 ns, a third of a clock (doc/notes/comparator-delay.rst); the
-least late margin before a code would reach 2k + 2 is 0.65 code (ss_cold). The project's own LU.b
+The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 1, 33 at tt, 23, 10, 2, 1, 32 at ss_cold and
+23, 11, 2, 1, 33 at ff_hot. A code one above 2k comes from the comparator's delay of about 31 ns,
+a third of a clock (doc/notes/comparator-delay.rst); the least late margin before a code would
+reach 2k + 2 is 0.65 code (ss_cold). At k = 0 the comparator already read crossed at the DISCHARGE
+edge at tt and ff_hot, and the code was still 1 rather than the 0 that the plan expects; this is
+listed in `signoff/pending`. The project's own LU.b
 and wide-metal measurement (`layout/rules.py`) finds no violation on the core, with every N+ area
 within 13.1 um of a substrate tie (`tests/test_core_layout.py`, same run).
 
@@ -128,24 +130,22 @@ OPEN.
 
 ### Run times
 
-The last `.ci/run` (commit e1b4998) took 27 min 54 s on 8 cores, and its processes 120.5
-core-minutes in all. Three runs of the crossing record shared the machine for the first 26
-minutes. The longest runs, in minutes of one core on that machine:
+The last `.ci/run` (commit 501545f) took 23 min 43 s on 8 cores, and its processes 110.9
+core-minutes in all, on an otherwise idle machine. The longest runs, in minutes of one core:
 
 | Bench | Runs | Slowest run | All runs | Simulated |
 |---|---|---|---|---|
-| codes | 3 | 27.3 (ff_hot) | 73.1 | 64.7 us, whole column, controller in d_cosim |
-| fullscale | 1 | 15.1 | 15.1 | 23.4 us, whole column, controller on the kit's cells |
-| dnl | 20 | 1.3 | 20.1 | 51 us, front end without a clock |
-| integrator | 3 | 4.2 | 11.6 | 10.8 us |
-| inl | 3 | 3.3 | 8.6 | 143 us, front end without a clock |
-| wake | 3 | 1.6 | 4.3 | 1.4 us, whole column, controller on the kit's cells |
-| standby | 1 | 2.6 | 2.6 | 31.4 us, clock stopped |
+| codes | 3 | 23.1 (ff_hot) | 60.8 | 64.7 us, whole column, controller in d_cosim |
+| fullscale | 1 | 13.3 | 13.3 | 23.4 us, whole column, controller on the kit's cells |
+| dnl | 20 | 0.8 | 12.9 | 51 us, front end without a clock |
+| integrator | 3 | 3.7 | 10.0 | 10.8 us |
+| inl | 3 | 2.1 | 5.8 | 143 us, front end without a clock |
+| wake | 3 | 1.0 | 2.9 | 1.4 us, whole column, controller on the kit's cells |
+| standby | 1 | 1.7 | 1.7 | 31.4 us, clock stopped |
 
-The codes bench is the long pole: its slowest run passes the 25 minutes of one core that a run
-should stay under, by about 10% on a loaded machine (24.2 minutes at ff_hot in the CI run before,
-which shared the machine with nothing). Each bench's `minutes` is 1.4 times its slowest corner's
-run in that earlier CI run.
+The codes bench is the long pole, close to the 25 minutes of one core that a run should stay
+under (27.3 minutes in an earlier CI run at e1b4998 that shared the machine with three other runs).
+Each bench's `minutes` is 1.4 times its slowest corner's run in an idle CI run.
 
 ## Records outside CI
 
