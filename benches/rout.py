@@ -8,72 +8,60 @@ HEADER = ["vbl_v", "rout_ohm"]
 BITLINE_HEADER = ["vbl_v", "g_row_on_s", "g_rows_off_s"]
 
 
-def read_points(path):
-    # Read the non-blank lines
+def read_rows(path, header):
+    """Finite numbers of each line after the header, with the line's number."""
     with open(path) as handle:
         lines = [(number, line.strip()) for number, line in enumerate(handle, start=1) if line.strip()]
     if not lines:
         raise ValueError(f"{path} is empty")
-    if [field.strip() for field in lines[0][1].split(",")] != HEADER:
-        raise ValueError(f"{path} does not start with the header {','.join(HEADER)}")
-
-    # Parse and check each point
-    points = []
+    if [field.strip() for field in lines[0][1].split(",")] != header:
+        raise ValueError(f"{path} does not start with the header {','.join(header)}")
+    rows = []
     for number, line in lines[1:]:
         fields = line.split(",")
-        if len(fields) != 2:
-            raise ValueError(f"{path} line {number}: expected two fields, got {line!r}")
+        if len(fields) != len(header):
+            raise ValueError(f"{path} line {number}: expected {len(header)} fields, got {line!r}")
         try:
-            voltage, resistance = float(fields[0]), float(fields[1])
+            values = [float(field) for field in fields]
         except ValueError:
             raise ValueError(f"{path} line {number}: not a number in {line!r}") from None
-        if not (math.isfinite(voltage) and math.isfinite(resistance)):
+        if not all(math.isfinite(value) for value in values):
             raise ValueError(f"{path} line {number}: not finite in {line!r}")
+        rows.append((number, values))
+    return rows
+
+
+def check_sweep(path, points):
+    if len(points) < 2:
+        raise ValueError(f"{path} holds {len(points)} points, at least 2 are needed")
+    if len({voltage for voltage, _ in points}) != len(points):
+        raise ValueError(f"{path} repeats a bitline voltage")
+
+
+def read_points(path):
+    points = []
+    for number, (voltage, resistance) in read_rows(path, HEADER):
         # A non-positive value means the .ac point failed or the branch is not a current sink.
         if resistance <= 0:
             raise ValueError(f"{path} line {number}: output resistance {resistance} is not positive")
         points.append((voltage, resistance))
-
-    # Check the sweep as a whole
-    if len(points) < 2:
-        raise ValueError(f"{path} holds {len(points)} points, at least 2 are needed")
-    voltages = [voltage for voltage, _ in points]
-    if len(set(voltages)) != len(voltages):
-        raise ValueError(f"{path} repeats a bitline voltage")
+    check_sweep(path, points)
     return points
 
 
 def unit_points(path, rows):
     """Rout of one unit branch from the bitline conductance with that row on and with every row
     off: the rows that stay off take (rows - 1) / rows of the second, which is taken out."""
-    with open(path) as handle:
-        lines = [(number, line.strip()) for number, line in enumerate(handle, start=1) if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    if [field.strip() for field in lines[0][1].split(",")] != BITLINE_HEADER:
-        raise ValueError(f"{path} does not start with the header {','.join(BITLINE_HEADER)}")
     units, bitline = [], []
-    for number, line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) != 3:
-            raise ValueError(f"{path} line {number}: expected three fields, got {line!r}")
-        try:
-            voltage, g_on, g_off = (float(field) for field in fields)
-        except ValueError:
-            raise ValueError(f"{path} line {number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in (voltage, g_on, g_off)):
-            raise ValueError(f"{path} line {number}: not finite in {line!r}")
+    for number, (voltage, g_on, g_off) in read_rows(path, BITLINE_HEADER):
         if g_off < 0 or g_on <= 0:
-            raise ValueError(f"{path} line {number}: a conductance is negative in {line!r}")
+            raise ValueError(f"{path} line {number}: a conductance is negative at {voltage:g} V")
         g_unit = g_on - g_off * (rows - 1) / rows
         if g_unit <= 0:
-            raise ValueError(f"{path} line {number}: the row adds no conductance in {line!r}")
+            raise ValueError(f"{path} line {number}: the row adds no conductance at {voltage:g} V")
         units.append((voltage, 1 / g_unit))
         bitline.append((voltage, 1 / g_on))
-    if len(units) < 2:
-        raise ValueError(f"{path} holds {len(units)} points, at least 2 are needed")
-    if len({voltage for voltage, _ in units}) != len(units):
-        raise ValueError(f"{path} repeats a bitline voltage")
+    check_sweep(path, units)
     return units, bitline
 
 

@@ -77,7 +77,7 @@ module cim_control (
         end
 
         // Run SETTLE from 16 to 63, 48 clocks, and INTEGRATE from 32 to 63
-        // VBN recovers within 0.2 mV in at most 41 clocks after every row
+        // VBN recovers within 0.2 mV in at most 44 clocks after every row
         // switches on (vbn_step bench), so 48 clocks leave it settled.
         IDLE, DONE:
           if (start) begin
