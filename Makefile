@@ -80,3 +80,11 @@ crossings: all
 mismatch: all
 	python3 scripts/run_records.py mismatch --config signoff/noumac.toml --out build/mismatch
 	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst
+
+# datasheet plots from the last sign-off runs of the column and the core, outside CI; name the
+# run that made them with RUN when it was not the commit checked out
+.PHONY: plots
+RUN ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	python3 scripts/plot_datasheet.py --run "$(RUN)" --column build/signoff/noumac/spec --core build/signoff/noumac_core/spec --out doc
