@@ -71,8 +71,11 @@ def read_model(path):
     when the model has not been run."""
     if not os.path.exists(path):
         return None
-    with open(path, newline="") as stream:
-        lines = [line for line in csv.reader(stream) if line]
+    try:
+        with open(path, newline="") as stream:
+            lines = [line for line in csv.reader(stream) if line]
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
     if not lines or [field.strip() for field in lines[0]] != MODEL_HEADER:
         raise PlotError(f"{path} does not start with the header {','.join(MODEL_HEADER)}")
     columns = {name: [] for name in MODEL_HEADER}
@@ -151,12 +154,12 @@ def plot_codes(tables, run, path):
     figure, axes = new_figure(f"Code against active cells k, run {run}",
                               "Markers from transistors (schematic, extracted core). Lines from the model.")
 
-    # Ideal code and its band
+    # Draw the ideal code and its band
     ks = list(range(ROWS + 1))
     axes.fill_between(ks, [2 * k - 1 for k in ks], [2 * k + 1 for k in ks], color="0.85", label="2k ± 1")
     axes.plot(ks, [2 * k for k in ks], color="black", linewidth=0.8, label="2k")
 
-    # Transistor codes and model codes
+    # Draw the transistor and model codes
     missing = []
     for corner in CORNERS:
         codes = tables["codes"][corner]
@@ -184,7 +187,7 @@ def plot_inl(tables, run, path):
     figure, axes = new_figure(f"INL of VINT, endpoint fit, run {run}",
                               "Markers from transistors (schematic, extracted core). Dashed lines from the model.")
 
-    # Transistor INL and model INL
+    # Draw the transistor and model INL
     missing = []
     for corner in CORNERS:
         model = tables["model"][corner]
@@ -215,7 +218,7 @@ def plot_rout(tables, run, path):
                               "Solid lines from the schematic branch. Dashed from row 0 of the extracted core, "
                               "the off rows' share taken out.")
 
-    # Schematic branch and row 0 of the drawn core
+    # Draw the schematic branch and row 0 of the drawn core
     for corner in CORNERS:
         points = tables["rout"][corner]
         axes.plot([point[0] for point in points], [point[1] for point in points], marker=MARKERS[corner],
@@ -224,7 +227,7 @@ def plot_rout(tables, run, path):
         axes.plot([point[0] for point in points], [point[1] for point in points], linestyle="--",
                   linewidth=1, color=COLOURS[corner], label=f"{corner} extracted core")
 
-    # Limit of the rout row
+    # Mark the rout row's limit
     axes.axhline(ROUT_LIMIT_GOHM, color="black", linestyle=":", linewidth=1.2, label="limit 1 GOhm")
     axes.set_xlabel("bitline voltage (V)")
     axes.set_ylabel("Rout (GOhm)")
@@ -241,7 +244,7 @@ def main(argv):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
 
-    # Read every table first
+    # Read every table before drawing
     print(f"reading the column's run in {args.column} and the core's in {args.core}")
     try:
         for folder in (args.column, args.core):
@@ -252,7 +255,7 @@ def main(argv):
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
 
-    # Draw the plots
+    # Write the plots
     os.makedirs(args.out, exist_ok=True)
     plot_codes(tables, args.run, os.path.join(args.out, "datasheet_codes.png"))
     plot_inl(tables, args.run, os.path.join(args.out, "datasheet_inl.png"))
