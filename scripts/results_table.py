@@ -66,7 +66,7 @@ def sources(figures, with_core=False):
     return ", ".join(words)
 
 
-def table(config, values_path, core_benches=()):
+def table(config, values_path, core_benches=(), labels=None):
     values = read_values(values_path)
     lines = ["| Row | Limit | Unit | From | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|---|"]
     for name, about, limit, unit, bench in read_rows(config):
@@ -76,7 +76,8 @@ def table(config, values_path, core_benches=()):
         if not any(cells):
             cells = ["not measured", "", ""]
         about = about.replace("|", "\\|")
-        lines.append(f"| {name}: {about} | {limit} | {unit} | {sources(figures, bench in core_benches)} | " + " | ".join(cells) + " |")
+        source = (labels or {}).get(bench) or sources(figures, bench in core_benches)
+        lines.append(f"| {name}: {about} | {limit} | {unit} | {source} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -85,6 +86,8 @@ def main(argv):
     parser.add_argument("config")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--core-benches", default="", help="benches whose deck holds the drawn core, comma-separated")
+    parser.add_argument("--label", action="append", default=[], metavar="BENCH=TEXT",
+                        help="words for the From column of a bench that runs no plain deck, such as the model")
     args = parser.parse_args(argv)
     for path in (args.config, args.values):
         if not os.path.isfile(path):
@@ -92,7 +95,14 @@ def main(argv):
             return 1
     print(f"reading {args.values}", file=sys.stderr)
     core_benches = [name for name in args.core_benches.split(",") if name]
-    sys.stdout.write(table(args.config, args.values, core_benches))
+    labels = {}
+    for label in args.label:
+        bench, separator, text = label.partition("=")
+        if not separator or not bench or not text:
+            print(f"error: --label {label!r} is not BENCH=TEXT", file=sys.stderr)
+            return 1
+        labels[bench] = text
+    sys.stdout.write(table(args.config, args.values, core_benches, labels))
     return 0
 
 

@@ -62,3 +62,19 @@ def test_rows_of_benches_that_hold_the_core_say_so():
     text = results_table.table(CONFIG, os.path.join(CASES, "values_samples.csv"), core_benches=["dnl"])
     assert "| schematic, extracted core |" in row_line(text, "dnl")
     assert "| schematic |" in row_line(text, "rout")
+
+
+def test_a_label_names_the_source_of_a_bench_without_a_deck():
+    print("table with the rout bench labelled")
+    text = results_table.table(CONFIG, os.path.join(CASES, "values_samples.csv"), labels={"rout": "model"})
+    assert "| model |" in row_line(text, "rout")
+    assert "| schematic |" not in row_line(text, "rout")
+
+
+def test_a_label_without_its_text_fails(tmp_path):
+    print("table with a bare --label")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "results_table.py"), CONFIG,
+                             os.path.join(CASES, "values_samples.csv"), "--label", "model"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "BENCH=TEXT" in result.stderr
