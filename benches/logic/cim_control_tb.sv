@@ -215,11 +215,19 @@ module cim_control_tb;
     if (busy_starts > 0) begin
       repeat (20) @(negedge clk);
       pulse_start();
-      wait (integ);
+      limit = 0;
+      while (!integ && limit < 200) begin
+        @(negedge clk);
+        limit++;
+      end
       repeat (5) @(negedge clk);
       pulse_start();
-      wait (disch);
-      repeat (busy_starts) @(negedge clk);
+      limit = 0;
+      while (!disch && limit < 200) begin
+        @(negedge clk);
+        limit++;
+      end
+      repeat (busy_starts - 1) @(negedge clk);
       if (!valid) pulse_start();
     end
 
