@@ -77,7 +77,7 @@ module column_model #(
       vint  = 0;
       slope = 0;
     end
-    above = vint > 0;
+    above = vint > 0 || (vint == 0 && slope > 0);
     ->changed;
   end
 
@@ -295,8 +295,7 @@ module cim_control_tb;
     convert({name, ", next conversion"}, 11, 22);
   endtask
 
-  string case_name;
-  real   delay_ns;
+  real delay_ns = 33;
 
   initial begin
     if ($value$plusargs("cmp_delay_ns=%f", delay_ns)) cmp_delay = delay_ns;
@@ -317,6 +316,21 @@ module cim_control_tb;
     $display("every count:");
     for (int count = 0; count <= 16; count++)
       convert($sformatf("k = %0d", count), count, 2 * count);
+
+    // Move the comparator delay across half a clock
+    // The first sample is taken on the falling edge, so a delay past half a
+    // clock adds one code, except at k = 0, where the comparator already
+    // reads crossed before DISCHARGE.
+    $display("comparator delay:");
+    cmp_delay = 0;
+    convert("k = 5, no delay", 5, 10);
+    cmp_delay = PERIOD / 2 - 1;
+    convert("k = 5, delay 49 ns", 5, 10);
+    convert("k = 0, delay 49 ns", 0, 0);
+    cmp_delay = PERIOD / 2 + 1;
+    convert("k = 5, delay 51 ns", 5, 11);
+    convert("k = 0, delay 51 ns", 0, 0);
+    cmp_delay = delay_ns;
 
     // Convert beyond the range
     $display("beyond the range:");
