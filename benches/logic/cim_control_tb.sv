@@ -134,7 +134,9 @@ module cim_control_tb;
   logic [11:0] outputs;
   assign outputs = {rsti, integ, disch, cmp_en, ready, valid, code};
 
-  always #(PERIOD / 2) clk = !clk;
+  // Clock, held low while stopped
+  bit clock_stopped = 1'b0;
+  always #(PERIOD / 2) clk = clock_stopped ? 1'b0 : !clk;
 
   // Record one failure
   task automatic check(input bit good, input string what);
@@ -264,7 +266,7 @@ module cim_control_tb;
   endtask
 
   // Drop EN in a phase and wake again
-  task automatic drop_enable(input string name, input int clocks_in);
+  task automatic drop_enable(input string name, input int clocks_in, input bit stop_clock = 1'b0);
     int limit;
     int wake;
 
@@ -278,11 +280,12 @@ module cim_control_tb;
     // Drop EN mid-clock for a few clocks
     #(PERIOD / 4) en = 1'b0;
     #1 check(outputs === '0, "outputs low at once after EN");
-    repeat (5) @(negedge clk);
-    check(rst_n === 1'b0, "controller reset while EN is low");
+    clock_stopped = stop_clock;
+    #(5 * PERIOD) check(rst_n === 1'b0, "controller reset while EN is low");
+    clock_stopped = 1'b0;
 
     // Raise EN and time WAKE
-    en = 1'b1;
+    @(negedge clk) #(PERIOD / 4) en = 1'b1;
     wake = 0;
     limit = 0;
     while (ready !== 1'b1 && limit < 400) begin
@@ -358,6 +361,7 @@ module cim_control_tb;
     drop_enable("EN low in INTEGRATE", 60);
     drop_enable("EN low in DISCHARGE", 85);
     drop_enable("EN low in DONE", 120);
+    drop_enable("EN low in INTEGRATE, CLK stopped", 60, 1'b1);
 
     $display("failures = %0d", failures);
     $finish;
