@@ -65,10 +65,11 @@ VOUT out 0 0.55
 .ends
 
 * run k = 16 and k = 0 through one sequence, each discharged for as long as it needs
+* At k = 0 INTEG falls on the DISCHARGE edge, as the controller drives it.
 VON16 on16 0 {vdd}
 VON0 on0 0 0
 VI16 ci16 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.7u {vdd} 5.701u 0)
-VI0 ci0 0 pwl(0 0 2.5u 0 2.501u {vdd} 5.7u {vdd} 5.701u 0)
+VI0 ci0 0 pwl(0 0 2.5u 0 2.501u {vdd} 6.0u {vdd} 6.001u 0)
 VD16 cd16 0 pwl(0 0 6.0u 0 6.001u {vdd} 9.5u {vdd} 9.501u 0)
 VD0 cd0 0 pwl(0 0 6.0u 0 6.001u {vdd} 6.3u {vdd} 6.301u 0)
 VR16 cr16 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0 9.8u 0 9.801u {vdd})
@@ -88,7 +89,7 @@ XM16 vbnm vcnm vrstm vdd mirror_rig ibl=1.6u
 XM02 vbnm vcnm vrstm vdd mirror_rig ibl=0.2u
 .control
 set num_threads=1
-save v(vdd) v(bl16) v(xk16.xint.park) v(xk16.xref.park) v(xk16.xref.sum) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) v(xk0.xint.gate_int) v(xk0.xref.gate_int) v(xk16.xint.reset_gate) v(xk0.xint.reset_gate) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
+save v(vdd) v(bl16) v(xk16.xint.park) v(xk16.xref.park) v(xk16.xref.sum) v(vint16) v(vint0) v(vcn16) v(vbn16) v(vrst16) v(vrst0) v(xk16.xint.gate_int) v(xk16.xint.gate_park) v(xk16.xref.gate_int) v(xk16.xref.gate_park) v(xk0.xint.gate_int) v(xk0.xref.gate_int) v(xk16.xint.reset_gate) v(xk0.xint.reset_gate) i(v.xm32.vin) i(v.xm32.vout) i(v.xm16.vin) i(v.xm16.vout) i(v.xm02.vin) i(v.xm02.vout)
 tran 1n 10.8u
 
 * sample VINT around each steering and reset edge, timed by the switch's own gate
@@ -131,6 +132,20 @@ let vcn_mv = vcn_k16 * 1e3
 echo "vrst_mv = $&vrst_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vcn_mv = $&vcn_mv"
+
+* VRST's departure after the DISCHARGE edge of k = 0
+* The comparator already reads crossed there, and a kick on VRST would turn it back.
+meas tran t_edge0 when v(xk0.xref.gate_int)=vcn_half rise=1
+let t_before = t_edge0 - 10n
+let t_after = t_edge0 + 200n
+meas tran vrst_before find v(vrst0) at=$&t_before
+meas tran vrst_low min v(vrst0) from=$&t_edge0 to=$&t_after
+meas tran vrst_high max v(vrst0) from=$&t_edge0 to=$&t_after
+let vrst_kick_mv = (vrst_before - vrst_low) * 1e3
+if (vrst_high - vrst_before) * 1e3 > vrst_kick_mv
+  let vrst_kick_mv = (vrst_high - vrst_before) * 1e3
+end
+echo "vrst_kick_mv = $&vrst_kick_mv"
 
 * report the bitline, the parked nodes and the reference sum node at full scale
 meas tran bl_full find v(bl16) at=4u

@@ -224,6 +224,25 @@ case below was shown by a run or by the plan's own numbers (D1 to D12).
      - A bench with no clock switches all 16 cells on at once and prints VBN's overshoot and its
        time to settle within 0.2 mV. The codes bench prints VBN's drift across INTEGRATE.
      - rows ``vbn_settle`` (at most 48 clocks) and ``vbn_overshoot`` (at most 10% of the dip)
+   * - D13
+     - At k = 0 the codes bench read code 1 at every corner. INTEG falls on the DISCHARGE edge,
+       the mirror's park node takes the steering edge, and its three followers, whose gates are
+       VRST, pulled VRST down by 10 to 12 mV for about 50 ns. The comparator saw VINT above VRST
+       again and crossed after the first sample.
+     - high
+     - A 0.5 pF MIM capacitor holds VRST in the integrator, which cuts the kick to 0.8 mV at tt
+       (doc/notes/vrst-steering-kick.rst). The integrator bench now drops INTEG on the
+       DISCHARGE edge at k = 0, as the controller does, and reads VRST there.
+     - row ``vrst_kick`` (at most 2 mV); codes bench k = 0 at every corner
+   * - D14
+     - The plan gives the comparator 0.15 mV of input noise. The noise bench finds 0.73 to
+       0.78 mV at its first stage, most of it VRST's own noise over the comparator's bandwidth,
+       because VRST came from a source follower of about 100 nA with little capacitance.
+     - low
+     - None needed for the stretch row, which holds at every corner. The 0.5 pF of D13 also
+       narrows VRST's noise bandwidth, and the comparator's share fell from 0.75 to 0.64 mV at
+       tt (``signoff sim`` of the noise bench, extracted core).
+     - noise bench at every corner (row ``noise_stretch``)
 
 Changes to the plan
 -------------------

@@ -67,6 +67,10 @@ def build(path):
     sheet.mos("n", "MRD", "VINT", "reset_b", "VINT", "VSS", 0.5, 0.13,
               "dummy: half of MRS, takes back its channel charge", *grid.next())
 
+    grid.row("VRST decoupling")
+    sheet.cap("CR", "VRST", "VSS", "0.5 pF: steering edges kicked VRST 10 mV through the park followers",
+              *grid.next(), w=18.26, l=18.26)
+
     grid.row("steering timing, break before make")
     inverter(grid, "XIB", "INTEG", "integ_b")
     nand2(grid, "XNI", "INTEG", "gate_park", "int_n")
