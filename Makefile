@@ -79,4 +79,4 @@ crossings: all
 
 mismatch: all
 	python3 scripts/run_records.py mismatch --config signoff/noumac.toml --out build/mismatch
-	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst
+	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst --sigmas model/sigmas.toml

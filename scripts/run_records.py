@@ -16,8 +16,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 # Shortest bench of each block, longest first so that two workers finish together
 CROSSING_BENCHES = ["wake", "integrator", "dnl", "vbn_step", "rout", "comparator"]
 
-# Bench, samples; both at the typical corner
-MISMATCH_RUNS = [("unit", 200), ("dnl", 100)]
+# Bench, samples; each at the typical corner
+MISMATCH_RUNS = [("unit", 200), ("dnl", 100), ("matching", 100)]
 
 
 def git(*args):

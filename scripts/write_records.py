@@ -452,7 +452,7 @@ def parse_sampled(text, bench, row, figure, samples):
 UNIT_SIGMA_AIM = 0.023
 
 
-def mismatch_record(folder):
+def mismatch_record(folder, sigmas_path=None):
     manifest = read_manifest(folder, "mismatch")
     runs = {run["bench"]: run for run in manifest["runs"]}
     failures = {}
@@ -476,7 +476,7 @@ def mismatch_record(folder):
 
     lines = record_head("Mismatch at the typical corner")
     lines += [
-        "The unit and dnl benches were run with more mismatch samples than CI runs, at tt on the",
+        "The unit, dnl and matching benches were run with mismatch samples, at tt on the",
         f"schematic netlists, with ``signoff sim {manifest['config']} BENCH --corner tt --samples N``,",
         f"started by ``{manifest['command']}`` on {run_description(manifest)}. The samples take signoff's",
         "fixed seeds 1 to N, so the 40 unit samples and 20 dnl samples of CI are among them.",
@@ -528,7 +528,137 @@ def mismatch_record(folder):
             lines += [f"The worst DNL, {dnl['value']:g} unit, is above the specification's 0.5 unit.", ""]
     else:
         lines += [f"The dnl run failed: {failures['dnl']}.", ""]
-    return lines, misses, len(failures)
+
+    # Model draws
+    matching_lines, matching_failures = matching_record(folder, manifest, sigmas_path)
+    lines += matching_lines
+    return lines, misses, len(failures) + matching_failures
+
+
+# Model draws from the matching bench
+
+MATCHING_FIGURES = ("i_cell_a_na", "i_cell_b_na", "i_reference_na", "mirror_ratio", "comparator_offset_mv")
+SIGMAS_GENERATED = "Written by scripts/write_records.py from the matching runs of make mismatch; edit that script, not this file."
+SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
+
+
+def matching_samples(folder, samples):
+    """Figures of each sample of the matching bench, from each run's own log."""
+    runs = os.path.join(folder, "spec", "matching")
+    try:
+        names = sorted(os.listdir(runs))
+    except OSError as error:
+        raise RunError(f"no sample folders ({error.strerror})") from None
+    found = {}
+    for name in names:
+        match = SAMPLE_FOLDER.match(name)
+        if not match:
+            continue
+        try:
+            with open(os.path.join(runs, name, "run.log")) as stream:
+                values = parse_log(stream.read())
+        except OSError as error:
+            raise RunError(f"{name} has no run log ({error.strerror})") from None
+        row = {}
+        for figure in MATCHING_FIGURES:
+            if len(values.get(figure, [])) != 1:
+                raise RunError(f"{name} prints {figure} {len(values.get(figure, []))} times, not once")
+            try:
+                row[figure] = float(values[figure][0])
+            except ValueError:
+                raise RunError(f"{name}: {figure} reads {values[figure][0]!r}") from None
+            if not math.isfinite(row[figure]):
+                raise RunError(f"{name}: {figure} is not finite")
+        if row["i_cell_a_na"] <= 0 or row["i_cell_b_na"] <= 0 or row["i_reference_na"] <= 0 or row["mirror_ratio"] <= 0:
+            raise RunError(f"{name}: a current or the mirror ratio is not positive")
+        found[int(match.group(1))] = row
+    if sorted(found) != list(range(1, samples + 1)):
+        raise RunError(f"samples {sorted(found)[:3]}... found, not 1 to {samples}")
+    return [found[number] for number in range(1, samples + 1)]
+
+
+def sample_sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def sample_covariance(first, second):
+    mean_first, mean_second = sum(first) / len(first), sum(second) / len(second)
+    return sum((a - mean_first) * (b - mean_second) for a, b in zip(first, second)) / (len(first) - 1)
+
+
+def matching_sigmas(rows):
+    """Sigmas that the model draws, from the logarithms of each sample's figures. Cells a and b
+    share the bias, so their covariance is the common part and their difference the cell part.
+    The reference shares the same common part, which its ratio to the cells' mean takes out."""
+    if len(rows) < 3:
+        raise RunError(f"{len(rows)} samples are too few for a sigma")
+    cell_a = [math.log(row["i_cell_a_na"]) for row in rows]
+    cell_b = [math.log(row["i_cell_b_na"]) for row in rows]
+    reference = [math.log(row["i_reference_na"]) for row in rows]
+    cell = sample_sigma([a - b for a, b in zip(cell_a, cell_b)]) / math.sqrt(2)
+    common_variance = sample_covariance(cell_a, cell_b)
+    reference_variance = sample_sigma([r - (a + b) / 2 for r, a, b in zip(reference, cell_a, cell_b)]) ** 2 - cell ** 2 / 2
+    return {
+        "unit_cell": cell,
+        "unit_common": math.sqrt(max(common_variance, 0.0)),
+        "mirror_ratio": sample_sigma([math.log(row["mirror_ratio"]) for row in rows]),
+        "reference": math.sqrt(max(reference_variance, 0.0)),
+        "comparator_offset_v": sample_sigma([row["comparator_offset_mv"] for row in rows]) * 1e-3,
+    }, {"common_variance": common_variance, "reference_variance": reference_variance}
+
+
+def write_sigmas(path, sigmas, manifest, samples):
+    lines = [f"# {SIGMAS_GENERATED}",
+             f"# {samples} samples of the matching bench at tt, {run_description(manifest)}.",
+             "", "[sigma]"]
+    lines += [f"{name} = {sigmas[name]:.6g}" for name in ("unit_cell", "unit_common", "mirror_ratio",
+                                                            "reference", "comparator_offset_v")]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def matching_record(folder, manifest, sigmas_path):
+    """Lines of the model-draws section and the number of failed runs."""
+    lines = ["Model draws", "-----------", ""]
+    run = next((run for run in manifest["runs"] if run["bench"] == "matching"), None)
+    if run is None:
+        return lines + ["The matching run failed: not run.", ""], 1
+    try:
+        rows = matching_samples(os.path.join(folder, run["out"]), run["samples"])
+        sigmas, variances = matching_sigmas(rows)
+    except RunError as error:
+        return lines + [f"The matching run failed: {error}; exit {run['exit']}.", ""], 1
+    lines += [
+        "The matching bench holds two cells at a 0.6 V bitline, the reference array, the mirror at",
+        "1.6 uA and the comparator, all on one bias generator. The model draws each column's",
+        "mismatch from these sigmas, which are written to the model's own file with this record.",
+        "",
+    ]
+    offsets = [row["comparator_offset_mv"] for row in rows]
+    ratios = [row["mirror_ratio"] for row in rows]
+    lines += list_table(["Figure", "Value"], [
+        ["Samples", str(run["samples"])],
+        ["Unit, cell to cell", f"{sigmas['unit_cell'] * 100:.3f}%"],
+        ["Unit, common to every cell through the bias", f"{sigmas['unit_common'] * 100:.3f}%"],
+        ["Unit in all", f"{math.hypot(sigmas['unit_cell'], sigmas['unit_common']) * 100:.3f}%"],
+        ["Reference current against the cells", f"{sigmas['reference'] * 100:.3f}%"],
+        ["Mirror ratio", f"{sigmas['mirror_ratio'] * 100:.3f}%"],
+        ["Mirror ratio, least to greatest", f"{min(ratios):.4f} to {max(ratios):.4f}"],
+        ["Comparator offset", f"{sigmas['comparator_offset_v'] * 1e3:.3f} mV"],
+        ["Comparator offset, mean", f"{sum(offsets) / len(offsets):.3f} mV"],
+        ["Comparator offset, least to greatest", f"{min(offsets):.3f} to {max(offsets):.3f} mV"],
+        ["Run time, wall clock", f"{run['seconds'] / 60:.1f} minutes"],
+    ])
+    if variances["common_variance"] < 0:
+        lines += ["The two cells' covariance came out negative, so the common part is drawn as 0.", ""]
+    if variances["reference_variance"] < 0:
+        lines += ["The reference's own variance came out negative after the cells' share was taken out, "
+                  "so it is drawn as 0.", ""]
+    if sigmas_path:
+        write_sigmas(sigmas_path, sigmas, manifest, run["samples"])
+        lines += [f"The sigmas are in ``{os.path.relpath(os.path.abspath(sigmas_path), ROOT)}``.", ""]
+    return lines, 0
 
 
 def main():
@@ -536,6 +666,7 @@ def main():
     parser.add_argument("kind", choices=["crossings", "mismatch"])
     parser.add_argument("folder", help="folder of the runs, with manifest.json")
     parser.add_argument("record", help="reStructuredText file to write")
+    parser.add_argument("--sigmas", help="model sigmas file to write from the matching runs (mismatch)")
     arguments = parser.parse_args()
 
     # Read the runs and write the record, failures included
@@ -544,7 +675,7 @@ def main():
         if arguments.kind == "crossings":
             lines, misses, failures = crossing_record(arguments.folder)
         else:
-            lines, misses, failures = mismatch_record(arguments.folder)
+            lines, misses, failures = mismatch_record(arguments.folder, arguments.sigmas)
     except RunError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,109 @@
+* Model parameters in time: integrator pedestal, comparator offset and delay
+
+VDD vdd 0 {vdd}
+
+* bench reference and enables
+IREF vdd IBIAS 400n
+RREF IBIAS 0 100meg
+XWREF IBIAS 0 cparasitic C=50f
+REN vdd en 5k
+RENB enb 0 5k
+
+* every row off, so the bitline carries the off cells' leakage alone
+RXOFF xoff 0 5k
+RXBOFF vdd xboff 5k
+RDISCH disch 0 5k
+
+* port order of cim_core: BL VINT X XB Q QB IBIAS EN ENB VBN VCN VRST DISCH VDD VSS
+XCORE bl vint
++ xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff
++ xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff
++ xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff xoff
++ xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff xboff
++ IBIAS en enb vbn vcn vrst disch vdd 0 cim_core
+
+* reset released and mirror steered on at 0.5 us for 32 clocks, through kit inverters
+VRSTI rsti_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
+XIRST rsti rsti_n vdd 0 sg13g2_inv_1
+VINTEG integ_n 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3.7u 0 3.701u {vdd})
+XIINT integ integ_n vdd 0 sg13g2_inv_1
+XINT bl vint integ rsti vbn vcn vrst vdd 0 cim_integrator
+
+* comparator on VINT, enabled 8 clocks before the end of integration as the controller does
+VCMPEN cmpen_n 0 pwl(0 {vdd} 2.9u {vdd} 2.901u 0)
+XICMP cmpen cmpen_n vdd 0 sg13g2_inv_1
+XCMP vint vrst cmp cmpen vbn vcn vdd 0 cim_comparator
+XLCMP cmp_load cmp vdd 0 sg13g2_inv_1
+
+* wire loads between the blocks
+XWBL bl 0 cparasitic C=10f
+XWVINT vint 0 cparasitic C=10f
+XWVRST vrst 0 cparasitic C=10f
+
+* comparator held at a DC offset from VRST, for its static trip point
+VSTATIC static_offset 0 0
+ESTATIC static_in static_offset vrst 0 1
+XCMPS static_in vrst static_out vdd vbn vcn vdd 0 cim_comparator
+XLCMPS static_load static_out vdd 0 sg13g2_inv_1
+
+* comparator on a 10 mV-per-clock ramp through VRST, enabled 8 clocks ahead
+VRAMP ramp_offset 0 pwl(0 30m 1u 30m 1.6u -30m)
+ERAMP ramp_in ramp_offset vrst 0 1
+VRAMPEN rampen_n 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+XIRAMP rampen rampen_n vdd 0 sg13g2_inv_1
+XCMPR ramp_in vrst ramp_out rampen vbn vcn vdd 0 cim_comparator
+XLCMPR ramp_load ramp_out vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+option numdgt=10
+
+* half the supply, kept in the constant plot
+op
+setplot const
+let half = op1.v(vdd) / 2
+setplot op1
+destroy $curplot
+
+* static trip point, VINT less VRST where the output crosses half the supply
+dc VSTATIC -10m 10m 0.05m
+meas dc trip_v when v(static_out)=$&half cross=1
+let comparator_offset_mv = trip_v * 1e3
+echo "comparator_offset_mv = $&comparator_offset_mv"
+set trip_text = "$&trip_v"
+destroy $curplot
+
+save v(vdd) v(vint) v(vrst) v(integ) v(ramp_offset) v(ramp_out) v(cmp)
+tran 1n 3.8u
+
+* delay from the ramp reaching the trip point to the output's fall
+meas tran t_trip when v(ramp_offset)=$trip_text fall=1 td=1u
+meas tran t_zero when v(ramp_offset)=0 fall=1 td=1u
+meas tran t_out when v(ramp_out)=half fall=1 td=1u
+let comparator_delay_ns = (t_out - t_trip) * 1e9
+let comparator_total_ns = (t_out - t_zero) * 1e9
+echo "comparator_delay_ns = $&comparator_delay_ns"
+echo "comparator_total_ns = $&comparator_total_ns"
+
+* VINT and VRST at the end of integration with every row off
+meas tran t_start when v(integ)=half rise=1
+meas tran t_end when v(integ)=half fall=1
+let t_sample = t_end - 2n
+meas tran vint_end find v(vint) at=$&t_sample
+meas tran vrst_end find v(vrst) at=$&t_sample
+let integrate_us = (t_end - t_start) * 1e6
+let pedestal_mv = (vint_end - vrst_end) * 1e3
+echo "integrate_us = $&integrate_us"
+echo "vint_end_v = $&vint_end"
+echo "vrst_end_v = $&vrst_end"
+echo "pedestal_mv = $&pedestal_mv"
+
+* VRST before the comparator's enable, which moves it
+meas tran vrst_before find v(vrst) at=2.85u
+meas tran vint_before find v(vint) at=2.85u
+let vrst_enable_step_mv = (vrst_end - vrst_before) * 1e3
+let vint_enable_step_mv = (vint_end - vint_before) * 1e3
+echo "vrst_enable_step_mv = $&vrst_enable_step_mv"
+echo "vint_enable_step_mv = $&vint_enable_step_mv"
+.endc
+.end
