@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
@@ -229,7 +230,6 @@ def integrator_from_tables(folder):
 
 
 def read_sigmas(path):
-    import tomllib
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
@@ -259,8 +259,11 @@ def main(argv):
         print(f"model: corner {env['SIGNOFF_CORNER']}, decks in {folder}", flush=True)
 
         # Block parameters
-        dc_values = run_deck("model_dc", write_deck("model_dc", os.path.join(ROOT, "benches/model_dc.sp"), env, supplied), folder)
-        tran_values = run_deck("model_tran", write_deck("model_tran", os.path.join(ROOT, "benches/model_tran.sp"), env, supplied), folder)
+        values = {}
+        for name in ("model_dc", "model_tran"):
+            deck = write_deck(name, os.path.join(ROOT, "benches", f"{name}.sp"), env, supplied)
+            values[name] = run_deck(name, deck, folder)
+        tran_values = values["model_tran"]
         branch = branch_from_tables(folder)
         mirror = mirror_from_tables(folder)
         capacitor, reference = integrator_from_tables(folder)
@@ -268,9 +271,11 @@ def main(argv):
                                        figure(tran_values, "comparator_delay_ns", "model_tran") * 1e-9)
         vrst = figure(tran_values, "vrst_end_v", "model_tran")
         pedestal = figure(tran_values, "pedestal_mv", "model_tran") * 1e-3
-        figure(dc_values, "vrst_v", "model_dc")
+
+        # Charge of the reset and steering edges, what the pedestal run holds beyond its leakage
         model = column.Column(branch, mirror, capacitor, reference, comparator, vrst, 0.0)
-        model.injection = pedestal - model.rise(0)
+        model.injection = pedestal - model.rise(0, vrst)
+        print(f"model: VRST {vrst:.5f} V, edges add {model.injection * 1e3:.3f} mV", flush=True)
 
         # Front-end transistors
         inl_deck = write_deck("inl", os.path.join(ROOT, "benches/inl.sp"), env, supplied)
@@ -308,6 +313,7 @@ def main(argv):
     print(f"compression_inl_unit = {max(abs(value) for value in compression):.6f}")
     print(f"rout_min_gohm = {branch.rout_min(0.35, 0.9) / 1e9:.5g}")
     print(f"mirror_ratio = {mirror.ratio(1.6e-6, 0.58):.5f}")
+    # Reference at the middle of the VINT range
     print(f"reference_na = {reference.current(vrst + 0.17) * 1e9:.4f}")
     print(f"comparator_delay_ns = {comparator.delay * 1e9:.3f}")
     print(f"comparator_offset_mv = {comparator.offset * 1e3:.3f}")

@@ -34,7 +34,7 @@ XCORE bl vint
 VINTEG integ 0 {vdd}
 VRSTI rsti 0 0
 IBL blm_source 0 1.6u
-VDECADE decade 0 -1
+VDECADE decade 0 -3
 BLOW blm_source 0 I = 1e-13 * pow(10, v(decade))
 VIN blm blm_source 0
 XINT blm vint integ rsti vbn vcn vrst vdd 0 cim_integrator
@@ -88,29 +88,26 @@ alter VBL dc=0.6
 
 * mirror input voltage and output current against the input current, at each VINT
 shell rm -f model_mirror.txt
-foreach level 0.34 0.42 0.50 0.58 0.66 0.74 0.82
-  alter VVINT dc=$level
-  dc IBL 0 3.4u 0.1u
-  let vint = v(vint)
-  let input = i(vin)
-  let bitline = v(blm)
-  let output = i(vvint)
-  wrdata model_mirror.txt vint input bitline output
-  destroy $curplot
-end
+dc IBL 0 4u 0.1u VVINT 0.34 0.82 0.08
+let vint = v(vint)
+let input = i(vin)
+let bitline = v(blm)
+let output = i(vvint)
+wrdata model_mirror.txt vint input bitline output
+destroy $curplot
 
 * low end of the mirror's input, a decade a volt, for the off cells' leakage at k = 0
 shell rm -f model_mirror_low.txt
 alter VVINT dc=0.5
 alter IBL dc=0
-dc VDECADE 0 5.5 0.25
+dc VDECADE -2 5.5 0.25
 let vint = v(vint)
 let input = i(vin)
 let bitline = v(blm)
 let output = i(vvint)
 wrdata model_mirror_low.txt vint input bitline output
 destroy $curplot
-alter VDECADE dc=-1
+alter VDECADE dc=-3
 
 * VINT capacitance at 1 MHz, mirror steered on at 1.6 uA
 alter IBL dc=1.6u

@@ -73,7 +73,7 @@ echo "comparator_offset_mv = $&comparator_offset_mv"
 set trip_text = "$&trip_v"
 destroy $curplot
 
-save v(vdd) v(vint) v(vrst) v(integ) v(ramp_offset) v(ramp_out) v(cmp)
+save v(vdd) v(vint) v(vrst) v(integ) v(ramp_offset) v(ramp_out) v(cmp) v(static_out)
 tran 1n 3.8u
 
 * delay from the ramp reaching the trip point to the output's fall
@@ -97,6 +97,10 @@ echo "integrate_us = $&integrate_us"
 echo "vint_end_v = $&vint_end"
 echo "vrst_end_v = $&vrst_end"
 echo "pedestal_mv = $&pedestal_mv"
+
+* comparator output at the end of integration, 8 clocks after its enable
+meas tran cmp_end find v(cmp) at=$&t_sample
+echo "comparator_k0_out_v = $&cmp_end"
 
 * VRST before the comparator's enable, which moves it
 meas tran vrst_before find v(vrst) at=2.85u

@@ -277,3 +277,51 @@ def test_garbled_mismatch_summary_fails(tmp_path):
     result, text = write("mismatch", folder, tmp_path)
     assert result.returncode == 1
     assert "The dnl run failed: unreadable summary of dnl_worst_unit" in text
+
+
+# model draws from the matching runs
+
+def test_known_model_sigmas(tmp_path):
+    folder = copy_case("records_mismatch", tmp_path)
+    sigmas = tmp_path / "sigmas.toml"
+    record = tmp_path / "record.rst"
+    result = subprocess.run([sys.executable, SCRIPT, "mismatch", str(folder), str(record), "--sigmas", str(sigmas)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    print("records: sigmas of four matching samples with known logarithms")
+    text = sigmas.read_text()
+    assert text.startswith("# Written by scripts/write_records.py")
+    # Logs of the cells are c + x and c - x with c = +-0.03 and x = +-0.01; the reference is c + y, y = +-0.02
+    assert "unit_cell = 0.0163299\n" in text
+    assert "unit_common = 0.0326599\n" in text
+    assert "reference = 0.02\n" in text
+    assert "mirror_ratio = 0.0011547\n" in text
+    assert "comparator_offset_v = 0.00258199\n" in text
+    assert "   * - Comparator offset, least to greatest\n     - -3.000 to 3.000 mV" in record.read_text()
+
+
+def test_cells_that_swap_give_no_common_part(tmp_path):
+    folder = copy_case("records_mismatch", tmp_path)
+    print("records: cells that move against each other have no common part")
+    rows = write_records.matching_samples(str(folder / "matching"), 4)
+    for row in rows:
+        row["i_cell_b_na"] = 40000 / row["i_cell_a_na"]
+    sigmas, variances = write_records.matching_sigmas(rows)
+    assert variances["common_variance"] < 0
+    assert sigmas["unit_common"] == 0
+
+
+def test_missing_matching_sample_fails(tmp_path):
+    folder = copy_case("records_mismatch", tmp_path)
+    shutil.rmtree(folder / "matching" / "spec" / "matching" / "tt_sample_3")
+    result, text = write("mismatch", folder, tmp_path)
+    assert result.returncode == 1
+    assert "The matching run failed: samples [1, 2, 4]... found, not 1 to 4" in text
+
+
+def test_garbled_matching_sample_fails(tmp_path):
+    folder = copy_case("records_mismatch", tmp_path)
+    edit(folder / "matching" / "spec" / "matching" / "tt_sample_2" / "run.log", "mirror_ratio = ", "mirror_ratio = x")
+    result, text = write("mismatch", folder, tmp_path)
+    assert result.returncode == 1
+    assert "The matching run failed: tt_sample_2 prints mirror_ratio 0 times, not once" in text
