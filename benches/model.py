@@ -229,6 +229,17 @@ def integrator_from_tables(folder):
             column.Reference([row[0] for row in reference], [row[1] for row in reference]))
 
 
+def read_transistor_vint(path):
+    """VINT of the front end at the end of each INTEGRATE, k = 0 to 16."""
+    try:
+        values = ordered_by_k(read_table(path, 2))
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if len(values) != column.ROWS + 1:
+        raise BenchError(f"{path} holds {len(values)} points, not {column.ROWS + 1}")
+    return values
+
+
 def read_sigmas(path):
     try:
         with open(path, "rb") as stream:
@@ -239,6 +250,20 @@ def read_sigmas(path):
         return column.Sigmas(**{name: float(data["sigma"][name]) for name in column.Sigmas.NAMES})
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{path} lacks a sigma: {error}") from None
+
+
+def largest(values):
+    """Largest magnitude of a list, of either sign."""
+    if not values:
+        raise BenchError("no values")
+    return max(abs(value) for value in values)
+
+
+def largest_difference(first, second):
+    """Largest |first(k) - second(k)| over k; both lists must cover the same k."""
+    if len(first) != len(second):
+        raise BenchError(f"{len(first)} model points against {len(second)} transistor points")
+    return largest([a - b for a, b in zip(first, second)])
 
 
 def write_model_table(path, vint_model, vint_transistor, inl_model, inl_transistor, codes):
@@ -280,12 +305,7 @@ def main(argv):
         # Front-end transistors
         inl_deck = write_deck("inl", os.path.join(ROOT, "benches/inl.sp"), env, supplied)
         run_deck("inl", inl_deck, folder)
-        try:
-            vint_transistor = ordered_by_k(read_table(os.path.join(folder, "inl.csv"), 2))
-        except MeasureError as error:
-            raise BenchError(str(error)) from None
-        if len(vint_transistor) != column.ROWS + 1:
-            raise BenchError(f"inl.csv holds {len(vint_transistor)} points, not {column.ROWS + 1}")
+        vint_transistor = read_transistor_vint(os.path.join(folder, "inl.csv"))
 
         # Model figures
         vint_model = [model.vint_end(k) for k in range(column.ROWS + 1)]
@@ -298,7 +318,7 @@ def main(argv):
         for k in range(column.ROWS + 1):
             print(f"model: k = {k:2d}  bitline {model.bitline(k):.4f} V  VINT {vint_model[k]:.5f} V "
                   f"(transistors {vint_transistor[k]:.5f})  INL {inl_model[k]:+.4f} ({inl_transistor[k]:+.4f})  "
-                  f"code {codes[k]}")
+                  f"code {codes[k]}  crossing error {model.crossing_error(k):+.3f}")
 
         # Yield over drawn columns
         sigmas = read_sigmas(SIGMAS)
@@ -307,10 +327,10 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"inl_difference_unit = {max(abs(a - b) for a, b in zip(inl_model, inl_transistor)):.5f}")
-    print(f"inl_model_unit = {max(abs(value) for value in inl_model):.5f}")
-    print(f"inl_transistor_unit = {max(abs(value) for value in inl_transistor):.5f}")
-    print(f"compression_inl_unit = {max(abs(value) for value in compression):.6f}")
+    print(f"inl_difference_unit = {largest_difference(inl_model, inl_transistor):.5f}")
+    print(f"inl_model_unit = {largest(inl_model):.5f}")
+    print(f"inl_transistor_unit = {largest(inl_transistor):.5f}")
+    print(f"compression_inl_unit = {largest(compression):.6f}")
     print(f"rout_min_gohm = {branch.rout_min(0.35, 0.9) / 1e9:.5g}")
     print(f"mirror_ratio = {mirror.ratio(1.6e-6, 0.58):.5f}")
     # Reference at the middle of the VINT range

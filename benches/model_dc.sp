@@ -1,4 +1,4 @@
-* Model parameters at DC: branches, mirror, reference
+* Model parameters at DC
 
 VDD vdd 0 {vdd}
 
@@ -34,10 +34,12 @@ XCORE bl vint
 VINTEG integ 0 {vdd}
 VRSTI rsti 0 0
 IBL blm_source 0 1.6u
-VDECADE decade 0 -3
-BLOW blm_source 0 I = 1e-13 * pow(10, v(decade))
 VIN blm blm_source 0
 XINT blm vint integ rsti vbn vcn vrst vdd 0 cim_integrator
+
+* current of a decade a volt for the mirror's low end, 0.1 fA while the other sweeps run
+VDECADE decade 0 -3
+BLOW blm_source 0 I = 1e-13 * pow(10, v(decade))
 
 * comparator input and wire loads on VINT, as in the front end
 XCMP vint vrst cmp_out 0 vbn vcn vdd 0 cim_comparator

@@ -1,4 +1,4 @@
-* Model parameters in time: integrator pedestal, comparator offset and delay
+* Model parameters in time
 
 VDD vdd 0 {vdd}
 
@@ -41,14 +41,12 @@ XWVINT vint 0 cparasitic C=10f
 XWVRST vrst 0 cparasitic C=10f
 
 * comparator held at a DC offset from VRST, for its static trip point
-VSTATIC static_offset 0 0
-ESTATIC static_in static_offset vrst 0 1
+VSTATIC static_in vrst 10m
 XCMPS static_in vrst static_out vdd vbn vcn vdd 0 cim_comparator
 XLCMPS static_load static_out vdd 0 sg13g2_inv_1
 
 * comparator on a 10 mV-per-clock ramp through VRST, enabled 8 clocks ahead
-VRAMP ramp_offset 0 pwl(0 30m 1u 30m 1.6u -30m)
-ERAMP ramp_in ramp_offset vrst 0 1
+VRAMP ramp_in vrst pwl(0 30m 1u 30m 1.6u -30m)
 VRAMPEN rampen_n 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 XIRAMP rampen rampen_n vdd 0 sg13g2_inv_1
 XCMPR ramp_in vrst ramp_out rampen vbn vcn vdd 0 cim_comparator
@@ -73,12 +71,13 @@ echo "comparator_offset_mv = $&comparator_offset_mv"
 set trip_text = "$&trip_v"
 destroy $curplot
 
-save v(vdd) v(vint) v(vrst) v(integ) v(ramp_offset) v(ramp_out) v(cmp) v(static_out)
+save v(vdd) v(vint) v(vrst) v(integ) v(ramp_in) v(ramp_out) v(cmp) v(static_out)
 tran 1n 3.8u
 
 * delay from the ramp reaching the trip point to the output's fall
-meas tran t_trip when v(ramp_offset)=$trip_text fall=1 td=1u
-meas tran t_zero when v(ramp_offset)=0 fall=1 td=1u
+let ramp = v(ramp_in) - v(vrst)
+meas tran t_trip when ramp=$trip_text fall=1 td=1u
+meas tran t_zero when ramp=0 fall=1 td=1u
 meas tran t_out when v(ramp_out)=half fall=1 td=1u
 let comparator_delay_ns = (t_out - t_trip) * 1e9
 let comparator_total_ns = (t_out - t_zero) * 1e9

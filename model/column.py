@@ -236,6 +236,10 @@ class Column:
         return (lookup(voltage, charge, start, "discharge start")
                 - lookup(voltage, charge, trip, "comparator trip point"))
 
+    def crossing_error(self, k):
+        """Clocks from the DISCHARGE edge until VINT falls to VRST, less 2k, as the codes bench reads it."""
+        return float(self.discharge_time(self.vint_end(k), self.vrst)) / PERIOD - 2 * k
+
     def trip(self, offset=0.0):
         return self.vrst + self.comparator.offset + offset
 

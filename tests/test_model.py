@@ -3,6 +3,7 @@ import importlib.util
 import math
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -156,6 +157,14 @@ def test_code_is_twice_k_with_the_plan_delay():
     assert [model.code(k) for k in (0, 1, 5, 11, 16)] == [0, 2, 10, 22, 32]
 
 
+def test_crossing_error_counts_clocks_past_2k():
+    print("column: VINT 5 mV above 2k codes crosses VRST half a clock late")
+    model = flat_column(conductance=1e-15, leakage=1e-12, leakage_conductance=0.0, injection=0.005)
+    assert model.crossing_error(5) == pytest.approx(0.5, abs=1e-3)
+    assert flat_column(conductance=1e-15, leakage=1e-12, leakage_conductance=0.0,
+                       injection=-0.005).crossing_error(5) == pytest.approx(-0.5, abs=1e-3)
+
+
 def test_comparator_offset_moves_the_code():
     print("column: a trip point 10 mV up ends the count one code early")
     model = flat_column(conductance=1e-15, leakage=1e-12, leakage_conductance=0.0)
@@ -253,3 +262,48 @@ def test_missing_sigmas_fail(tmp_path):
     path.write_text("[sigma]\nunit_cell = 0.01\nunit_common = 0.01\nmirror_ratio = 0.001\ncomparator_offset_v = 0.001\n")
     with pytest.raises(bench.BenchError, match="reference"):
         bench.read_sigmas(str(path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_in_both_orders(order):
+    print(f"bench: largest INL difference with the worst point {'last' if order == 1 else 'first'}")
+    model = [0.0, 0.01, -0.02, 0.03][::order]
+    transistor = [0.0, 0.02, 0.01, -0.02][::order]
+    assert bench.largest_difference(model, transistor) == pytest.approx(0.05)
+    assert bench.largest(model) == pytest.approx(0.03)
+    assert bench.largest([-0.05, 0.04][::order]) == pytest.approx(0.05)
+
+
+def test_differences_of_unequal_lengths_fail():
+    print("bench: a transistor table short of a point is refused")
+    with pytest.raises(bench.BenchError):
+        bench.largest_difference([0.0, 0.1, 0.0], [0.0, 0.1])
+
+
+def test_front_end_table_reads_back():
+    print("bench: the front end's 17 points read back in order")
+    values = bench.read_transistor_vint(os.path.join(TABLES, "inl.csv"))
+    assert values[0] == pytest.approx(0.4) and values[16] == pytest.approx(0.72)
+    assert max(abs(value) for value in bench.endpoint_inl(values)) < 1e-9
+
+
+@pytest.mark.parametrize("old, new", [("16 0.72\n", ""), ("5 0.5\n", "5 0.5 0.1\n"), ("7 0.54", "7 high"),
+                                      ("9 0.58", "8 0.58")])
+def test_garbled_front_end_table_fails(tmp_path, old, new):
+    print(f"bench: the front end's table with {old.strip()!r} made {new.strip()!r} is refused")
+    folder = copy_tables(tmp_path)
+    edit = folder / "inl.csv"
+    text = edit.read_text()
+    assert old in text
+    edit.write_text(text.replace(old, new))
+    with pytest.raises(bench.BenchError):
+        bench.read_transistor_vint(str(edit))
+
+
+def test_bench_outside_signoff_fails():
+    print("bench: a run without signoff's folder and netlists exits non-zero")
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "not set" in result.stderr

@@ -1,0 +1,82 @@
+Column model
+============
+
+The column model in ``model/column.py`` predicts VINT at the end of INTEGRATE, the INL of that
+voltage and the code for every k from 0 to 16. Its parameters come from small decks that the
+model bench runs at the corner it is given, on the extracted core and the schematic mirror,
+reference and comparator. You run it like any other bench::
+
+    signoff sim signoff/noumac.toml model --corner tt
+
+The bench writes its decks, their logs and tables into the run folder, and ``model.csv`` there
+holds one row for each k with the model's and the front end's VINT and INL and the model's code.
+
+Equations
+---------
+
+The model follows one conversion step by step:
+
+- The unit current I_u(V) is the bitline current with row 0 on less 15/16 of the current with
+  every row off, and one off cell leaks 1/16 of the latter. The unit's Rout is the inverse of
+  the slope of I_u.
+- The column current at k is k I_u(V_BL) + (16 - k) I_off(V_BL), where the bitline voltage
+  V_BL is the mirror input's voltage at that same current.
+- VINT rises at I_out(I_column, VINT) / C(VINT) for 32 clocks, from VRST plus the step that the
+  reset release, the steering edges and the comparator's enable leave at k = 0.
+- The reference takes VINT down at I_ref(VINT) / C(VINT). The comparator switches its delay
+  after VINT passes VRST plus its static offset, and the code is the number of falling clock
+  edges before that switch, floored at 0 and held at 63, exactly as the controller counts.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Taken from
+   * - Unit current and off-cell leakage against the bitline
+     - ``benches/model_dc.sp``
+     - DC sweeps of the core's bitline from 0.2 V to VDD in 10 mV steps
+   * - Bitline voltage and mirror output against the mirror's input current
+     - ``benches/model_dc.sp``
+     - DC sweep of a bench current from 0 to 4 uA at seven VINT levels, and a log sweep down to 1 fA
+   * - VINT capacitance
+     - ``benches/model_dc.sp``
+     - .ac at 1 MHz at three VINT levels, with the mirror, reference, comparator and wires on VINT
+   * - Reference current against VINT
+     - ``benches/model_dc.sp``
+     - DC sweep of VINT with DISCH high
+   * - Pedestal at k = 0
+     - ``benches/model_tran.sp``
+     - VINT less VRST at the end of 32 clocks with every row off, through kit inverters
+   * - Comparator offset and delay
+     - ``benches/model_tran.sp``
+     - DC trip point, and the time from that trip point to the output's fall on a 10 mV-per-clock ramp
+
+The comparator's delay is counted from its own trip point, so the offset and the delay add up
+to the comparator bench's figure, which is counted from VRST.
+
+Mismatch
+--------
+
+For the yield the model draws 1,000 columns with seed 1. Each draws a part of the unit common to
+every cell, which moves the reference too because both copy the one diode reference, a part for
+each cell, the mirror ratio, the reference's own part and the comparator's offset. The sigmas are
+in ``model/sigmas.toml``, which ``make mismatch`` writes from the matching bench's 100 samples
+(doc/records/mismatch.rst). Rows 0 to k - 1 are the active cells, as in the inl bench.
+
+Agreement with the transistors
+------------------------------
+
+The model leaves out what happens between the rows' switching at START and the reset's
+release, and it takes the pedestal once, at k = 0. A copy of the inl deck that also read VRST and
+VINT around each reset release was run at tt and at ss_cold on the extracted core. At tt, VRST
+has not quite settled from the X edges by the end of SETTLE at the largest k, so VINT starts
+INTEGRATE 0.9 mV higher at k = 16 than at k = 12. That tilts the endpoint line and gives the
+front end its INL of 0.026 unit, which the model does not show. At ss_cold, VINT starts
+INTEGRATE 1.5 mV higher at k = 1 than at k = 2, which is most of the front end's 0.11 unit INL
+there. Every model run also includes the comparator's enable in its pedestal (0.6 to 0.8 mV on
+VINT), which the inl bench leaves disabled, so the model's VINT lies about that much above the
+front end's at every k.
