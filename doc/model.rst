@@ -67,6 +67,70 @@ each cell, the mirror ratio, the reference's own part and the comparator's offse
 in ``model/sigmas.toml``, which ``make mismatch`` writes from the matching bench's 100 samples
 (doc/records/mismatch.rst). Rows 0 to k - 1 are the active cells, as in the inl bench.
 
+Results
+-------
+
+The figures below come from ``signoff sim signoff/noumac.toml model --corner CORNER`` on commit
+61cc443, with the parameters and the front end on the extracted core. INL and compression are
+in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL, model
+     - 0.00046
+     - 0.00306
+     - 0.00566
+   * - INL, front end on transistors
+     - 0.02637
+     - 0.11074
+     - 0.02428
+   * - Largest INL difference (row model_inl, at most 0.25 at tt)
+     - 0.02596
+     - 0.11029
+     - 0.02847
+   * - INL from Rout and leakage alone (row model_compression, at most 0.01 at tt)
+     - 0.000258
+     - 0.000357
+     - 0.001103
+   * - Least unit Rout, 0.35 to 0.9 V, from the model's sweep
+     - 2.67 GOhm
+     - 3.56 GOhm
+     - 1.33 GOhm
+   * - Mirror ratio at 1.6 uA
+     - 7.9999
+     - 8.0002
+     - 8.0024
+   * - Reference current
+     - 395.45 nA
+     - 395.49 nA
+     - 395.04 nA
+   * - Comparator offset, static
+     - 0.661 mV
+     - 0.235 mV
+     - 1.077 mV
+   * - Comparator delay from its trip point
+     - 37.4 ns
+     - 34.9 ns
+     - 42.4 ns
+   * - Codes
+     - 0, 2, 10, 22, 33
+     - 0, 2, 10, 22, 32
+     - 0, 2, 10, 23, 33
+   * - Yield of 1,000 drawn columns (row model_yield, stretch, at least 99%)
+     - 93.3%
+     - 92.6%
+     - 92.2%
+
+The yield misses its stretch row at every corner. With each sigma drawn alone at tt, the
+comparator's offset (4.5 mV) leaves 97.1% and the mirror ratio (0.93%) 99.8%, while the unit
+and the reference alone leave every column within 1 of 2k. Without the offset the yield is
+99.4%.
+
 Agreement with the transistors
 ------------------------------
 
@@ -77,6 +141,15 @@ has not quite settled from the X edges by the end of SETTLE at the largest k, so
 INTEGRATE 0.9 mV higher at k = 16 than at k = 12. That tilts the endpoint line and gives the
 front end its INL of 0.026 unit, which the model does not show. At ss_cold, VINT starts
 INTEGRATE 1.5 mV higher at k = 1 than at k = 2, which is most of the front end's 0.11 unit INL
-there. Every model run also includes the comparator's enable in its pedestal (0.6 to 0.8 mV on
-VINT), which the inl bench leaves disabled, so the model's VINT lies about that much above the
+there. Every model run also includes the comparator's enable in its pedestal (about 0.75 mV
+on VINT), which the inl bench leaves disabled, so the model's VINT lies about that much above the
 front end's at every k.
+
+The codes bench (the whole column on transistors, in the CI run that the README records) read
+1, 2, 11, 23 and 33 at tt. With the falling-edge capture the code steps to 2k + 1 once the
+crossing error passes 0.5 - d/T, about 0.19 code at tt. The codes bench's crossing errors at
+k = 5 and 11 (0.27 and 0.33) lie past that step and the model's (0.13 and 0.18) just short of
+it, so the two differ by one code there. At k = 0 the model ends VINT 0.15 mV above the
+comparator's trip point, which the comparator passes within 40 ns of the DISCHARGE edge, before
+the first falling edge, so the model gives 0. The transistors give 1 at every corner, and the
+model does not explain that.
