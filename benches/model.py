@@ -229,6 +229,11 @@ def integrator_from_tables(folder):
             column.Reference([row[0] for row in reference], [row[1] for row in reference]))
 
 
+def kick_from_table(folder):
+    rows = read_csv(os.path.join(folder, "model_vrst_kick.csv"), ["t_ns", "vrst_step_v"])
+    return column.Kick([row[0] * 1e-9 for row in rows], [row[1] for row in rows])
+
+
 def read_transistor_vint(path):
     """VINT of the front end at the end of each INTEGRATE, k = 0 to 16."""
     try:
@@ -298,7 +303,8 @@ def main(argv):
         pedestal = figure(tran_values, "pedestal_mv", "model_tran") * 1e-3
 
         # Charge of the reset and steering edges, what the pedestal run holds beyond its leakage
-        model = column.Column(branch, mirror, capacitor, reference, comparator, vrst, 0.0)
+        kick = kick_from_table(folder)
+        model = column.Column(branch, mirror, capacitor, reference, comparator, vrst, 0.0, kick)
         model.injection = pedestal - model.rise(0, vrst)
         print(f"model: VRST {vrst:.5f} V, edges add {model.injection * 1e3:.3f} mV", flush=True)
 
@@ -337,6 +343,7 @@ def main(argv):
     print(f"reference_na = {reference.current(vrst + 0.17) * 1e9:.4f}")
     print(f"comparator_delay_ns = {comparator.delay * 1e9:.3f}")
     print(f"comparator_offset_mv = {comparator.offset * 1e3:.3f}")
+    print(f"vrst_kick_min_mv = {float(min(kick.step)) * 1e3:.3f}")
     print(f"code_yield_pct = {passing * 100:.2f}")
     return 0
 

@@ -12,7 +12,6 @@ RENB enb 0 5k
 * every row off, so the bitline carries the off cells' leakage alone
 RXOFF xoff 0 5k
 RXBOFF vdd xboff 5k
-RDISCH disch 0 5k
 
 * port order of cim_core: BL VINT X XB Q QB IBIAS EN ENB VBN VCN VRST DISCH VDD VSS
 XCORE bl vint
@@ -28,6 +27,10 @@ XIRST rsti rsti_n vdd 0 sg13g2_inv_1
 VINTEG integ_n 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3.7u 0 3.701u {vdd})
 XIINT integ integ_n vdd 0 sg13g2_inv_1
 XINT bl vint integ rsti vbn vcn vrst vdd 0 cim_integrator
+
+* reference steered onto VINT as INTEGRATE ends, as the controller does at DISCHARGE
+VDISCH disch_n 0 pwl(0 {vdd} 3.7u {vdd} 3.701u 0)
+XIDIS disch disch_n vdd 0 sg13g2_inv_1
 
 * comparator on VINT, enabled 8 clocks before the end of integration as the controller does
 VCMPEN cmpen_n 0 pwl(0 {vdd} 2.9u {vdd} 2.901u 0)
@@ -71,8 +74,8 @@ echo "comparator_offset_mv = $&comparator_offset_mv"
 set trip_text = "$&trip_v"
 destroy $curplot
 
-save v(vdd) v(vint) v(vrst) v(integ) v(ramp_in) v(ramp_out) v(cmp) v(static_out)
-tran 1n 3.8u
+save v(vdd) v(vint) v(vrst) v(integ) v(disch) v(ramp_in) v(ramp_out) v(cmp) v(static_out)
+tran 1n 4.1u
 
 * delay from the ramp reaching the trip point to the output's fall
 let ramp = v(ramp_in) - v(vrst)
@@ -85,9 +88,11 @@ echo "comparator_delay_ns = $&comparator_delay_ns"
 echo "comparator_total_ns = $&comparator_total_ns"
 
 * VINT and VRST at the end of integration with every row off
+* Both are read 10 ns before the steering edges at 3.7 us, because VRST moves within a few ns
+* of them.
 meas tran t_start when v(integ)=half rise=1
 meas tran t_end when v(integ)=half fall=1
-let t_sample = t_end - 2n
+let t_sample = 3.69u
 meas tran vint_end find v(vint) at=$&t_sample
 meas tran vrst_end find v(vrst) at=$&t_sample
 let integrate_us = (t_end - t_start) * 1e6
@@ -100,6 +105,25 @@ echo "pedestal_mv = $&pedestal_mv"
 * comparator output at the end of integration, 8 clocks after its enable
 meas tran cmp_end find v(cmp) at=$&t_sample
 echo "comparator_k0_out_v = $&cmp_end"
+
+* VRST against its level before the DISCHARGE edge, every 5 ns
+* The steering edge reaches VRST through the integrator's parking followers while the reset
+* is open, so the comparator's other input moves for about 100 ns after the edge.
+let t_edge = 3.7u
+meas tran vrst_edge find v(vrst) at=$&t_sample
+shell rm -f model_vrst_kick.csv
+echo "t_ns,vrst_step_v" > model_vrst_kick.csv
+let step = 0
+while step <= 300
+  let t_kick = t_edge + step * 1n
+  meas tran vrst_kick find v(vrst) at=$&t_kick
+  let kick = vrst_kick - vrst_edge
+  echo "$&step,$&kick" >> model_vrst_kick.csv
+  let step = step + 5
+end
+let t_first = t_edge + 50n
+meas tran cmp_first find v(cmp) at=$&t_first
+echo "comparator_k0_first_sample_v = $&cmp_first"
 
 * VRST before the comparator's enable, which moves it
 meas tran vrst_before find v(vrst) at=2.85u

@@ -23,9 +23,10 @@ The model follows one conversion step by step:
   V_BL is the mirror input's voltage at that same current.
 - VINT rises at I_out(I_column, VINT) / C(VINT) for 32 clocks, from VRST plus the step that the
   reset release, the steering edges and the comparator's enable leave at k = 0.
-- The reference takes VINT down at I_ref(VINT) / C(VINT). The comparator switches its delay
-  after VINT passes VRST plus its static offset, and the code is the number of falling clock
-  edges before that switch, floored at 0 and held at 63, exactly as the controller counts.
+- The reference takes VINT down at I_ref(VINT) / C(VINT). VRST steps at the DISCHARGE edge and
+  recovers over about 100 ns. The comparator switches its delay after the last time VINT falls
+  through VRST plus that step plus its static offset, and the code is the number of falling
+  clock edges before that switch, floored at 0 and held at 63, exactly as the controller counts.
 
 Parameters
 ----------
@@ -54,6 +55,9 @@ Parameters
    * - Comparator offset and delay
      - ``benches/model_tran.sp``
      - DC trip point, and the time from that trip point to the output's fall on a 10 mV-per-clock ramp
+   * - VRST's step after the DISCHARGE edge
+     - ``benches/model_tran.sp``
+     - VRST every 5 ns for 300 ns after the reference is steered onto VINT at k = 0
 
 The comparator's delay is counted from its own trip point, so the offset and the delay add up
 to the comparator bench's figure, which is counted from VRST.

@@ -141,6 +141,25 @@ class Reference(Curve):
         return self(voltage)
 
 
+class Kick:
+    """Step of VRST against time after the DISCHARGE edge; after the table it is taken as gone."""
+
+    def __init__(self, time, step):
+        self.time = rising(time, "kick time")
+        self.step = finite(step, "VRST kick", self.time.shape)
+        if self.time[0] != 0:
+            raise ModelError("the VRST kick does not start at the DISCHARGE edge")
+
+    def __call__(self, time):
+        return np.interp(time, self.time, self.step, right=0.0)
+
+
+NO_KICK = Kick([0.0, PERIOD], [0.0, 0.0])
+
+# Time step at which the comparator's inputs are followed through the kick
+KICK_STEP = 1e-9
+
+
 @dataclass
 class Comparator:
     offset: float
@@ -175,10 +194,10 @@ def code_from_switch(switch_time, period=PERIOD):
 
 
 class Column:
-    def __init__(self, branch, mirror, capacitor, reference, comparator, vrst, injection):
+    def __init__(self, branch, mirror, capacitor, reference, comparator, vrst, injection, kick=NO_KICK):
         self.branch, self.mirror, self.capacitor = branch, mirror, capacitor
         self.reference, self.comparator = reference, comparator
-        self.vrst, self.injection = vrst, injection
+        self.vrst, self.injection, self.kick = vrst, injection, kick
 
     # Bitline
     def current(self, k, voltage):
@@ -226,13 +245,17 @@ class Column:
         return self.start() + self.rise(k, self.start())
 
     # Discharge and code
-    def discharge_time(self, start, trip):
-        """Time for the reference to take VINT from start down to trip, the integral of C / I_ref."""
+    def charge_table(self):
+        """Voltage and the integral of C / I_ref from the bottom of the tables, the discharge's clock."""
         low = max(self.reference.voltage[0], self.capacitor.voltage[0])
         high = min(self.reference.voltage[-1], self.capacitor.voltage[-1])
         voltage = np.linspace(low, high, DISCHARGE_POINTS)
         density = self.capacitor(voltage) / self.reference(voltage)
-        charge = np.concatenate([[0.0], np.cumsum(np.diff(voltage) * (density[1:] + density[:-1]) / 2)])
+        return voltage, np.concatenate([[0.0], np.cumsum(np.diff(voltage) * (density[1:] + density[:-1]) / 2)])
+
+    def discharge_time(self, start, trip):
+        """Time for the reference to take VINT from start down to trip, the integral of C / I_ref."""
+        voltage, charge = self.charge_table()
         return (lookup(voltage, charge, start, "discharge start")
                 - lookup(voltage, charge, trip, "comparator trip point"))
 
@@ -244,11 +267,28 @@ class Column:
         return self.vrst + self.comparator.offset + offset
 
     def code_at(self, start, trip, reference_scale=1.0):
-        """Code of a conversion that starts DISCHARGE at VINT = start. A comparator that already
-        reads crossed at the DISCHARGE edge gives 0."""
-        start, trip = np.asarray(start, dtype=float), np.asarray(trip, dtype=float)
-        switch = self.discharge_time(start, trip) / reference_scale + self.comparator.delay
-        switch = np.where(start <= trip, -PERIOD, switch)
+        """Code of a conversion that starts DISCHARGE at VINT = start. The comparator sees VINT
+        less VRST, and VRST steps at the DISCHARGE edge, so it switches its delay after the
+        last time VINT falls through trip plus the kick. One that reads crossed from the edge
+        on gives 0."""
+        start, trip = np.broadcast_arrays(np.asarray(start, dtype=float), np.asarray(trip, dtype=float))
+        voltage, charge = self.charge_table()
+        lookup(voltage, charge, start, "discharge start")
+        lookup(voltage, charge, trip, "comparator trip point")
+
+        # Follow the comparator's input through the kick
+        times = np.arange(0.0, self.kick.time[-1] + KICK_STEP / 2, KICK_STEP)
+        spent = np.multiply.outer(times, np.broadcast_to(reference_scale, start.shape))
+        left = np.interp(start, voltage, charge) - spent
+        vint = np.interp(left, charge, voltage, left=voltage[0])
+        above = vint - (trip + self.kick(times)[(...,) + (None,) * start.ndim]) > 0
+        last = len(times) - 1 - np.argmax(above[::-1], axis=0)
+        crossed_in_window = np.where(last < len(times) - 1, times[np.minimum(last + 1, len(times) - 1)], 0.0)
+
+        # Crossing after the kick, inside it, or never above from the edge on
+        later = self.discharge_time(start, trip) / reference_scale
+        crossing = np.where(above[-1], later, crossed_in_window)
+        switch = np.where(above.any(axis=0), crossing + self.comparator.delay, -PERIOD)
         return code_from_switch(switch)
 
     def code(self, k):

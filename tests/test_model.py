@@ -37,11 +37,15 @@ def linear_mirror(volts_per_amp=0.15e6, ratio=8.0):
     return column.Mirror(currents, levels, output, bitline, 1.2 - volts_per_amp * bitline)
 
 
-def flat_column(offset=0.0, delay=31e-9, vrst=0.4, injection=0.0, **branch):
+def flat_column(offset=0.0, delay=31e-9, vrst=0.4, injection=0.0, kick=column.NO_KICK, **branch):
     voltage = [0.3, 0.9]
     return column.Column(flat_branch(**branch), linear_mirror(), column.Capacitor(voltage, [4e-12, 4e-12]),
                          column.Reference(voltage, [400e-9, 400e-9]), column.Comparator(offset, delay),
-                         vrst, injection)
+                         vrst, injection, kick)
+
+
+# VRST 10 mV down from 5 ns to 60 ns after the DISCHARGE edge, back by 100 ns
+DIP = column.Kick([0.0, 5e-9, 60e-9, 100e-9], [0.0, -0.010, -0.010, 0.0])
 
 
 def copy_tables(tmp_path):
@@ -173,6 +177,28 @@ def test_comparator_offset_moves_the_code():
     assert int(model.code_at(0.56, model.trip(-0.010))) == 17
 
 
+def test_vrst_dip_after_the_edge_delays_the_switch():
+    print("column: a 10 mV dip of VRST after the edge holds a crossed comparator above until 60 ns")
+    model = flat_column(delay=37e-9, kick=DIP)
+    # VINT 1 mV under the trip point at the edge falls 0.1 mV/ns. Under the dip VINT less VRST
+    # stays above the trip point until about 65 ns, so the switch comes after the first falling edge.
+    assert int(model.code_at(0.399, model.trip())) == 1
+    assert int(flat_column(delay=37e-9).code_at(0.399, 0.4)) == 0
+
+
+def test_vrst_dip_leaves_later_crossings_alone():
+    print("column: a crossing 2k clocks after the edge does not see the dip")
+    with_dip = flat_column(conductance=1e-15, leakage=1e-12, leakage_conductance=0.0, kick=DIP)
+    without = flat_column(conductance=1e-15, leakage=1e-12, leakage_conductance=0.0)
+    assert [with_dip.code(k) for k in (1, 5, 16)] == [without.code(k) for k in (1, 5, 16)] == [2, 10, 32]
+
+
+def test_vrst_kick_must_start_at_the_edge():
+    print("column: a kick table that starts after the edge is refused")
+    with pytest.raises(column.ModelError):
+        column.Kick([5e-9, 10e-9], [0.0, -0.01])
+
+
 def test_crossed_before_discharge_gives_zero():
     print("column: VINT below the trip point at the DISCHARGE edge reads 0")
     model = flat_column(offset=0.002)
@@ -206,6 +232,8 @@ def test_tables_give_the_known_model():
     assert branch.rout_min(0.35, 0.9) == pytest.approx(0.5e9, rel=1e-6)
     assert mirror.ratio(3e-6, 0.6) == pytest.approx(8.0)
     assert mirror.bitline(1e-6) == pytest.approx(1.05, abs=1e-4)
+    kick = bench.kick_from_table(TABLES)
+    assert kick(30e-9) == pytest.approx(-0.010) and kick(80e-9) == pytest.approx(-0.005) and kick(1e-6) == 0
 
 
 @pytest.mark.parametrize("name, old, new", [
@@ -216,6 +244,8 @@ def test_tables_give_the_known_model():
     ("model_mirror_low.txt", "1.199850e+00 1.250000e-10", "1.199850e+00"),
     ("model_capacitance.csv", "0.9,4e-12", "0.9,four"),
     ("model_reference.txt", "9.000000e-01 4.000000e-07", "9.000000e-01 -4.000000e-07"),
+    ("model_vrst_kick.csv", "0,0\n", "5,0\n"),
+    ("model_vrst_kick.csv", "60,-0.01", "60,-0.01,1"),
 ])
 def test_garbled_table_fails(tmp_path, name, old, new):
     print(f"bench: {name} with {old.strip()!r} made {new.strip()!r} is refused")
@@ -228,6 +258,7 @@ def test_garbled_table_fails(tmp_path, name, old, new):
         bench.branch_from_tables(folder)
         bench.mirror_from_tables(folder)
         bench.integrator_from_tables(folder)
+        bench.kick_from_table(folder)
 
 
 @pytest.mark.parametrize("name", ["model_row_on.txt", "model_mirror.txt", "model_reference.txt"])
