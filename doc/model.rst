@@ -75,7 +75,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/noumac.toml model --corner CORNER`` on commit
-61cc443, with the parameters and the front end on the extracted core. INL and compression are
+cbc163a, with the parameters and the front end on the extracted core. INL and compression are
 in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
 
 .. list-table::
@@ -87,7 +87,7 @@ in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
      - ff_hot
    * - INL, model
      - 0.00046
-     - 0.00306
+     - 0.00307
      - 0.00566
    * - INL, front end on transistors
      - 0.02637
@@ -120,20 +120,25 @@ in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
    * - Comparator delay from its trip point
      - 37.4 ns
      - 34.9 ns
-     - 42.4 ns
+     - 42.5 ns
+   * - Deepest VRST step after the DISCHARGE edge
+     - -11.3 mV
+     - -13.0 mV
+     - -10.5 mV
    * - Codes
-     - 0, 2, 10, 22, 33
-     - 0, 2, 10, 22, 32
-     - 0, 2, 10, 23, 33
+     - 1, 2, 10, 22, 33
+     - 1, 3, 11, 23, 33
+     - 1, 2, 10, 23, 33
    * - Yield of 1,000 drawn columns (row model_yield, stretch, at least 99%)
-     - 93.3%
-     - 92.6%
-     - 92.2%
+     - 93.2%
+     - 89.8%
+     - 92.0%
 
 The yield misses its stretch row at every corner. With each sigma drawn alone at tt, the
 comparator's offset (4.5 mV) leaves 97.1% and the mirror ratio (0.93%) 99.8%, while the unit
 and the reference alone leave every column within 1 of 2k. Without the offset the yield is
-99.4%.
+99.4% (98.6% at ff_hot). These shares were computed with the model's own functions on the
+tables of the same runs.
 
 Agreement with the transistors
 ------------------------------
@@ -150,10 +155,18 @@ on VINT), which the inl bench leaves disabled, so the model's VINT lies about th
 front end's at every k.
 
 The codes bench (the whole column on transistors, in the CI run that the README records) read
-1, 2, 11, 23 and 33 at tt. With the falling-edge capture the code steps to 2k + 1 once the
-crossing error passes 0.5 - d/T, about 0.19 code at tt. The codes bench's crossing errors at
-k = 5 and 11 (0.27 and 0.33) lie past that step and the model's (0.13 and 0.18) just short of
-it, so the two differ by one code there. At k = 0 the model ends VINT 0.15 mV above the
-comparator's trip point, which the comparator passes within 40 ns of the DISCHARGE edge, before
-the first falling edge, so the model gives 0. The transistors give 1 at every corner, and the
-model does not explain that.
+1, 2, 11, 23 and 33 at tt and 1, 2, 10, 23 and 32 at ss_cold. With the falling-edge capture the
+code steps to 2k + 1 once the crossing error passes 0.5 - d/T, about 0.19 code at tt. The codes
+bench's crossing errors at k = 5 and 11 (0.27 and 0.33 at tt) lie past that step and the
+model's (0.13 and 0.18) just short of it, so the two differ by one code there. At ss_cold the
+step lies near 0.17 code, and the model's crossing errors lie 0.04 to 0.28 code above the
+transistors', which moves k = 1, 5 and 16 across it the other way.
+
+At k = 0 the transistors give 1 at every corner, although VINT ends within a millivolt of VRST.
+The steering edges at DISCHARGE pull the integrator's parked node down by 15 mV within 2 ns
+(tt), and the gates of its parking followers, which sit on VRST, carry that step to VRST while
+the reset is open. VRST falls by 11 mV within 20 ns and recovers over about 100 ns. The
+comparator compares VINT with VRST, so it reads "above" again until about 60 ns after the edge,
+past the first falling edge, and the count takes one more step. The model follows VRST's step
+and gives 1 at k = 0 as well. In its transient deck the comparator's output is high 50 ns after
+the edge at every corner, although it read crossed before the edge at ff_hot.
