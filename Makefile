@@ -79,7 +79,7 @@ crossings: all
 
 mismatch: all
 	python3 scripts/run_records.py mismatch --config signoff/noumac.toml --out build/mismatch
-	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst
+	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst --sigmas model/sigmas.toml
 
 # datasheet plots from the last sign-off runs of the column and the core, outside CI; name the
 # run that made them with RUN when it was not the commit checked out
