@@ -202,8 +202,10 @@ case below was shown by a run or by the plan's own numbers (D1 to D12).
    * - D9
      - The comparator's offset and the mirror's ratio mismatch are not budgeted.
      - medium
-     - Mismatch runs of both and a model of the column that draws from them.
-     - not built yet; listed in ``signoff/pending``
+     - Mismatch runs of both and a model of the column that draws from them. Over 100 samples
+       the comparator's offset sigma is 4.5 mV and the mirror ratio's 0.93%.
+     - ``make mismatch`` (doc/records/mismatch.rst); the model bench's stretch row
+       ``model_yield``, which misses (doc/model.rst)
    * - D10
      - At ss, 70 C and 1.08 V Rout was 1.033 GOhm at a bitline of 0.35 V, because the cascode top
        was out of saturation there.
@@ -233,7 +235,8 @@ case below was shown by a run or by the plan's own numbers (D1 to D12).
      - A 0.5 pF MIM capacitor holds VRST in the integrator, which cuts the kick to 0.8 mV at tt
        (doc/notes/vrst-steering-kick.rst). The integrator bench now drops INTEG on the
        DISCHARGE edge at k = 0, as the controller does, and reads VRST there.
-     - row ``vrst_kick`` (at most 2 mV); codes bench k = 0 at every corner
+     - row ``vrst_kick`` (at most 2 mV); codes bench k = 0 at every corner, which now reads 0
+       at ff_hot and still 1 at tt and ss_cold (listed in ``signoff/pending``)
    * - D14
      - The plan gives the comparator 0.15 mV of input noise. The noise bench finds 0.73 to
        0.78 mV at its first stage, most of it VRST's own noise over the comparator's bandwidth,
@@ -307,3 +310,7 @@ branch's own Rout (doc/notes/core-rout-off-rows.rst). The whole bitline is print
 The project's own LU.b and wide-metal measurement runs as a project test on the built core GDS
 (``tests/test_core_layout.py``), because signoff takes figures from a command bench only where
 the command reads the extracted netlist.
+
+VRST is held by a 0.5 pF MIM capacitor in the integrator, because the mirror's park followers
+passed each steering edge onto it (D13). The benches that stand in for the integrator on VRST
+carry the same 0.5 pF.

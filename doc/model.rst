@@ -74,9 +74,10 @@ in ``model/sigmas.toml``, which ``make mismatch`` writes from the matching bench
 Results
 -------
 
-The figures below come from ``signoff sim signoff/noumac.toml model --corner CORNER`` on commit
-cbc163a, with the parameters and the front end on the extracted core. INL and compression are
-in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
+The figures below come from the CI run at commit 16b4e78 (``.ci/run`` on a clean clone), with
+the parameters and the front end on the extracted core and the integrator's 0.5 pF on VRST
+(doc/notes/vrst-steering-kick.rst). INL and compression are in units, and the codes are the
+model's at k = 0, 1, 5, 11 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -87,24 +88,24 @@ in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
      - ff_hot
    * - INL, model
      - 0.00046
-     - 0.00307
+     - 0.00310
      - 0.00566
    * - INL, front end on transistors
-     - 0.02637
-     - 0.11074
-     - 0.02428
+     - 0.04230
+     - 0.06676
+     - 0.03032
    * - Largest INL difference (row model_inl, at most 0.25 at tt)
-     - 0.02596
-     - 0.11029
-     - 0.02847
+     - 0.04184
+     - 0.06977
+     - 0.02657
    * - INL from Rout and leakage alone (row model_compression, at most 0.01 at tt)
-     - 0.000258
+     - 0.000257
      - 0.000357
-     - 0.001103
+     - 0.001104
    * - Least unit Rout, 0.35 to 0.9 V, from the model's sweep
-     - 2.67 GOhm
+     - 2.73 GOhm
      - 3.56 GOhm
-     - 1.33 GOhm
+     - 1.28 GOhm
    * - Mirror ratio at 1.6 uA
      - 7.9999
      - 8.0002
@@ -120,53 +121,55 @@ in units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
    * - Comparator delay from its trip point
      - 37.4 ns
      - 34.9 ns
-     - 42.5 ns
+     - 42.4 ns
    * - Deepest VRST step after the DISCHARGE edge
-     - -11.3 mV
-     - -13.0 mV
-     - -10.5 mV
+     - -4.25 mV
+     - -4.23 mV
+     - -4.47 mV
    * - Codes
-     - 1, 2, 10, 22, 33
+     - 1, 3, 10, 22, 33
      - 1, 3, 11, 23, 33
-     - 1, 2, 10, 23, 33
+     - 1, 3, 10, 23, 33
    * - Yield of 1,000 drawn columns (row model_yield, stretch, at least 99%)
-     - 93.2%
-     - 89.8%
-     - 92.0%
+     - 91.2%
+     - 87.5%
+     - 91.2%
 
 The yield misses its stretch row at every corner. With each sigma drawn alone at tt, the
 comparator's offset (4.5 mV) leaves 97.1% and the mirror ratio (0.93%) 99.8%, while the unit
 and the reference alone leave every column within 1 of 2k. Without the offset the yield is
 99.4% (98.6% at ff_hot). These shares were computed with the model's own functions on the
-tables of the same runs.
+tables of ``signoff sim`` runs at commit cbc163a, before VRST had its capacitor, when the yield
+read 93.2, 89.8 and 92.0%.
 
 Agreement with the transistors
 ------------------------------
 
 The model leaves out what happens between the rows' switching at START and the reset's
 release, and it takes the pedestal once, at k = 0. A copy of the inl deck that also read VRST and
-VINT around each reset release was run at tt and at ss_cold on the extracted core. At tt, VRST
-has not quite settled from the X edges by the end of SETTLE at the largest k, so VINT starts
-INTEGRATE 0.9 mV higher at k = 16 than at k = 12. That tilts the endpoint line and gives the
-front end its INL of 0.026 unit, which the model does not show. At ss_cold, VINT starts
-INTEGRATE 1.5 mV higher at k = 1 than at k = 2, which is most of the front end's 0.11 unit INL
-there. Every model run also includes the comparator's enable in its pedestal (about 0.75 mV
-on VINT), which the inl bench leaves disabled, so the model's VINT lies about that much above the
-front end's at every k.
+VINT around each reset release was run at tt and at ss_cold on the extracted core, before VRST
+had its capacitor. At tt, VRST had not quite settled from the X edges by the end of SETTLE at
+the largest k, so VINT started INTEGRATE 0.9 mV higher at k = 16 than at k = 12. That tilts the
+endpoint line and gave the front end its INL of 0.026 unit, which the model does not show. With
+the capacitor the same bow reaches 0.042 unit (VINT 0.57 mV higher at k = 16 than before). At
+ss_cold VINT started INTEGRATE 1.5 mV higher at k = 1 than at k = 2, most of the front end's
+0.11 unit INL there, and with the capacitor the front end reads 0.067. Every model run also
+includes the comparator's enable in its pedestal (about 0.75 mV on VINT), which the inl bench
+leaves disabled, so the model's VINT lies about that much above the front end's at every k.
 
-The codes bench (the whole column on transistors, in the CI run that the README records) read
-1, 2, 11, 23 and 33 at tt and 1, 2, 10, 23 and 32 at ss_cold. With the falling-edge capture the
-code steps to 2k + 1 once the crossing error passes 0.5 - d/T, about 0.19 code at tt. The codes
-bench's crossing errors at k = 5 and 11 (0.27 and 0.33 at tt) lie past that step and the
-model's (0.13 and 0.18) just short of it, so the two differ by one code there. At ss_cold the
-step lies near 0.17 code, and the model's crossing errors lie 0.04 to 0.28 code above the
-transistors', which moves k = 1, 5 and 16 across it the other way.
+The codes bench (the whole column on transistors, CI run at 16b4e78) read 1, 2, 11, 23 and 33
+at tt, 1, 2, 10, 23 and 32 at ss_cold and 0, 2, 11, 23 and 33 at ff_hot. With the falling-edge
+capture the code steps to 2k + 1 once the crossing error passes 0.5 - d/T, about 0.19 code at
+tt. The codes bench's crossing errors at k = 5 and 11 (0.26 and 0.32 at tt) lie past that step
+and the model's (0.11 and 0.16) short of it, so the two differ by one code there. The model
+gives 3 at k = 1, where the transistors give 2. Its crossing there, about 200 ns after the edge,
+still meets 1.4 mV of the VRST step that its transient deck read.
 
-At k = 0 the transistors give 1 at every corner, although VINT ends within a millivolt of VRST.
-The steering edges at DISCHARGE pull the integrator's parked node down by 15 mV within 2 ns
-(tt), and the gates of its parking followers, which sit on VRST, carry that step to VRST while
-the reset is open. VRST falls by 11 mV within 20 ns and recovers over about 100 ns. The
-comparator compares VINT with VRST, so it reads "above" again until about 60 ns after the edge,
-past the first falling edge, and the count takes one more step. The model follows VRST's step
-and gives 1 at k = 0 as well. In its transient deck the comparator's output is high 50 ns after
-the edge at every corner, although it read crossed before the edge at ff_hot.
+At k = 0 VINT ends within a millivolt of VRST. Before VRST had its capacitor, the steering edges
+at DISCHARGE pulled the integrator's parked node down by 15 mV within 2 ns (tt), and the gates
+of its parking followers, which sit on VRST, carried that step to VRST while the reset was open.
+VRST fell by 11 mV within 20 ns and recovered over about 100 ns, so the comparator read "above"
+again past the first falling edge, and every corner gave code 1. The capacitor holds that kick
+to under 1 mV in the integrator bench. With the comparator enabled on VINT and VRST, the model's
+transient deck still finds VRST 4.2 to 4.5 mV down about 50 ns after the edge, and the model
+gives 1 at k = 0 at every corner. The transistors now give 0 at ff_hot and 1 at tt and ss_cold.

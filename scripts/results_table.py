@@ -66,18 +66,39 @@ def sources(figures, with_core=False):
     return ", ".join(words)
 
 
-def table(config, values_path, core_benches=(), labels=None):
+HEADER = ["Row", "Limit", "Unit", "From", "tt", "ss_cold", "ff_hot"]
+
+
+def table_rows(config, values_path, core_benches=(), labels=None):
+    """Cells of the table, one list for each row of the configuration."""
     values = read_values(values_path)
-    lines = ["| Row | Limit | Unit | From | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|---|"]
+    rows = []
     for name, about, limit, unit, bench in read_rows(config):
         figures = values.get(name, {})
         lower_is_better = limit.startswith("at most")
         cells = [cell(figures.get(corner, []), lower_is_better) for corner in CORNERS]
         if not any(cells):
             cells = ["not measured", "", ""]
-        about = about.replace("|", "\\|")
         source = (labels or {}).get(bench) or sources(figures, bench in core_benches)
-        lines.append(f"| {name}: {about} | {limit} | {unit} | {source} | " + " | ".join(cells) + " |")
+        rows.append([f"{name}: {about}", limit, unit, source, *cells])
+    return rows
+
+
+def table(config, values_path, core_benches=(), labels=None):
+    """Markdown table of every row."""
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    for row in table_rows(config, values_path, core_benches, labels):
+        row[0] = row[0].replace("|", "\\|")
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def list_table(config, values_path, core_benches=(), labels=None):
+    """reStructuredText list-table of every row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER] + table_rows(config, values_path, core_benches, labels):
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {text}" if text else "     -" for text in row[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -86,6 +107,7 @@ def main(argv):
     parser.add_argument("config")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--core-benches", default="", help="benches whose deck holds the drawn core, comma-separated")
+    parser.add_argument("--rst", action="store_true", help="write a reStructuredText list-table")
     parser.add_argument("--label", action="append", default=[], metavar="BENCH=TEXT",
                         help="words for the From column of a bench that runs no plain deck, such as the model")
     args = parser.parse_args(argv)
@@ -102,7 +124,8 @@ def main(argv):
             print(f"error: --label {label!r} is not BENCH=TEXT", file=sys.stderr)
             return 1
         labels[bench] = text
-    sys.stdout.write(table(args.config, args.values, core_benches, labels))
+    write = list_table if args.rst else table
+    sys.stdout.write(write(args.config, args.values, core_benches, labels))
     return 0
 
 

@@ -78,3 +78,15 @@ def test_a_label_without_its_text_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "BENCH=TEXT" in result.stderr
+
+
+def test_list_table_holds_every_row_with_its_cells():
+    print("reStructuredText table of the samples case")
+    text = results_table.list_table(CONFIG, os.path.join(CASES, "values_samples.csv"))
+    lines = text.splitlines()
+    assert lines[0] == ".. list-table::"
+    start = lines.index("   * - rout: " + next(about for name, about, *_ in results_table.read_rows(CONFIG)
+                                                    if name == "rout"))
+    assert lines[start + 1:start + 7] == ["     - at least 1", "     - GOhm", "     - schematic",
+                                          "     - 2.9", "     - 4.9", "     - 1.2"]
+    assert text.count("   * - ") == len(results_table.read_rows(CONFIG)) + 1

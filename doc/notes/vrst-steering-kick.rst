@@ -17,3 +17,11 @@ INTEG on the DISCHARGE edge at k = 0 and prints VRST's departure there (0.81, 0.
 at tt, ss_cold and ff_hot, ``signoff sim``, schematic). The benches that stand in for the
 integrator on VRST carry the same 0.5 pF. The bias now settles within 0.05% 8.07 us after EN at
 ss_cold (7.68 us before), inside the 9.6 us of WAKE.
+
+In the CI run at 16b4e78 the codes bench read 0 at k = 0 at ff_hot and still 1 at tt and
+ss_cold. The model's transient deck, which has the comparator enabled on VINT and VRST, still
+finds VRST 4 mV down about 50 ns after the edge, so part of the dip comes with the comparator's
+input pair as VINT falls through VRST, and the capacitor does not reach it. That case stays
+listed in ``signoff/pending``. The front end's INL at tt rose from 0.026 to 0.042 unit in the
+same run, because VINT now ends INTEGRATE up to 0.57 mV higher at k = 16, while at ss_cold it
+fell from 0.111 to 0.067. Both stay far inside the 0.5 unit of the inl row.
