@@ -169,7 +169,7 @@ rows gate nothing. ``scripts/results_table.py --rst`` typed the table out of the
      - 2.537
      - 3.522
      - 1.284
-   * - codes: Largest |CODE - 2k| over k = 0, 1, 5, 11 and 16, with the weights written and read through the column
+   * - codes: Largest \|CODE - 2k\| over k = 0, 1, 5, 11 and 16, with the weights written and read through the column
      - at most 1
      - code
      - schematic, extracted core
@@ -211,7 +211,7 @@ rows gate nothing. ``scripts/results_table.py --rst`` typed the table out of the
      -
      -
      - 170.1
-   * - function_typical: Full-scale conversion with the controller in transistors, |CODE - 32|
+   * - function_typical: Full-scale conversion with the controller in transistors, \|CODE - 32\|
      - at most 1
      - code
      - schematic, extracted core

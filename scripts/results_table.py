@@ -97,6 +97,7 @@ def list_table(config, values_path, core_benches=(), labels=None):
     """reStructuredText list-table of every row."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [HEADER] + table_rows(config, values_path, core_benches, labels):
+        row[0] = row[0].replace("|", "\\|")
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {text}" if text else "     -" for text in row[1:]]
     return "\n".join(lines) + "\n"

@@ -90,3 +90,9 @@ def test_list_table_holds_every_row_with_its_cells():
     assert lines[start + 1:start + 7] == ["     - at least 1", "     - GOhm", "     - schematic",
                                           "     - 2.9", "     - 4.9", "     - 1.2"]
     assert text.count("   * - ") == len(results_table.read_rows(CONFIG)) + 1
+
+
+def test_bars_in_a_list_table_row_are_escaped():
+    print("reStructuredText table with the codes row")
+    text = results_table.list_table(CONFIG, os.path.join(CASES, "values_samples.csv"))
+    assert "\\|CODE - 2k\\|" in text
