@@ -50,8 +50,8 @@ Pins
      - 400 nA sunk from the reference of the tile, 0 in standby
    * - EN
      - input
-     - high is active; low is standby, with the bias off, the controller unpowered and the
-       weights kept
+     - High is active. Low is standby, with the bias off, the controller unpowered and the
+       weights kept.
    * - CLK
      - input
      - 10 MHz, may stop in standby
@@ -80,8 +80,8 @@ Operation
 Raise EN with CLK running and IBIAS flowing. The power switch brings up VDDL for the controller,
 the row inverters and the write drivers, a two-flop synchronizer releases the controller's reset,
 and the controller holds the column in WAKE for 96 clocks while the bias settles. READY then rises.
-Write the weights with WL and WD while READY is high; the 6T cells stay on VDD and keep their bits
-through standby.
+Write the weights with WL and WD while READY is high. The 6T cells stay on VDD and keep their
+bits through standby.
 
 Set X and raise START on a clock edge while READY is high. The conversion runs through these
 phases:
@@ -95,7 +95,7 @@ phases:
      - What happens
    * - SETTLE
      - 48
-     - X has switched the active rows on; VBN recovers from the gate charge they take. The
+     - X has switched the active rows on, and VBN recovers from the gate charge that they take. The
        integrator is held at VRST and the mirror output and reference are parked.
    * - INTEGRATE
      - 32
@@ -121,7 +121,7 @@ repeats the wake phase.
 
 The comparator's delay of about 31 to 33 ns, a third of a clock, lets the crossing reach the
 sampling edge late, so most codes read 2k + 1. The code stays within one of 2k for crossing errors
-from -1.5 - d/T to 1.5 - d/T code, with d the comparator delay and T the clock period; the codes
+from -1.5 - d/T to 1.5 - d/T code, with d the comparator delay and T the clock period. The codes
 bench prints each conversion's margin to both ends.
 
 Writing the weights
