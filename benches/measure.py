@@ -22,13 +22,41 @@ def read_table(path, columns):
     for number, words in enumerate(lines, 1):
         if columns is not None and len(words) != columns:
             raise MeasureError(f"{path} row {number} has {len(words)} fields, not {columns}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path} row {number} is not numeric: {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} row {number} is not finite")
-        rows.append(values)
+        rows.append(numbers(path, f"row {number}", words))
+    return rows
+
+
+def numbers(path, place, words):
+    """Finite floats of one table line, or a MeasureError that names its place."""
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path} {place} is not numeric: {' '.join(words)}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path} {place} is not finite")
+    return values
+
+
+def read_header_table(path, header, separator=None, least=2):
+    """Rows of a table whose first line is exactly 'header', split on 'separator' (whitespace for
+    None). A line equal to the header again is skipped, as ngspice's wrdata repeats it for each run
+    that it appends."""
+    try:
+        with open(path) as stream:
+            lines = [line.strip().split(separator) for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path} does not start with {' '.join(header)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if words == header:
+            continue
+        if len(words) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, not {len(header)}")
+        rows.append(numbers(path, f"line {number}", words))
+    if len(rows) < least:
+        raise MeasureError(f"{path} holds {len(rows)} rows")
     return rows
 
 

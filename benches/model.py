@@ -13,7 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 sys.path.append(os.path.join(ROOT, "benches"))
 
-from measure import MeasureError, endpoint_inl, ordered_by_k, read_table  # noqa: E402
+from measure import MeasureError, endpoint_inl, ordered_by_k, read_header_table, read_table  # noqa: E402
 from model import column  # noqa: E402
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -27,8 +27,7 @@ FAILED_RUN = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\)
                         r"no such vector|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
 
-class BenchError(Exception):
-    pass
+BenchError = MeasureError
 
 
 def environment():
@@ -133,55 +132,12 @@ def figure(values, name, deck):
 
 def read_csv(path, header):
     """Rows of numbers of a comma table that starts with exactly 'header'."""
-    try:
-        with open(path) as stream:
-            lines = [line.strip() for line in stream if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split(",") != header:
-        raise BenchError(f"{path} does not start with {','.join(header)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(header):
-            raise BenchError(f"{path} line {number}: {len(fields)} fields, not {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{path} line {number}: not finite in {line!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds {len(rows)} rows")
-    return rows
+    return read_header_table(path, header, separator=",")
 
 
 def read_sweep(path, header):
-    """Rows of a table that ngspice's wrdata wrote with 'header' as its names; appended runs repeat it."""
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0] != header:
-        raise BenchError(f"{path} does not start with {' '.join(header)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if words == header:
-            continue
-        if len(words) != len(header):
-            raise BenchError(f"{path} line {number}: {len(words)} fields, not {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{path} line {number}: not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds {len(rows)} rows")
-    return rows
+    """Rows of a table that ngspice's wrdata wrote with 'header' as its names."""
+    return read_header_table(path, header)
 
 
 # The sweeps start at 0.2 V and the model keeps 0.3 V and up. The first point of a sweep

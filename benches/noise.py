@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import PERIOD, MeasureError  # noqa: E402
+from measure import PERIOD, MeasureError, read_header_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -26,20 +26,12 @@ def read_spectrum(path, columns):
     """Frequencies and noise densities of a wrdata table, rising in frequency and positive."""
     try:
         with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
+            header = stream.readline().split()
     except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(lines) < 2 or lines[0][0] != "frequency" or len(lines[0]) != columns + 1:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(header) != columns + 1 or header[0] != "frequency":
         raise MeasureError(f"{path} does not start with frequency and {columns} spectra")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-        if len(values) != columns + 1 or not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} does not hold {columns + 1} finite numbers")
-        rows.append(values)
+    rows = read_header_table(path, header, least=1)
     frequencies = [row[0] for row in rows]
     if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
         raise MeasureError(f"{path} frequencies do not rise")

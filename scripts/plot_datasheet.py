@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots of a sign-off run."""
 import argparse
-import csv
-import math
 import os
 import sys
 
@@ -72,24 +70,10 @@ def read_model(path):
     if not os.path.exists(path):
         return None
     try:
-        with open(path, newline="") as stream:
-            lines = [line for line in csv.reader(stream) if line]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}") from None
-    if not lines or [field.strip() for field in lines[0]] != MODEL_HEADER:
-        raise PlotError(f"{path} does not start with the header {','.join(MODEL_HEADER)}")
-    columns = {name: [] for name in MODEL_HEADER}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(MODEL_HEADER):
-            raise PlotError(f"{path} line {number}: expected {len(MODEL_HEADER)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path} line {number}: not a number in {','.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path} line {number}: not finite")
-        for name, value in zip(MODEL_HEADER, values):
-            columns[name].append(value)
+        rows = measure.read_header_table(path, MODEL_HEADER, separator=",", least=1)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(MODEL_HEADER)}
     if columns["k"] != [float(k) for k in range(ROWS + 1)]:
         raise PlotError(f"{path} does not hold one row for each k = 0 to {ROWS} in order")
     if any(code != int(code) for code in columns["code_model"]):
