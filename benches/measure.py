@@ -5,7 +5,7 @@ import math
 import sys
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 

@@ -19,7 +19,7 @@ POINTS_PER_DECADE = 2000
 EXACT_WINDOW_PERIODS = 20
 FIGURES = ["rppd_ohm", "vrst_v", "integrate_current_na", "discharge_current_na", "c_int_f",
            "comparator_balance_mv"]
-SPECTRA = {"rppd": 1, "integrate": 1, "discharge": 1, "vrst": 1, "comparator": 2}
+SPECTRA = {"rppd": 1, "integrate": 1, "discharge": 1, "comparator": 2}
 
 
 def read_spectrum(path, columns):

@@ -45,7 +45,7 @@ XCMP vint vrst cmp cmpen vbn vcn vdd 0 cim_comparator
 
 * kit poly resistor alone, to show that it makes noise
 IRPPD 0 rppd_node dc 1u ac 1
-XRPPD rppd_node 0 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+XRPPD rppd_node 0 0 rppd w=0.5e-6 l=2e-6 b=0
 
 * wire loads between the blocks
 XWBL bl 0 cparasitic C=10f
@@ -92,12 +92,6 @@ destroy all
 noise v(isense) VHOLD dec 20 1 1g
 setplot previous
 wrdata integrate_noise.txt onoise_spectrum
-destroy all
-
-* VRST noise, which both reset and comparison see
-noise v(vrst) VHOLD dec 20 1 1g
-setplot previous
-wrdata vrst_noise.txt onoise_spectrum
 destroy all
 
 * reference into VINT, mirror parked

@@ -1,34 +1,12 @@
 # Least output resistance over the bitline sweep
 
-import math
 import os
 import sys
 
+from measure import read_header_table
+
 HEADER = ["vbl_v", "rout_ohm"]
 BITLINE_HEADER = ["vbl_v", "g_row_on_s", "g_rows_off_s"]
-
-
-def read_rows(path, header):
-    """Finite numbers of each line after the header, with the line's number."""
-    with open(path) as handle:
-        lines = [(number, line.strip()) for number, line in enumerate(handle, start=1) if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    if [field.strip() for field in lines[0][1].split(",")] != header:
-        raise ValueError(f"{path} does not start with the header {','.join(header)}")
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) != len(header):
-            raise ValueError(f"{path} line {number}: expected {len(header)} fields, got {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path} line {number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path} line {number}: not finite in {line!r}")
-        rows.append((number, values))
-    return rows
 
 
 def check_sweep(path, points):
@@ -40,10 +18,10 @@ def check_sweep(path, points):
 
 def read_points(path):
     points = []
-    for number, (voltage, resistance) in read_rows(path, HEADER):
+    for voltage, resistance in read_header_table(path, HEADER, separator=","):
         # A non-positive value means the .ac point failed or the branch is not a current sink.
         if resistance <= 0:
-            raise ValueError(f"{path} line {number}: output resistance {resistance} is not positive")
+            raise ValueError(f"{path}: output resistance {resistance} is not positive at {voltage:g} V")
         points.append((voltage, resistance))
     check_sweep(path, points)
     return points
@@ -53,12 +31,12 @@ def unit_points(path, rows):
     """Rout of one unit branch from the bitline conductance with that row on and with every row
     off: the rows that stay off take (rows - 1) / rows of the second, which is taken out."""
     units, bitline = [], []
-    for number, (voltage, g_on, g_off) in read_rows(path, BITLINE_HEADER):
+    for voltage, g_on, g_off in read_header_table(path, BITLINE_HEADER, separator=","):
         if g_off < 0 or g_on <= 0:
-            raise ValueError(f"{path} line {number}: a conductance is negative at {voltage:g} V")
+            raise ValueError(f"{path}: a conductance is negative at {voltage:g} V")
         g_unit = g_on - g_off * (rows - 1) / rows
         if g_unit <= 0:
-            raise ValueError(f"{path} line {number}: the row adds no conductance at {voltage:g} V")
+            raise ValueError(f"{path}: the row adds no conductance at {voltage:g} V")
         units.append((voltage, 1 / g_unit))
         bitline.append((voltage, 1 / g_on))
     check_sweep(path, units)

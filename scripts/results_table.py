@@ -80,6 +80,7 @@ def table_rows(config, values_path, core_benches=(), labels=None):
         if not any(cells):
             cells = ["not measured", "", ""]
         source = (labels or {}).get(bench) or sources(figures, bench in core_benches)
+        about = about.replace("|", "\\|")
         rows.append([f"{name}: {about}", limit, unit, source, *cells])
     return rows
 
@@ -88,7 +89,6 @@ def table(config, values_path, core_benches=(), labels=None):
     """Markdown table of every row."""
     lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
     for row in table_rows(config, values_path, core_benches, labels):
-        row[0] = row[0].replace("|", "\\|")
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines) + "\n"
 
@@ -97,7 +97,6 @@ def list_table(config, values_path, core_benches=(), labels=None):
     """reStructuredText list-table of every row."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [HEADER] + table_rows(config, values_path, core_benches, labels):
-        row[0] = row[0].replace("|", "\\|")
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {text}" if text else "     -" for text in row[1:]]
     return "\n".join(lines) + "\n"

@@ -78,7 +78,7 @@ def known_spectra():
     referred = [value / 5 for value in output]
     rppd = ([1e6, 1e7], [math.sqrt(4 * noise.BOLTZMANN * 300.15 * 1000)] * 2)
     return {"rppd": (rppd[0], [rppd[1]]), "integrate": (integrate[0], [integrate[1]]),
-            "discharge": (discharge[0], [discharge[1]]), "vrst": (integrate[0], [integrate[1]]),
+            "discharge": (discharge[0], [discharge[1]]),
             "comparator": (output_frequencies, [output, referred])}
 
 
