@@ -232,19 +232,20 @@ case below was shown by a run or by the plan's own numbers (D1 to D12).
        VRST, pulled VRST down by 10 to 12 mV for about 50 ns. The comparator saw VINT above VRST
        again and crossed after the first sample.
      - high
-     - A 0.5 pF MIM capacitor holds VRST in the integrator, which cuts the kick to 0.8 mV at tt
+     - A 0.5 pF MIM capacitor holds VRST in the integrator, which cuts the kick to 0.81 mV at tt
        (doc/notes/vrst-steering-kick.rst). The integrator bench now drops INTEG on the
        DISCHARGE edge at k = 0, as the controller does, and reads VRST there.
      - row ``vrst_kick`` (at most 2 mV); codes bench k = 0 at every corner, which now reads 0
        at ff_hot and still 1 at tt and ss_cold (listed in ``signoff/pending``)
    * - D14
-     - The plan gives the comparator 0.15 mV of input noise. The noise bench finds 0.73 to
-       0.78 mV at its first stage, most of it VRST's own noise over the comparator's bandwidth,
-       because VRST came from a source follower of about 100 nA with little capacitance.
+     - The plan gives the comparator 0.15 mV of input noise. Before D13, the noise bench found
+       0.73 to 0.78 mV at its first stage (``signoff sim`` at 500779d, three corners). VRST's own
+       noise density there equalled the comparator's input-referred density, because VRST came
+       from a source follower of about 100 nA with little capacitance.
      - low
      - None needed for the stretch row, which holds at every corner. The 0.5 pF of D13 also
-       narrows VRST's noise bandwidth, and the comparator's share fell from 0.75 to 0.64 mV at
-       tt (``signoff sim`` of the noise bench, extracted core).
+       narrows VRST's noise bandwidth, and the comparator's share fell from 0.75 mV
+       (``signoff sim`` of the noise bench at 500779d) to 0.64 mV at tt (CI run at 16b4e78).
      - noise bench at every corner (row ``noise_stretch``)
 
 Changes to the plan
