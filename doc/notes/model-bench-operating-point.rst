@@ -12,4 +12,5 @@ with the static comparator enabled and held at its trip point the solver found n
 inputs now sit on plain voltage sources in series with VRST, and the static comparator is held
 10 mV above its trip point until its sweep. The transient then starts at every corner. At
 ss_cold the comparator's static offset (0.235 mV) and its delay from that trip point (34.9 ns)
-give 32.5 ns from VRST on the ramp, against 33.1 ns in the comparator bench of the CI run.
+give 32.5 ns from VRST on the ramp (``signoff sim`` of the model bench at cbc163a), against
+33.1 ns in the comparator bench of the CI run at d42f698.

@@ -4,7 +4,8 @@ Model bench sweeps on the extracted core
 The model bench first took the unit branch's conductance from an .ac analysis at each bitline
 point, as the rout bench does. Every .ac starts its operating point from nothing, and on the
 extracted core with the mirror, reference and comparator in one deck most of them fell back
-from gmin stepping to source stepping. The parameter deck took 246 s at tt, which left no room
+from gmin stepping to source stepping. The parameter deck took 246 s at tt (``signoff sim``
+of the model bench while it was written, extracted core), which left no room
 for the front-end inl deck within the bench's four minutes.
 
 Cause
@@ -24,4 +25,5 @@ difference below that is the curvature of the central difference. The mirror is 
 input current and VINT in one two-source DC sweep. The first point of a sweep still starts from
 nothing, and there the off rows' floating nodes settled on another solution than at the rest of
 the sweep (2.7 pA against 3.7 pA at the next point), so the sweeps start at 0.2 V and the model
-keeps 0.3 V and up. The parameter deck now takes about 1.5 minutes at tt.
+keeps 0.3 V and up. The parameter deck now takes about 1.5 minutes at tt (model bench of the
+CI run at 16b4e78, 3.8 minutes with the inl deck).
