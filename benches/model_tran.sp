@@ -75,7 +75,7 @@ set trip_text = "$&trip_v"
 destroy $curplot
 
 save v(vdd) v(vint) v(vrst) v(integ) v(disch) v(ramp_in) v(ramp_out) v(cmp) v(static_out)
-tran 1n 4.1u
+tran 1n 4.1u 0 5n
 
 * delay from the ramp reaching the trip point to the output's fall
 let ramp = v(ramp_in) - v(vrst)

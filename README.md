@@ -178,6 +178,11 @@ The codes bench is the long pole, under the 25 minutes of one core that a run sh
 The planted faults run after the rows and took 3.4 minutes of the wall time, most of it the model
 bench on the patched core. Each bench's `minutes` is 1.4 times its slowest corner's run.
 
+A later `.ci/run` at commit 544d0e6, with the same circuits, took 31 min 39 s and 146.6
+core-minutes, because every run was about 12% slower: the codes bench's tt run took 27.2 minutes
+of one core and the faults 3.9 minutes. The wall time is therefore at the 30-minute aim rather
+than safely under it, and stands in `signoff/pending` as ci_time.
+
 ## Records outside CI
 
 Two records are kept outside CI and rerun by hand when a circuit changes. Each names the commit
