@@ -15,9 +15,12 @@ VHI hi 0 {vdd}
 XIEN ENB hi vdd 0 sg13g2_inv_1
 XIENB EN ENB vdd 0 sg13g2_inv_1
 
+* comparator never zeroed, as it is off
+XIAZ AZ hi vdd 0 sg13g2_inv_1
+
 XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL
-+ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN CMP vdd vdd 0 noumac_front
++ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN AZ CMP vdd vdd 0 noumac_front
 
 .control
 set num_threads=1

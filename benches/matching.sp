@@ -32,11 +32,13 @@ VOUT mirror_out 0 0.55
 XINT blm mirror_out integ rsti VBN VCN VRST vdd 0 cim_integrator
 XCW VRST 0 cparasitic C=10f
 
-* comparator enabled, its input a DC step away from VRST
+* comparator enabled, zeroed on VRST until 1 us, then on a 2 mV/us ramp from 12 mV above it
 RCMPEN vdd cmpen 5k
-VSTEP step 0 0
+VAZ az_raw 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+RAZ az_raw az 5k
+VSTEP step 0 pwl(0 0 1.05u 0 1.06u 12m 1.5u 12m 11.5u -8m)
 ESTEP cmp_in step VRST 0 1
-XCMP cmp_in VRST cmp_out cmpen VBN VCN vdd 0 cim_comparator
+XCMP cmp_in VRST cmp_out cmpen az VBN VCN vdd 0 cim_comparator
 XLOAD cmp_load cmp_out vdd 0 sg13g2_inv_1
 
 .control
@@ -59,9 +61,11 @@ let half = op1.v(vdd) / 2
 setplot op1
 destroy $curplot
 
-* static trip point of the comparator, VINT less VRST at half the supply
-dc VSTEP -50m 50m 0.05m
-meas dc trip_v when v(cmp_out)=$&half cross=1
+* trip point of the comparator after zeroing, VINT less VRST when the output falls
+save v(cmp_out) v(step)
+tran 2n 11.5u
+meas tran t_trip when v(cmp_out)=$&half fall=1 td=1.5u
+meas tran trip_v find v(step) at=$&t_trip
 let comparator_offset_mv = trip_v * 1e3
 echo "comparator_offset_mv = $&comparator_offset_mv"
 .endc

@@ -42,7 +42,7 @@ VDECADE decade 0 -3
 BLOW blm_source 0 I = 1e-13 * pow(10, v(decade))
 
 * comparator input and wire loads on VINT, as in the front end
-XCMP vint vrst cmp_out 0 vbn vcn vdd 0 cim_comparator
+XCMP vint vrst cmp_out 0 0 vbn vcn vdd 0 cim_comparator
 XWBL blm 0 cparasitic C=10f
 XWVINT vint 0 cparasitic C=10f
 XWVRST vrst 0 cparasitic C=10f

@@ -32,10 +32,12 @@ XINT bl vint integ rsti vbn vcn vrst vdd 0 cim_integrator
 VDISCH disch_n 0 pwl(0 {vdd} 3.7u {vdd} 3.701u 0)
 XIDIS disch disch_n vdd 0 sg13g2_inv_1
 
-* comparator on VINT, enabled 8 clocks before the end of integration as the controller does
-VCMPEN cmpen_n 0 pwl(0 {vdd} 2.9u {vdd} 2.901u 0)
+* comparator on VINT, enabled and zeroed while the reset holds VINT on VRST, as the controller does
+VCMPEN cmpen_n 0 0
 XICMP cmpen cmpen_n vdd 0 sg13g2_inv_1
-XCMP vint vrst cmp cmpen vbn vcn vdd 0 cim_comparator
+VAZ az_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
+XIAZ az az_n vdd 0 sg13g2_inv_1
+XCMP vint vrst cmp cmpen az vbn vcn vdd 0 cim_comparator
 XLCMP cmp_load cmp vdd 0 sg13g2_inv_1
 
 * wire loads between the blocks
@@ -43,16 +45,16 @@ XWBL bl 0 cparasitic C=10f
 XWVINT vint 0 cparasitic C=10f
 XWVRST vrst 0 cparasitic C=10f
 
-* comparator held at a DC offset from VRST, for its static trip point
-VSTATIC static_in vrst 10m
-XCMPS static_in vrst static_out vdd vbn vcn vdd 0 cim_comparator
+* comparator zeroed on VRST, then on a 2 mV/us ramp from 7 mV above it, for its static trip point
+VSTATIC static_in vrst pwl(0 0 0.5u 0 0.55u 7m 0.6u 7m 4.1u -0.2m)
+XCMPS static_in vrst static_out vdd az vbn vcn vdd 0 cim_comparator
 XLCMPS static_load static_out vdd 0 sg13g2_inv_1
 
-* comparator on a 10 mV-per-clock ramp through VRST, enabled 8 clocks ahead
-VRAMP ramp_in vrst pwl(0 30m 1u 30m 1.6u -30m)
-VRAMPEN rampen_n 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+* comparator zeroed on VRST, then on a 10 mV-per-clock ramp through VRST
+VRAMP ramp_in vrst pwl(0 0 0.5u 0 0.55u 30m 1u 30m 1.6u -30m)
+VRAMPEN rampen_n 0 0
 XIRAMP rampen rampen_n vdd 0 sg13g2_inv_1
-XCMPR ramp_in vrst ramp_out rampen vbn vcn vdd 0 cim_comparator
+XCMPR ramp_in vrst ramp_out rampen az vbn vcn vdd 0 cim_comparator
 XLCMPR ramp_load ramp_out vdd 0 sg13g2_inv_1
 
 .control
@@ -66,16 +68,16 @@ let half = op1.v(vdd) / 2
 setplot op1
 destroy $curplot
 
-* static trip point, VINT less VRST where the output crosses half the supply
-dc VSTATIC -10m 10m 0.05m
-meas dc trip_v when v(static_out)=$&half cross=1
+save v(vdd) v(vint) v(vrst) v(integ) v(disch) v(ramp_in) v(ramp_out) v(cmp) v(static_in) v(static_out)
+tran 1n 4.1u 0 5n
+
+* static trip point after zeroing, VINT less VRST where the output crosses half the supply
+let static = v(static_in) - v(vrst)
+meas tran t_static when v(static_out)=half fall=1 td=0.6u
+meas tran trip_v find static at=$&t_static
 let comparator_offset_mv = trip_v * 1e3
 echo "comparator_offset_mv = $&comparator_offset_mv"
 set trip_text = "$&trip_v"
-destroy $curplot
-
-save v(vdd) v(vint) v(vrst) v(integ) v(disch) v(ramp_in) v(ramp_out) v(cmp) v(static_out)
-tran 1n 4.1u 0 5n
 
 * delay from the ramp reaching the trip point to the output's fall
 let ramp = v(ramp_in) - v(vrst)

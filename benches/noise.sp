@@ -27,6 +27,7 @@ RINTEG integ_drive integ 5k
 RDISCH disch_drive disch 5k
 RRSTI rsti 0 5k
 RCMPEN hi cmpen 5k
+RAZ az 0 5k
 
 * VINT held inside its range, its current read through a 1 V/A transresistance
 VHOLD vint_hold 0 dc 0.57 ac 1
@@ -41,7 +42,7 @@ XCORE bl vint
 + qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon qbon
 + ibias en enb vbn vcn vrst disch vdd 0 cim_core
 XINT bl vint integ rsti vbn vcn vrst vdd 0 cim_integrator
-XCMP vint vrst cmp cmpen vbn vcn vdd 0 cim_comparator
+XCMP vint vrst cmp cmpen az vbn vcn vdd 0 cim_comparator
 
 * kit poly resistor alone, to show that it makes noise
 IRPPD 0 rppd_node dc 1u ac 1

@@ -18,6 +18,7 @@ XIINT INTEG hi vdd 0 sg13g2_inv_1
 XIRST RSTI lo vdd 0 sg13g2_inv_1
 XIDIS DISCH hi vdd 0 sg13g2_inv_1
 XICMP CMPEN hi vdd 0 sg13g2_inv_1
+XIAZ AZ hi vdd 0 sg13g2_inv_1
 
 * every weight written to 1 at 0.1 us, all rows at once
 VWD wd_raw 0 {vdd}
@@ -47,7 +48,7 @@ RX15 x_raw X15 2k
 
 XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL
-+ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN CMP vdd vdd 0 noumac_front
++ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN AZ CMP vdd vdd 0 noumac_front
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ module cim_control (
     output logic       integ,
     output logic       disch,
     output logic       cmp_en,
+    output logic       az,
     output logic       ready,
     output logic       valid,
     output logic [5:0] code
@@ -18,7 +19,8 @@ module cim_control (
   // Every step flips one phase bit, and each decoded output sees each phase
   // bit through one path only, so the switch controls cannot glitch.
   // INTEGRATE and DISCHARGE are the only codes with phase[2] low and
-  // phase[1] high.
+  // phase[1] high, and SETTLE and INTEGRATE the only ones with phase[1] and
+  // phase[0] both high.
   typedef enum logic [2:0] {
     WAKE_FIRST  = 3'b000,
     WAKE_SECOND = 3'b100,
@@ -118,7 +120,21 @@ module cim_control (
   assign rsti   = !active;
   assign integ  = phase == INTEGRATE;
   assign disch  = phase == DISCHARGE;
-  assign cmp_en = disch || (integ && count[4] && count[3]);
+
+  // Zero the comparator in the last 16 clocks of SETTLE, counts 48 to 63
+  // Its rising edge moves count[4] alone and its falling edge only lowers
+  // inputs of the AND, so neither can glitch. A START from DONE with a held
+  // count of 32 or more raises phase[0] as count[5] falls, which can pulse
+  // az and cmp_en for a gate delay while the comparator is off; the zeroing
+  // 32 clocks later overwrites whatever that stored.
+  assign az = phase == SETTLE && count[5] && count[4];
+
+  // Enable the comparator from count 32 of SETTLE until DONE
+  // The second term holds across the edge from SETTLE to INTEGRATE and the
+  // first across the edge from INTEGRATE to DISCHARGE, so the enable stays
+  // high through the end of zeroing and through the count. The 16 clocks
+  // ahead of az let VRST recover from the enable edge before it is stored.
+  assign cmp_en = active || (phase[1] && phase[0] && count[5]);
   assign ready  = phase == IDLE || phase == DONE;
   assign valid  = phase == DONE;
   assign code   = valid ? count : 6'd0;

@@ -6,7 +6,7 @@
 // first, which is the order of the d_cosim instance's node lists.
 module cim_control_cosim (
     input  logic [3:0]  inputs,
-    output logic [11:0] outputs
+    output logic [12:0] outputs
 );
 
   logic [3:0] held = '0;
@@ -24,10 +24,11 @@ module cim_control_cosim (
       .rst_n (held[2]),
       .start (held[1]),
       .cmp   (held[0]),
-      .rsti  (outputs[11]),
-      .integ (outputs[10]),
-      .disch (outputs[9]),
-      .cmp_en(outputs[8]),
+      .rsti  (outputs[12]),
+      .integ (outputs[11]),
+      .disch (outputs[10]),
+      .cmp_en(outputs[9]),
+      .az    (outputs[8]),
       .ready (outputs[7]),
       .valid (outputs[6]),
       .code  (outputs[5:0])

@@ -3,7 +3,7 @@
 * The digital part runs in Icarus from the synthesized gate-level netlist.
 * Each input is received by a kit buffer, so the driver sees a real gate,
 * and each output is driven by a kit buffer on VDDL.
-.subckt cim_control CLK RST_N START CMP RSTI INTEG DISCH CMPEN READY VALID
+.subckt cim_control CLK RST_N START CMP RSTI INTEG DISCH CMPEN AZ READY VALID
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDDL VSS
 
 * Receive the inputs
@@ -20,12 +20,12 @@ Ainputs [%vd(clk_in VSS) %vd(rst_n_in VSS) %vd(start_in VSS) %vd(cmp_in VSS)]
 
 * Run the gate-level netlist
 Acontrol [clk_d rst_n_d start_d cmp_d]
-+ [rsti_d integ_d disch_d cmpen_d ready_d valid_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [rsti_d integ_d disch_d cmpen_d az_d ready_d valid_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + cim_control_vvp
 
 * Convert back to levels
-Aoutputs [rsti_d integ_d disch_d cmpen_d ready_d valid_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [rsti_a integ_a disch_a cmpen_a ready_a valid_a code5_a code4_a code3_a code2_a code1_a code0_a]
+Aoutputs [rsti_d integ_d disch_d cmpen_d az_d ready_d valid_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [rsti_a integ_a disch_a cmpen_a az_a ready_a valid_a code5_a code4_a code3_a code2_a code1_a code0_a]
 + control_dac
 .model control_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=50p t_fall=50p input_load=1e-15
@@ -35,6 +35,7 @@ Xout_rsti RSTI rsti_a VDDL VSS sg13g2_buf_1
 Xout_integ INTEG integ_a VDDL VSS sg13g2_buf_1
 Xout_disch DISCH disch_a VDDL VSS sg13g2_buf_1
 Xout_cmpen CMPEN cmpen_a VDDL VSS sg13g2_buf_1
+Xout_az AZ az_a VDDL VSS sg13g2_buf_1
 Xout_ready READY ready_a VDDL VSS sg13g2_buf_1
 Xout_valid VALID valid_a VDDL VSS sg13g2_buf_1
 Xout_code5 CODE5 code5_a VDDL VSS sg13g2_buf_1

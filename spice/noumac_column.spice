@@ -20,7 +20,7 @@ XRS2 RSTN CLK RS1 ENI VDD VSS sg13g2_dfrbpq_1
 XHDR VDD VDDL ENN VSS cim_header
 
 * controller
-XCTL CLK RSTN START CMP RSTI_L INTEG_L DISCH_L CMPEN_L READY_L VALID_L
+XCTL CLK RSTN START CMP RSTI_L INTEG_L DISCH_L CMPEN_L AZ_L READY_L VALID_L
 + CODE5_L CODE4_L CODE3_L CODE2_L CODE1_L CODE0_L VDDL VSS cim_control
 
 * isolation of every controller output while EN is low
@@ -36,11 +36,12 @@ XISO8 CODE3 CODE3_L ENI VDD VSS sg13g2_and2_1
 XISO9 CODE2 CODE2_L ENI VDD VSS sg13g2_and2_1
 XISO10 CODE1 CODE1_L ENI VDD VSS sg13g2_and2_1
 XISO11 CODE0 CODE0_L ENI VDD VSS sg13g2_and2_1
+XISO12 AZ AZ_L ENI VDD VSS sg13g2_and2_1
 
 * weights, unit branches, reference, bias, mirror, integrator and comparator
 XFRONT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WD IBIAS ENI ENN INTEG RSTI DISCH CMPEN CMP VDD VDDL VSS noumac_front
++ WD IBIAS ENI ENN INTEG RSTI DISCH CMPEN AZ CMP VDD VDDL VSS noumac_front
 
 * wire loads between the blocks
 XWCMP CMP VSS cparasitic C=3f

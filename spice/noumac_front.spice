@@ -5,7 +5,7 @@
 
 .subckt noumac_front X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN CMP VDD VDDL VSS
++ WD IBIAS EN ENB INTEG RSTI DISCH CMPEN AZ CMP VDD VDDL VSS
 
 * write drivers
 * Sized to write all sixteen rows at once at ff_hot; buf_2 and inv_2 lost to the cells there.
@@ -29,7 +29,7 @@ XCORE BL VINT X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 
 * mirror, integrator and comparator
 XINT BL VINT INTEG RSTI VBN VCN VRST VDD VSS cim_integrator
-XCMP VINT VRST CMP CMPEN VBN VCN VDD VSS cim_comparator
+XCMP VINT VRST CMP CMPEN AZ VBN VCN VDD VSS cim_comparator
 
 * wire loads between the blocks
 XWBL BL VSS cparasitic C=10f

@@ -10,7 +10,7 @@ module control_tb;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
   logic       cmp = 1'b1;
-  logic       rsti, integ, disch, cmp_en, ready, valid;
+  logic       rsti, integ, disch, cmp_en, az, ready, valid;
   logic [5:0] code;
 
   int passed = 0;
@@ -34,6 +34,8 @@ module control_tb;
 
   // Count phase lengths in clocks
   int integ_clocks, disch_clocks, settle_clocks, cmp_en_lead, start_to_valid;
+  int zero_clocks, zero_gap_clocks;
+  bit zero_outside = 1'b0;
   bit converting = 1'b0;
   time start_edge;
   bit ready_while_busy = 1'b0;
@@ -42,6 +44,9 @@ module control_tb;
     if (integ) integ_clocks++;
     if (disch) disch_clocks++;
     if (cmp_en && !disch) cmp_en_lead++;
+    if (az) zero_clocks++;
+    if (az && (!cmp_en || !rsti || integ || disch || ready)) zero_outside = 1'b1;
+    if (converting && !az && zero_clocks > 0 && integ_clocks == 0 && !integ) zero_gap_clocks++;
     if (converting && rsti && !ready && !integ && !disch && !valid && disch_clocks == 0) settle_clocks++;
     if (converting && ready && !valid) ready_while_busy = 1'b1;
   end
@@ -52,6 +57,9 @@ module control_tb;
     disch_clocks = 0;
     settle_clocks = 0;
     cmp_en_lead = 0;
+    zero_clocks = 0;
+    zero_gap_clocks = 0;
+    zero_outside = 1'b0;
     start_to_valid = 0;
     ready_while_busy = 1'b0;
     cmp = low_before ? 1'b0 : 1'b1;
@@ -90,10 +98,12 @@ module control_tb;
   function automatic bit judge(input string name, input logic [5:0] result, input int expected);
     bit good;
     good = result === 6'(expected) && integ_clocks == 32 && settle_clocks == 48
-           && cmp_en_lead == 8 && !ready_while_busy
+           && cmp_en_lead == 64 && zero_clocks == 16 && zero_gap_clocks == 0
+           && !zero_outside && !ready_while_busy
            && start_to_valid == 48 + 32 + disch_clocks;
-    $display("  %-22s code %0d (expected %0d), settle %0d, integrate %0d, discharge %0d, cmp_en lead %0d, start to valid %0d",
-             name, result, expected, settle_clocks, integ_clocks, disch_clocks, cmp_en_lead, start_to_valid);
+    $display("  %-22s code %0d (expected %0d), settle %0d, zero %0d, integrate %0d, discharge %0d, cmp_en lead %0d, start to valid %0d",
+             name, result, expected, settle_clocks, zero_clocks, integ_clocks, disch_clocks, cmp_en_lead,
+             start_to_valid);
     return good;
   endfunction
 
@@ -113,10 +123,10 @@ module control_tb;
     // Check outputs right after reset
     #(PERIOD * 2.3);
     unknown = $isunknown(rsti) || $isunknown(integ) || $isunknown(disch) || $isunknown(cmp_en)
-              || $isunknown(ready) || $isunknown(valid) || $isunknown(code);
-    if (unknown || !rsti || integ || disch || cmp_en || ready || valid || code != 0) begin
-      $display("outputs after reset: %b %b %b %b %b %b %b %b: FAIL", unknown,
-               rsti, integ, disch, cmp_en, ready, valid, code);
+              || $isunknown(az) || $isunknown(ready) || $isunknown(valid) || $isunknown(code);
+    if (unknown || !rsti || integ || disch || cmp_en || az || ready || valid || code != 0) begin
+      $display("outputs after reset: %b %b %b %b %b %b %b %b %b: FAIL", unknown,
+               rsti, integ, disch, cmp_en, az, ready, valid, code);
       failed++;
     end
 

@@ -13,7 +13,7 @@ GATES = ROOT / "build" / "control" / "cim_control.v"
 GATES_SPICE = ROOT / "build" / "control" / "cim_control.spice"
 MODELS = ROOT / "build" / "control" / "sg13g2_stdcell.v"
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
-PORTS = ("CLK RST_N START CMP RSTI INTEG DISCH CMPEN READY VALID "
+PORTS = ("CLK RST_N START CMP RSTI INTEG DISCH CMPEN AZ READY VALID "
          "CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDDL VSS")
 
 

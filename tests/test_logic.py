@@ -92,8 +92,8 @@ def test_reset_test_catches_a_counter_without_reset(tmp_path):
     # An if on the unknown count takes its else branch in the RTL, which
     # hides the fault there. The kit cells carry the unknown to every output.
     assert rtl == 0
-    assert gates == 12
-    assert figures(result.stdout)["unknown_outputs"] == 12
+    assert gates == 13
+    assert figures(result.stdout)["unknown_outputs"] == 13
 
 
 def test_missing_gate_netlist_fails(tmp_path):

@@ -9,8 +9,9 @@ C {ipin.sym} -400 -680 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -650 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 -680 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -400 -620 0 0 {name=p4 lab=CMPEN}
-C {ipin.sym} -400 -590 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -400 -560 0 0 {name=p6 lab=VCN}
+C {ipin.sym} -400 -590 0 0 {name=p9 lab=AZ}
+C {ipin.sym} -400 -560 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -400 -530 0 0 {name=p6 lab=VCN}
 C {iopin.sym} -300 -620 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 -590 0 0 {name=p8 lab=VSS}
 
@@ -52,8 +53,8 @@ C {lab_pin.sym} -230 -420 0 0 {name=l23 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} -230 -450 0 0 {name=l24 sig_type=std_logic lab=VDD}
 
 T {first stage} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail, 7x the bias diode, 1.4 uA} 40 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=2u w=3.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 7x the bias diode less the step's 29 nA, 1.4 uA with it} 40 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -480 0 0 {name=s1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -450 0 0 {name=s2 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 120 -420 0 0 {name=s3 sig_type=std_logic lab=TAIL}
@@ -114,26 +115,37 @@ C {lab_pin.sym} 430 -100 0 0 {name=s38 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 470 -70 0 0 {name=s39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 -100 0 0 {name=s40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=M2N2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matched to M2N1} 590 -50 0 0 0.2 0.2 {}
+T {matched to M2N1, gate on the held copy of X} 590 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 -130 0 0 {name=s41 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 630 -100 0 0 {name=s42 sig_type=std_logic lab=X}
+C {lab_pin.sym} 630 -100 0 0 {name=s42 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 670 -70 0 0 {name=s43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 -100 0 0 {name=s44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 100 0 0 {name=MY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds Y high while disabled} 590 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 670 70 0 0 {name=s45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 630 100 0 0 {name=s46 sig_type=std_logic lab=CMPEN}
-C {lab_pin.sym} 670 130 0 0 {name=s47 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 670 100 0 0 {name=s48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds Y low while disabled, so HOLD leaks toward VSS and M2N2 stays off} 590 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 70 0 0 {name=s45 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 630 100 0 0 {name=s46 sig_type=std_logic lab=CMPENB}
+C {lab_pin.sym} 670 130 0 0 {name=s47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 670 100 0 0 {name=s48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable inverter} 390 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 470 70 0 0 {name=s49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 430 100 0 0 {name=s50 sig_type=std_logic lab=CMPEN}
+C {lab_pin.sym} 470 130 0 0 {name=s51 sig_type=std_logic lab=CMPENB}
+C {lab_pin.sym} 470 100 0 0 {name=s52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 250 0 0 {name=MIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 220 0 0 {name=s53 sig_type=std_logic lab=CMPENB}
+C {lab_pin.sym} 430 250 0 0 {name=s54 sig_type=std_logic lab=CMPEN}
+C {lab_pin.sym} 470 280 0 0 {name=s55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 250 0 0 {name=s56 sig_type=std_logic lab=VSS}
 
 T {output inverter} 800 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the synchronizer input} 740 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {threshold pulled low toward Y's zeroed level, high while disabled} 740 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -330 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l62 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 820 -270 0 0 {name=l63 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 -300 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l65 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 -100 0 0 {name=l66 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 820 -70 0 0 {name=l67 sig_type=std_logic lab=VSS}
@@ -156,3 +168,86 @@ C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=C4 model=cparasitic C=2f spicepr
 T {tail node} 1140 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -130 0 0 {name=l83 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1200 -70 0 0 {name=l84 sig_type=std_logic lab=VSS}
+
+T {offset storage} 0 350 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CH model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=lCHt sig_type=std_logic lab=X}
+C {lab_pin.sym} 0 430 0 0 {name=lCHb sig_type=std_logic lab=HOLD}
+T {96 fF from X to HOLD, holds the zeroed level for 6.5 us} -60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=lMZt sig_type=std_logic lab=Y}
+C {lab_pin.sym} 180 400 0 0 {name=lMZg sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 220 430 0 0 {name=lMZb2 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 220 400 0 0 {name=lMZb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 550 0 0 {name=MZ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 520 0 0 {name=lMZ2t sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 180 550 0 0 {name=lMZ2g sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 220 580 0 0 {name=lMZ2b2 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 220 550 0 0 {name=lMZ2b sig_type=std_logic lab=VSS}
+T {close M2N2 as a diode while AZ is high; two minimum devices in series, short for the highest threshold, leak least at ff_hot} 140 600 0 0 0.2 0.2 {}
+
+T {trip step} 500 350 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 420 0 0 {name=lMU1t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 450 0 0 {name=lMU1g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 520 480 0 0 {name=lMU1b2 sig_type=std_logic lab=STEP1}
+C {lab_pin.sym} 520 450 0 0 {name=lMU1b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 450 0 0 {name=MU2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 420 0 0 {name=lMU2t sig_type=std_logic lab=STEP1}
+C {lab_pin.sym} 600 450 0 0 {name=lMU2g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 640 480 0 0 {name=lMU2b2 sig_type=std_logic lab=STEP2}
+C {lab_pin.sym} 640 450 0 0 {name=lMU2b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 450 0 0 {name=MU3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 420 0 0 {name=lMU3t sig_type=std_logic lab=STEP2}
+C {lab_pin.sym} 720 450 0 0 {name=lMU3g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 760 480 0 0 {name=lMU3b2 sig_type=std_logic lab=STEP3}
+C {lab_pin.sym} 760 450 0 0 {name=lMU3b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 450 0 0 {name=MU4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 420 0 0 {name=lMU4t sig_type=std_logic lab=STEP3}
+C {lab_pin.sym} 840 450 0 0 {name=lMU4g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 880 480 0 0 {name=lMU4b2 sig_type=std_logic lab=STEP4}
+C {lab_pin.sym} 880 450 0 0 {name=lMU4b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 450 0 0 {name=MU5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 420 0 0 {name=lMU5t sig_type=std_logic lab=STEP4}
+C {lab_pin.sym} 960 450 0 0 {name=lMU5g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1000 480 0 0 {name=lMU5b2 sig_type=std_logic lab=STEP5}
+C {lab_pin.sym} 1000 450 0 0 {name=lMU5b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=MU6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 420 0 0 {name=lMU6t sig_type=std_logic lab=STEP5}
+C {lab_pin.sym} 1080 450 0 0 {name=lMU6g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1120 480 0 0 {name=lMU6b2 sig_type=std_logic lab=STEP6}
+C {lab_pin.sym} 1120 450 0 0 {name=lMU6b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 450 0 0 {name=MU7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 420 0 0 {name=lMU7t sig_type=std_logic lab=STEP6}
+C {lab_pin.sym} 1200 450 0 0 {name=lMU7g sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 1240 480 0 0 {name=lMU7b2 sig_type=std_logic lab=STEP7}
+C {lab_pin.sym} 1240 450 0 0 {name=lMU7b sig_type=std_logic lab=VDD}
+T {seven bias-diode units in series, 29 nA, a fixed share of the tail} 500 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MWX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=lMWXt sig_type=std_logic lab=STEP7}
+C {lab_pin.sym} 1480 450 0 0 {name=lMWXg sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1520 480 0 0 {name=lMWXb2 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 450 0 0 {name=lMWXb sig_type=std_logic lab=VSS}
+T {step current into X while zeroing} 1440 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 450 0 0 {name=MWA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 420 0 0 {name=lMWAt sig_type=std_logic lab=STEP7}
+C {lab_pin.sym} 1630 450 0 0 {name=lMWAg sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1670 480 0 0 {name=lMWAb2 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1670 450 0 0 {name=lMWAb sig_type=std_logic lab=VSS}
+T {and into XA after, so the trip point moves up by 2 x 29 nA / gm} 1590 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 650 0 0 {name=MAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 620 0 0 {name=lMAPt sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 650 0 0 {name=lMAPg sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1520 680 0 0 {name=lMAPb2 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1520 650 0 0 {name=lMAPb sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 650 0 0 {name=MAN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 620 0 0 {name=lMANt sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1630 650 0 0 {name=lMANg sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1670 680 0 0 {name=lMANb2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 650 0 0 {name=lMANb sig_type=std_logic lab=VSS}
+T {AZ inverter} 1440 700 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1650 -300 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1650 -330 0 0 {name=l85 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1650 -270 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {held node} 1590 -250 0 0 0.2 0.2 {}

@@ -5,15 +5,15 @@
 module cim_control_reset;
 
   localparam realtime PERIOD = 100;
-  localparam int OUTPUTS = 12;
+  localparam int OUTPUTS = 13;
   localparam int CHECKED_CLOCKS = 400;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic        start = 1'bx;
   logic        cmp = 1'bx;
-  logic [11:0] outputs;
-  logic [11:0] seen_unknown = '0;
+  logic [12:0] outputs;
+  logic [12:0] seen_unknown = '0;
   int          checks = 0;
   int          seed = 7;
 
@@ -22,10 +22,11 @@ module cim_control_reset;
       .rst_n (rst_n),
       .start (start),
       .cmp   (cmp),
-      .rsti  (outputs[11]),
-      .integ (outputs[10]),
-      .disch (outputs[9]),
-      .cmp_en(outputs[8]),
+      .rsti  (outputs[12]),
+      .integ (outputs[11]),
+      .disch (outputs[10]),
+      .cmp_en(outputs[9]),
+      .az    (outputs[8]),
       .ready (outputs[7]),
       .valid (outputs[6]),
       .code  (outputs[5:0])

@@ -18,6 +18,7 @@ module column_model #(
     output logic       integ,
     output logic       disch,
     output logic       cmp_en,
+    output logic       az,
     output logic       ready,
     output logic       valid,
     output logic [5:0] code,
@@ -30,8 +31,8 @@ module column_model #(
 
   logic        synchroniser;
   logic        cmp;
-  logic [11:0] switched;
-  logic [11:0] powered;
+  logic [12:0] switched;
+  logic [12:0] powered;
 
   // Release reset two clocks after EN
   always_ff @(posedge clk or negedge en)
@@ -43,10 +44,11 @@ module column_model #(
       .rst_n (rst_n),
       .start (start),
       .cmp   (cmp),
-      .rsti  (switched[11]),
-      .integ (switched[10]),
-      .disch (switched[9]),
-      .cmp_en(switched[8]),
+      .rsti  (switched[12]),
+      .integ (switched[11]),
+      .disch (switched[10]),
+      .cmp_en(switched[9]),
+      .az    (switched[8]),
       .ready (switched[7]),
       .valid (switched[6]),
       .code  (switched[5:0])
@@ -54,7 +56,7 @@ module column_model #(
 
   // Lose the outputs with VDDL, then isolate them
   assign powered = en ? switched : 'x;
-  assign {rsti, integ, disch, cmp_en, ready, valid, code} = powered & {12{en}};
+  assign {rsti, integ, disch, cmp_en, az, ready, valid, code} = powered & {13{en}};
 
   // Integrate and discharge VINT above VRST
   real     vint = 0;
@@ -99,9 +101,12 @@ module column_model #(
   end
 
   // Compare after its delay
-  // A disabled comparator pulls its output low, which reads as crossed.
-  always @(above or cmp_en or stuck_above)
-    cmp <= #(cmp_delay) (cmp_en === 1'b1) && (above || stuck_above);
+  // A disabled comparator holds its output high. While it is zeroed its
+  // output is at no defined level, so the model makes it unknown there.
+  always @(above or cmp_en or az or stuck_above)
+    if (cmp_en !== 1'b1)  cmp <= #(cmp_delay) 1'b1;
+    else if (az !== 1'b0) cmp <= #(cmp_delay) 1'bx;
+    else                  cmp <= #(cmp_delay) above || stuck_above;
 
 endmodule
 
@@ -110,7 +115,8 @@ module cim_control_tb;
   localparam realtime PERIOD = 100;
   localparam int SETTLE_CLOCKS = 48;
   localparam int INTEGRATE_CLOCKS = 32;
-  localparam int ENABLE_LEAD = 8;
+  localparam int ENABLE_LEAD = 64;
+  localparam int ZERO_CLOCKS = 16;
   localparam int WAKE_CLOCKS = 2 + 96;
   localparam int LAST_CODE = 63;
 
@@ -120,7 +126,7 @@ module cim_control_tb;
   real        units = 0;
   bit         stuck_above = 1'b0;
   realtime    cmp_delay = 33;
-  logic       rsti, integ, disch, cmp_en, ready, valid, rst_n;
+  logic       rsti, integ, disch, cmp_en, az, ready, valid, rst_n;
   logic [5:0] code;
 
   int failures = 0;
@@ -131,8 +137,8 @@ module cim_control_tb;
   // Gather the outputs into one vector
   // Icarus reports a concatenation as unknown in $isunknown even when
   // every bit is known, so the checks read this vector instead.
-  logic [11:0] outputs;
-  assign outputs = {rsti, integ, disch, cmp_en, ready, valid, code};
+  logic [12:0] outputs;
+  assign outputs = {rsti, integ, disch, cmp_en, az, ready, valid, code};
 
   // Clock, held low while stopped
   bit clock_stopped = 1'b0;
@@ -157,6 +163,7 @@ module cim_control_tb;
       check(!(valid && !ready), "READY with VALID");
       check(valid || code == 0, "CODE 0 while VALID is low");
       check(!disch || cmp_en, "CMP_EN through DISCH");
+      check(!az || (cmp_en && rsti && !ready), "AZ only in SETTLE with CMP_EN");
     end else begin
       check(outputs === '0, "outputs isolated while EN is low");
     end
@@ -164,12 +171,15 @@ module cim_control_tb;
 
   // Count clocks in each phase mid-clock
   int  settle_clocks, integrate_clocks, discharge_clocks, enable_lead, busy_clocks;
+  int  zero_clocks, zero_gap_clocks;
   bit  converting = 1'b0;
   bit  ready_while_busy;
   always @(negedge clk) if (converting) begin
     if (integ) integrate_clocks++;
     if (disch) discharge_clocks++;
     if (cmp_en && !disch) enable_lead++;
+    if (az) zero_clocks++;
+    if (!az && zero_clocks > 0 && integrate_clocks == 0 && !integ) zero_gap_clocks++;
     if (!integ && !disch && !valid && integrate_clocks == 0) settle_clocks++;
     if (!valid) busy_clocks++;
     if (ready && !valid) ready_while_busy = 1'b1;
@@ -194,6 +204,8 @@ module cim_control_tb;
     integrate_clocks = 0;
     discharge_clocks = 0;
     enable_lead = 0;
+    zero_clocks = 0;
+    zero_gap_clocks = 0;
     busy_clocks = 0;
     ready_while_busy = 1'b0;
 
@@ -246,6 +258,8 @@ module cim_control_tb;
     check(settle_clocks == SETTLE_CLOCKS, $sformatf("SETTLE %0d clocks", settle_clocks));
     check(integrate_clocks == INTEGRATE_CLOCKS, $sformatf("INTEGRATE %0d clocks", integrate_clocks));
     check(enable_lead == ENABLE_LEAD, $sformatf("CMP_EN %0d clocks before DISCHARGE", enable_lead));
+    check(zero_clocks == ZERO_CLOCKS, $sformatf("AZ %0d clocks", zero_clocks));
+    check(zero_gap_clocks == 0, $sformatf("%0d clocks of SETTLE after AZ", zero_gap_clocks));
     check(!ready_while_busy, "READY low while busy");
     if (expected < LAST_CODE)
       check(discharge_clocks == expected + 2, $sformatf("DISCHARGE %0d clocks", discharge_clocks));
@@ -258,10 +272,10 @@ module cim_control_tb;
     if (!chained) begin
       repeat (4) @(negedge clk);
       check(valid === 1'b1 && ready === 1'b1 && code === result, "CODE held with VALID and READY");
-      check(cmp_en === 1'b0, "comparator off in DONE");
+      check(cmp_en === 1'b0 && az === 1'b0, "comparator off and not zeroed in DONE");
     end
-    $display("  %-32s code %2d, expected %2d, settle %0d, integrate %0d, discharge %0d: %s",
-             name, result, expected, settle_clocks, integrate_clocks, discharge_clocks,
+    $display("  %-32s code %2d, expected %2d, settle %0d, zero %0d, integrate %0d, discharge %0d: %s",
+             name, result, expected, settle_clocks, zero_clocks, integrate_clocks, discharge_clocks,
              case_failures == 0 ? "pass" : "FAIL");
   endtask
 
@@ -290,7 +304,7 @@ module cim_control_tb;
     limit = 0;
     while (ready !== 1'b1 && limit < 400) begin
       @(posedge clk) wake++;
-      #1 check(rsti === 1'b1 && !valid && !cmp_en, "integrator reset through WAKE");
+      #1 check(rsti === 1'b1 && !valid && !cmp_en && !az, "integrator reset through WAKE");
       limit++;
     end
     check(wake == WAKE_CLOCKS, $sformatf("READY %0d clocks after EN", wake));
