@@ -54,7 +54,7 @@ C {lab_pin.sym} -230 -450 0 0 {name=l24 sig_type=std_logic lab=VDD}
 
 T {first stage} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=2u w=3.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail, 7x the bias diode less the step's 29 nA, 1.4 uA with it} 40 -400 0 0 0.2 0.2 {}
+T {tail, 7x the bias diode less the step source, 1.4 uA with it} 40 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -480 0 0 {name=s1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -450 0 0 {name=s2 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 120 -420 0 0 {name=s3 sig_type=std_logic lab=TAIL}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 630 -100 0 0 {name=s42 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 670 -70 0 0 {name=s43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 -100 0 0 {name=s44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds Y low while disabled, so HOLD leaks toward VSS and M2N2 stays off} 590 150 0 0 0.2 0.2 {}
+T {holds Y low while disabled, and the zeroing switches tie HOLD to it, so M2N2 stays off} 590 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 70 0 0 {name=s45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 630 100 0 0 {name=s46 sig_type=std_logic lab=CMPENB}
 C {lab_pin.sym} 670 130 0 0 {name=s47 sig_type=std_logic lab=VSS}
@@ -176,65 +176,35 @@ C {lab_pin.sym} 0 430 0 0 {name=lCHb sig_type=std_logic lab=HOLD}
 T {96 fF from X to HOLD, holds the zeroed level for 6.5 us} -60 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lMZt sig_type=std_logic lab=Y}
-C {lab_pin.sym} 180 400 0 0 {name=lMZg sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 180 400 0 0 {name=lMZg sig_type=std_logic lab=ZG}
 C {lab_pin.sym} 220 430 0 0 {name=lMZb2 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 220 400 0 0 {name=lMZb sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 550 0 0 {name=MZ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 520 0 0 {name=lMZ2t sig_type=std_logic lab=ZERO}
-C {lab_pin.sym} 180 550 0 0 {name=lMZ2g sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 180 550 0 0 {name=lMZ2g sig_type=std_logic lab=ZG}
 C {lab_pin.sym} 220 580 0 0 {name=lMZ2b2 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 220 550 0 0 {name=lMZ2b sig_type=std_logic lab=VSS}
-T {close M2N2 as a diode while AZ is high; two minimum devices in series, short for the highest threshold, leak least at ff_hot} 140 600 0 0 0.2 0.2 {}
+T {close M2N2 as a diode while zeroing, and hold HOLD at Y, low, while disabled; two minimum devices in series, short for the highest threshold, leak least at ff_hot} 140 600 0 0 0.2 0.2 {}
 
 T {trip step} 500 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=10u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 420 0 0 {name=lMU1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 450 0 0 {name=lMU1g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 520 480 0 0 {name=lMU1b2 sig_type=std_logic lab=STEP1}
+C {lab_pin.sym} 520 480 0 0 {name=lMU1b2 sig_type=std_logic lab=STEP}
 C {lab_pin.sym} 520 450 0 0 {name=lMU1b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 450 0 0 {name=MU2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 420 0 0 {name=lMU2t sig_type=std_logic lab=STEP1}
-C {lab_pin.sym} 600 450 0 0 {name=lMU2g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 640 480 0 0 {name=lMU2b2 sig_type=std_logic lab=STEP2}
-C {lab_pin.sym} 640 450 0 0 {name=lMU2b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 450 0 0 {name=MU3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 420 0 0 {name=lMU3t sig_type=std_logic lab=STEP2}
-C {lab_pin.sym} 720 450 0 0 {name=lMU3g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 760 480 0 0 {name=lMU3b2 sig_type=std_logic lab=STEP3}
-C {lab_pin.sym} 760 450 0 0 {name=lMU3b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 450 0 0 {name=MU4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 420 0 0 {name=lMU4t sig_type=std_logic lab=STEP3}
-C {lab_pin.sym} 840 450 0 0 {name=lMU4g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 880 480 0 0 {name=lMU4b2 sig_type=std_logic lab=STEP4}
-C {lab_pin.sym} 880 450 0 0 {name=lMU4b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 450 0 0 {name=MU5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 420 0 0 {name=lMU5t sig_type=std_logic lab=STEP4}
-C {lab_pin.sym} 960 450 0 0 {name=lMU5g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1000 480 0 0 {name=lMU5b2 sig_type=std_logic lab=STEP5}
-C {lab_pin.sym} 1000 450 0 0 {name=lMU5b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=MU6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 420 0 0 {name=lMU6t sig_type=std_logic lab=STEP5}
-C {lab_pin.sym} 1080 450 0 0 {name=lMU6g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1120 480 0 0 {name=lMU6b2 sig_type=std_logic lab=STEP6}
-C {lab_pin.sym} 1120 450 0 0 {name=lMU6b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 450 0 0 {name=MU7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1240 420 0 0 {name=lMU7t sig_type=std_logic lab=STEP6}
-C {lab_pin.sym} 1200 450 0 0 {name=lMU7g sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 1240 480 0 0 {name=lMU7b2 sig_type=std_logic lab=STEP7}
-C {lab_pin.sym} 1240 450 0 0 {name=lMU7b sig_type=std_logic lab=VDD}
-T {seven bias-diode units in series, 29 nA, a fixed share of the tail} 500 500 0 0 0.2 0.2 {}
+T {step source, 28 nA at tt; one long device, because a series stack left floating nodes that stalled the DC sweeps with the comparator off} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MWX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 420 0 0 {name=lMWXt sig_type=std_logic lab=STEP7}
+C {lab_pin.sym} 1520 420 0 0 {name=lMWXt sig_type=std_logic lab=STEP}
 C {lab_pin.sym} 1480 450 0 0 {name=lMWXg sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 1520 480 0 0 {name=lMWXb2 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1520 450 0 0 {name=lMWXb sig_type=std_logic lab=VSS}
 T {step current into X while zeroing} 1440 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 450 0 0 {name=MWA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 420 0 0 {name=lMWAt sig_type=std_logic lab=STEP7}
+C {lab_pin.sym} 1670 420 0 0 {name=lMWAt sig_type=std_logic lab=STEP}
 C {lab_pin.sym} 1630 450 0 0 {name=lMWAg sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 1670 480 0 0 {name=lMWAb2 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1670 450 0 0 {name=lMWAb sig_type=std_logic lab=VSS}
-T {and into XA after, so the trip point moves up by 2 x 29 nA / gm} 1590 520 0 0 0.2 0.2 {}
+T {and into XA after, so the trip point moves up by twice the step current over the pair's gm} 1590 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 650 0 0 {name=MAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 620 0 0 {name=lMAPt sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 650 0 0 {name=lMAPg sig_type=std_logic lab=AZ}
@@ -247,6 +217,27 @@ C {lab_pin.sym} 1670 680 0 0 {name=lMANb2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 650 0 0 {name=lMANb sig_type=std_logic lab=VSS}
 T {AZ inverter} 1440 700 0 0 0.2 0.2 {}
 
+T {zeroing switch gate, AZ or not CMPEN} 1800 350 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 650 0 0 {name=MGP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 620 0 0 {name=lMGP1t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 650 0 0 {name=lMGP1g sig_type=std_logic lab=CMPEN}
+C {lab_pin.sym} 1820 680 0 0 {name=lMGP1b2 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1820 650 0 0 {name=lMGP1b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 650 0 0 {name=MGP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 620 0 0 {name=lMGP2t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1930 650 0 0 {name=lMGP2g sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1970 680 0 0 {name=lMGP2b2 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1970 650 0 0 {name=lMGP2b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MGN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=lMGN1t sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1780 800 0 0 {name=lMGN1g sig_type=std_logic lab=CMPEN}
+C {lab_pin.sym} 1820 830 0 0 {name=lMGN1b2 sig_type=std_logic lab=ZGN}
+C {lab_pin.sym} 1820 800 0 0 {name=lMGN1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 950 0 0 {name=MGN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 920 0 0 {name=lMGN2t sig_type=std_logic lab=ZGN}
+C {lab_pin.sym} 1780 950 0 0 {name=lMGN2g sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 1820 980 0 0 {name=lMGN2b2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 950 0 0 {name=lMGN2b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1650 -300 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1650 -330 0 0 {name=l85 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1650 -270 0 0 {name=l86 sig_type=std_logic lab=VSS}
