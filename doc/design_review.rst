@@ -315,3 +315,13 @@ the command reads the extracted netlist.
 VRST is held by a 0.5 pF MIM capacitor in the integrator, because the mirror's park followers
 passed each steering edge onto it (D13). The benches that stand in for the integrator on VRST
 carry the same 0.5 pF.
+
+The comparator cancels its own offset. In the last 16 clocks of SETTLE, while the integrator's
+reset holds VINT on VRST, AZ closes M2N2 of the second stage as a diode, and a 96 fF capacitor
+from the first stage's output X to M2N2's gate stores the level at which both stages balance.
+After AZ falls the comparator trips where it balanced, less a fixed step: 28 nA moves from X to XA
+and lifts the trip point by about 2.5 mV, close to the delay times the discharge slope, so the
+code window is centred on the crossing. The comparator is enabled from count 32 of SETTLE, 16
+clocks ahead of AZ, so that VRST has recovered from the enable edge before the level is stored.
+Over 20 samples at tt the offset bench finds a sigma of 0.38 mV (``signoff sim`` at f257fd0,
+schematic), where the matching record found 4.5 mV over 100 samples before the change.
