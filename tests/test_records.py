@@ -62,10 +62,11 @@ def test_known_misses_are_listed(tmp_path):
     assert "- wake ``vddl_at_release_pct`` is 98.5 at slow, against at least 99 (project row wake_vddl)." in lines
     assert ("- vbn_step ``q_min_v`` is 0.5 at fast, against at least VDD / 2 (every weight written to 1)."
             in lines)
-    # the case's logs hold no figure of five rows added later, each listed as not printed
+    # the case's logs hold no figure of six rows added later, each listed as not printed
     missing = [line for line in lines if "is not printed" in line]
-    assert len(missing) == 10
-    assert all(any(row in line for row in ("vbn_overshoot", "mirror_ratio", "comparator_disabled", "vrst_kick"))
+    assert len(missing) == 12
+    assert all(any(row in line for row in ("vbn_overshoot", "mirror_ratio", "comparator_disabled", "vrst_kick",
+                                           "comparator_window"))
                for line in missing)
     assert len(lines) - len(missing) == 13
     assert "The stretch row rout_stretch reads 1.2 at slow, against at least 5; it gates nothing." in text
