@@ -177,14 +177,9 @@ T {96 fF from X to HOLD, holds the zeroed level for 6.5 us} -60 450 0 0 0.2 0.2 
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lMZt sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 400 0 0 {name=lMZg sig_type=std_logic lab=ZG}
-C {lab_pin.sym} 220 430 0 0 {name=lMZb2 sig_type=std_logic lab=ZERO}
+C {lab_pin.sym} 220 430 0 0 {name=lMZb2 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 220 400 0 0 {name=lMZb sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 550 0 0 {name=MZ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 520 0 0 {name=lMZ2t sig_type=std_logic lab=ZERO}
-C {lab_pin.sym} 180 550 0 0 {name=lMZ2g sig_type=std_logic lab=ZG}
-C {lab_pin.sym} 220 580 0 0 {name=lMZ2b2 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 220 550 0 0 {name=lMZ2b sig_type=std_logic lab=VSS}
-T {close M2N2 as a diode while zeroing, and hold HOLD at Y, low, while disabled; two minimum devices in series, short for the highest threshold, leak least at ff_hot} 140 600 0 0 0.2 0.2 {}
+T {close M2N2 as a diode while zeroing, and hold HOLD at Y, low, while disabled; minimum size, short for the highest threshold, leaks least at ff_hot} 140 480 0 0 0.2 0.2 {}
 
 T {trip step} 500 350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=10u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
