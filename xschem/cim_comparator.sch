@@ -121,7 +121,7 @@ C {lab_pin.sym} 630 -100 0 0 {name=s42 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 670 -70 0 0 {name=s43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 -100 0 0 {name=s44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds Y low while disabled, and the zeroing switches tie HOLD to it, so M2N2 stays off} 590 150 0 0 0.2 0.2 {}
+T {holds Y low while disabled, and the zeroing switch ties HOLD to it, so M2N2 stays off} 590 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 70 0 0 {name=s45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 630 100 0 0 {name=s46 sig_type=std_logic lab=CMPENB}
 C {lab_pin.sym} 670 130 0 0 {name=s47 sig_type=std_logic lab=VSS}
