@@ -15,4 +15,5 @@ ss_cold.
 Two such switches in series halved the drift, but the node between them has no capacitance of
 its own and no DC path while both are off. With it in place the fullscale bench at tt stopped
 with "timestep too small" at 22.28 us, where the comparator switches at k = 16 (``signoff sim``
-at ff26ba1, schematic, controller on the kit's cells), so the switch is single.
+at ff26ba1, schematic, controller on the kit's cells). With the single switch the same bench ran
+through and read code 32 at k = 16 (circuit of 4910dc5).
