@@ -320,8 +320,8 @@ The comparator cancels its own offset. In the last 16 clocks of SETTLE, while th
 reset holds VINT on VRST, AZ closes M2N2 of the second stage as a diode, and a 96 fF capacitor
 from the first stage's output X to M2N2's gate stores the level at which both stages balance.
 After AZ falls the comparator trips where it balanced, less a fixed step: 28 nA moves from X to XA
-and lifts the trip point by about 2.5 mV, close to the delay times the discharge slope, so the
-code window is centred on the crossing. The comparator is enabled from count 32 of SETTLE, 16
+and lifts the trip point by 2.2 to 3.2 mV over the corners, close to the delay times the
+discharge slope, so the code window is centred on the crossing. The comparator is enabled from count 32 of SETTLE, 16
 clocks ahead of AZ, so that VRST has recovered from the enable edge before the level is stored.
-Over 20 samples at tt the offset bench finds a sigma of 0.38 mV (``signoff sim`` at f257fd0,
+Over 20 samples at tt the offset bench finds a sigma of 0.42 mV (``signoff sim`` at 3aa238c,
 schematic), where the matching record found 4.5 mV over 100 samples before the change.
