@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := cim_branch cim_bitcell cim_bias cim_integrator cim_reference cim_comparator cim_header
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale column standby wake dnl)
+STIMULI := $(patsubst %,build/bench/%_stimulus.spice,codes inl fullscale column standby wake dnl hold column_mismatch)
 CONFIG := signoff/noumac.toml
 
 .PHONY: all netlists stimuli core picture column test signoff clean

@@ -15,11 +15,31 @@ set num_threads=1
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(READY) v(START)
 + v(xdut.xfront.vbn) v(xdut.integ) v(xdut.disch) v(xdut.cmp) v(xdut.xfront.vint) v(xdut.xfront.vrst)
++ v(xdut.xfront.q0) v(xdut.xfront.q1) v(xdut.xfront.q2) v(xdut.xfront.q3) v(xdut.xfront.q4)
++ v(xdut.xfront.q5) v(xdut.xfront.q6) v(xdut.xfront.q7) v(xdut.xfront.q8) v(xdut.xfront.q9)
++ v(xdut.xfront.q10) v(xdut.xfront.q11) v(xdut.xfront.q12) v(xdut.xfront.q13) v(xdut.xfront.q14)
++ v(xdut.xfront.q15)
 tran 10n 64.7u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 compose expected values 11 5 1 0 16
-shell rm -f codes.csv
+shell rm -f codes.csv weights.csv
+
+* weights written last before each read: 0xB5ED, then 0xFFFF for k = 16
+compose written values 46573 46573 46573 46573 46573 65535
+
+* read the cells after standby and wake, at the first START edge
+meas tran t_first when v(START)=half rise=1
+let pattern = written[0]
+set line = "0 $&pattern $&vdd_now"
+let row = 0
+while row < 16
+  meas tran q_level find v(xdut.xfront.q$&row) at=$&t_first
+  set line = "$line $&q_level"
+  let row = row + 1
+end
+echo "$line" >> weights.csv
+
 let worst_vbn = 0
 let n = 1
 while n <= 5
@@ -48,6 +68,17 @@ while n <= 5
     let t_switch = t_cmp_fall
   end
   echo "$&k $&vdd_now $&b5 $&b4 $&b3 $&b2 $&b1 $&b0 $&t_disch $&t_cross $&t_switch" >> codes.csv
+
+  * read the cells back with the code
+  let pattern = written[n]
+  set line = "$&n $&pattern $&vdd_now"
+  let row = 0
+  while row < 16
+    meas tran q_level find v(xdut.xfront.q$&row) at=$&t_read
+    set line = "$line $&q_level"
+    let row = row + 1
+  end
+  echo "$line" >> weights.csv
 
   * VBN drift across INTEGRATE, which moves every cell's charge
   meas tran t_start when v(START)=half rise=$&n

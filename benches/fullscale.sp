@@ -18,6 +18,10 @@ set num_threads=1
 optran 0 0 0 1n 200n 0
 option reltol=1e-3
 save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(START) i(VDD)
++ v(xdut.xfront.q0) v(xdut.xfront.q1) v(xdut.xfront.q2) v(xdut.xfront.q3) v(xdut.xfront.q4)
++ v(xdut.xfront.q5) v(xdut.xfront.q6) v(xdut.xfront.q7) v(xdut.xfront.q8) v(xdut.xfront.q9)
++ v(xdut.xfront.q10) v(xdut.xfront.q11) v(xdut.xfront.q12) v(xdut.xfront.q13) v(xdut.xfront.q14)
++ v(xdut.xfront.q15)
 tran 10n 23.4u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
@@ -41,5 +45,16 @@ meas tran b1 find v(CODE1) at=$&t_read
 meas tran b0 find v(CODE0) at=$&t_read
 shell rm -f codes.csv
 echo "16 $&vdd_now $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> codes.csv
+
+* read the cells back with the code, every one written to 1
+shell rm -f weights.csv
+set line = "1 65535 $&vdd_now"
+let row = 0
+while row < 16
+  meas tran q_level find v(xdut.xfront.q$&row) at=$&t_read
+  set line = "$line $&q_level"
+  let row = row + 1
+end
+echo "$line" >> weights.csv
 .endc
 .end

@@ -224,6 +224,54 @@ def report_codes(path, figure):
         print(f"crossing_early_margin = {min(earlies)[0]:.4f}")
 
 
+ROWS = 16
+
+
+def read_weights(levels, vdd):
+    """Weight pattern from the cells' Q levels, row 0 in the lowest bit; a level between the rails is an error."""
+    if len(levels) != ROWS:
+        raise MeasureError(f"{len(levels)} cell levels, not {ROWS}")
+    pattern = 0
+    for row, level in enumerate(levels):
+        if 0.3 * vdd < level < 0.7 * vdd:
+            raise MeasureError(f"cell {row} at {level:.3f} V is neither 0 nor 1 at VDD = {vdd:.3f} V")
+        if level >= 0.5 * vdd:
+            pattern |= 1 << row
+    return pattern
+
+
+def flipped_cells(written, read):
+    """Cells whose read bit differs from the bit written last."""
+    return bin((written ^ read) & 0xFFFF).count("1")
+
+
+def weight_reads(rows):
+    """(read, written, pattern read) of each row 'read written vdd q0 ... q15', reads numbered from 0 up."""
+    reads = []
+    for row in rows:
+        number, written, vdd = row[0], row[1], row[2]
+        if number != int(number) or written != int(written) or not 0 <= written <= 0xFFFF:
+            raise MeasureError(f"read {number:g} of pattern {written:g} is not a whole read of a 16-bit pattern")
+        if vdd <= 0:
+            raise MeasureError(f"supply of {vdd} V at read {number:g}")
+        reads.append((int(number), int(written), read_weights(row[3:], vdd)))
+    numbers = [number for number, _, _ in reads]
+    if numbers != list(range(numbers[0], numbers[0] + len(numbers))) or numbers[0] not in (0, 1):
+        raise MeasureError(f"reads run {numbers}, not one after another from 0 or 1")
+    return reads
+
+
+def report_weights(path):
+    reads = weight_reads(read_table(path, 3 + ROWS))
+    counts = []
+    for number, written, read in reads:
+        count = flipped_cells(written, read)
+        print(f"weights_read_{number} = {read}")
+        print(f"weights_flipped_{number} = {count}")
+        counts.append(count)
+    print(f"weights_flipped = {max(counts)}")
+
+
 def report_inl(path):
     voltages = ordered_by_k(read_table(path, 2))
     inl = endpoint_inl(voltages)
@@ -274,15 +322,20 @@ def report_integrator(path, mirror_path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its table.")
-    parser.add_argument("kind", choices=["codes", "inl", "dnl", "comparator", "integrator"])
+    parser.add_argument("kind", choices=["codes", "weights", "inl", "dnl", "comparator", "integrator"])
     parser.add_argument("table")
     parser.add_argument("--mirror", help="mirror table of the integrator bench")
     parser.add_argument("--figure", default="code_error_max", help="name of the code error figure")
+    parser.add_argument("--weights", help="table of the cells read back, for codes")
     args = parser.parse_args(argv)
     print(f"reading {args.table}")
     try:
         if args.kind == "codes":
             report_codes(args.table, args.figure)
+            if args.weights:
+                report_weights(args.weights)
+        elif args.kind == "weights":
+            report_weights(args.table)
         elif args.kind == "inl":
             report_inl(args.table)
         elif args.kind == "comparator":

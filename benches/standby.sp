@@ -17,7 +17,11 @@ set num_threads=1
 * stepping, which failed on the unpowered controller at ss_cold
 optran 0 0 0 1n 200n 0
 option reltol=1e-3
-save i(VDD) v(xdut.vddl) v(xdut.xfront.q0) v(xdut.xfront.q1)
+save v(vdd) i(VDD) v(xdut.vddl)
++ v(xdut.xfront.q0) v(xdut.xfront.q1) v(xdut.xfront.q2) v(xdut.xfront.q3) v(xdut.xfront.q4)
++ v(xdut.xfront.q5) v(xdut.xfront.q6) v(xdut.xfront.q7) v(xdut.xfront.q8) v(xdut.xfront.q9)
++ v(xdut.xfront.q10) v(xdut.xfront.q11) v(xdut.xfront.q12) v(xdut.xfront.q13) v(xdut.xfront.q14)
++ v(xdut.xfront.q15)
 tran 10n 31.4u 0 20n
 
 * current after the switched domain has settled, weights held
@@ -31,5 +35,17 @@ let vddl_standby_mv = vddl_end * 1e3
 echo "vddl_standby_mv = $&vddl_standby_mv"
 echo "q_row0_v = $&q0_end"
 echo "q_row1_v = $&q1_end"
+
+* read the cells back at the end of standby, 0xB5ED written
+let vdd_now = v(vdd)[0]
+shell rm -f weights.csv
+set line = "0 46573 $&vdd_now"
+let row = 0
+while row < 16
+  meas tran q_level find v(xdut.xfront.q$&row) at=31u
+  set line = "$line $&q_level"
+  let row = row + 1
+end
+echo "$line" >> weights.csv
 .endc
 .end

@@ -208,6 +208,28 @@ def fullscale_sequence():
     return sequence
 
 
+def hold_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(WEIGHTS)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.convert(0xFFFF, 11)
+    sequence.convert(~WEIGHTS & 0xFFFF, 0)
+    return sequence
+
+
+def mismatch_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(0xFFFF)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.convert(0xFFFF, 16)
+    sequence.convert(0x0001, 1)
+    return sequence
+
+
 def wake_sequence():
     sequence = Sequence()
     sequence.power(True)
@@ -230,6 +252,8 @@ SEQUENCES = {
     "codes": codes_sequence,
     "fullscale": fullscale_sequence,
     "column": fullscale_sequence,
+    "hold": hold_sequence,
+    "column_mismatch": mismatch_sequence,
     "standby": standby_sequence,
     "wake": wake_sequence,
 }
