@@ -312,3 +312,66 @@ def test_integrator_without_mirror_table_fails(tmp_path):
     write_rows(table, full_edges({}))
     assert run("integrator", str(table)).returncode != 0
     assert run("integrator", str(table), "--mirror", str(tmp_path / "absent.csv")).returncode != 0
+
+
+# weight cells read back
+
+def test_weights_read_row_0_in_the_lowest_bit():
+    levels = [1.2 if row in (0, 2, 15) else 0.0 for row in range(16)]
+    assert measure.read_weights(levels, 1.2) == 0x8005
+
+
+def test_flipped_cells_count_each_differing_bit():
+    assert measure.flipped_cells(0xB5ED, 0xB5ED) == 0
+    assert measure.flipped_cells(0xB5ED, 0xB5EF) == 1
+    assert measure.flipped_cells(0xB5ED, 0x4A12) == 16
+
+
+def test_weights_held():
+    result = run("weights", os.path.join(CASES, "weights_held.csv"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["weights_flipped"] == 0
+    assert values["weights_read_3"] == 0xFFFF
+
+
+@pytest.mark.parametrize("name, worst, counts", [
+    ("weights_flipped_first.csv", 2, {0: 1, 1: 0, 2: 0, 3: 2}),
+    ("weights_flipped_last.csv", 1, {0: 0, 1: 0, 2: 1}),
+])
+def test_weights_flipped_in_the_first_and_the_last_read(name, worst, counts):
+    result = run("weights", os.path.join(CASES, name))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["weights_flipped"] == worst
+    assert {number: values[f"weights_flipped_{number}"] for number in counts} == counts
+
+
+def test_weights_count_against_the_pattern_written_last():
+    values = figures(run("weights", os.path.join(CASES, "weights_complement.csv")).stdout)
+    assert values["weights_flipped_0"] == 16
+    assert values["weights_flipped_1"] == 0
+
+
+@pytest.mark.parametrize("name", ["weights_garbled.csv", "weights_midlevel.csv"])
+def test_garbled_or_midlevel_weights_fail(name):
+    assert run("weights", os.path.join(CASES, name)).returncode != 0
+
+
+def test_missing_weights_table_fails(tmp_path):
+    assert run("weights", str(tmp_path / "absent.csv")).returncode != 0
+    result = run("codes", os.path.join(CASES, "codes_mixed.csv"), "--weights", str(tmp_path / "absent.csv"))
+    assert result.returncode != 0
+
+
+def test_weight_reads_out_of_order_fail(tmp_path):
+    held = open(os.path.join(CASES, "weights_held.csv")).read().splitlines()[1:]
+    table = tmp_path / "reordered.csv"
+    table.write_text("\n".join([held[0], held[2], held[1]]) + "\n")
+    assert run("weights", str(table)).returncode != 0
+
+
+def test_weights_of_a_short_row_fail(tmp_path):
+    table = tmp_path / "short.csv"
+    table.write_text("0 46573 1.2 " + " ".join(["1.2"] * 15) + "\n")
+    assert run("weights", str(table)).returncode != 0
