@@ -69,9 +69,9 @@ signoff: all
 clean:
 	rm -rf build
 
-# records outside CI: each block's shortest bench at the crossings of the ranges, and mismatch
-# at typical with more samples than CI runs
-.PHONY: crossings mismatch
+# records outside CI: each block's shortest bench at the crossings of the ranges, mismatch
+# at typical with more samples than CI runs, and the whole column with mismatch against the model
+.PHONY: crossings mismatch column-mismatch
 
 crossings: all
 	python3 scripts/run_records.py crossings --config sweeps/crossings.toml --out build/crossings
@@ -80,6 +80,10 @@ crossings: all
 mismatch: all
 	python3 scripts/run_records.py mismatch --config signoff/noumac.toml --out build/mismatch
 	python3 scripts/write_records.py mismatch build/mismatch doc/records/mismatch.rst --sigmas model/sigmas.toml
+
+column-mismatch: all
+	python3 scripts/run_records.py column_mismatch --out build/column_mismatch --workers 3
+	python3 scripts/write_records.py column_mismatch build/column_mismatch doc/records/column_mismatch.rst --sigmas model/sigmas.toml
 
 # datasheet plots from the last sign-off runs of the column and the core, outside CI; name the
 # run that made them with RUN when it was not the commit checked out

@@ -47,16 +47,18 @@ def main(argv):
     # result from the bench's figures
     line = next((line for line in output.splitlines() if line.startswith("column tt:")), "")
     figures = dict(FIGURE.findall(line))
-    needed = ["code_k16", "conversion_us", "idd_avg_ua"]
+    needed = ["code_k16", "conversion_us", "idd_avg_ua", "weights_flipped"]
     if not all(name in figures for name in needed):
         print(output)
         print("error: the column bench did not print " + ", ".join(needed))
         return 1
     code = int(float(figures["code_k16"]))
+    flipped = int(float(figures["weights_flipped"]))
     print(f"k = 16: CODE = {code} against 2k = 32, conversion {float(figures['conversion_us']):.2f} us, "
           f"supply {float(figures['idd_avg_ua']):.2f} uA without the controller, which runs in d_cosim "
           f"(schematic leaves, extracted core, tt, {(time.time() - started) / 60:.1f} min)")
-    return 0 if abs(code - 32) <= 1 else 1
+    print(f"weight cells that differ from the 0xFFFF written: {flipped}")
+    return 0 if abs(code - 32) <= 1 and flipped == 0 else 1
 
 
 if __name__ == "__main__":

@@ -19,6 +19,9 @@ CROSSING_BENCHES = ["wake", "integrator", "dnl", "vbn_step", "rout", "comparator
 # Bench, samples; each at the typical corner
 MISMATCH_RUNS = [("unit", 200), ("dnl", 100), ("matching", 100)]
 
+# Whole column with mismatch at the typical corner, beside its nominal run and the model's parameters
+COLUMN_SAMPLES = 10
+
 
 def git(*args):
     result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True)
@@ -118,6 +121,29 @@ def mismatch(arguments):
     return write_manifest(arguments.out, manifest, runs)
 
 
+def column_mismatch(arguments):
+    fresh_folder(arguments.out)
+    samples = os.path.join(arguments.out, "samples")
+    os.makedirs(samples)
+
+    # Nominal column and the model's parameters side by side, one core each
+    jobs = [(1, arguments.config, "column_mismatch", "tt", 0, 1, arguments.out),
+            (2, arguments.config, "model", "tt", 0, 1, arguments.out)]
+    print(f"column mismatch: nominal column and model bench at tt, then {arguments.samples} samples "
+          f"on {arguments.workers} cores", flush=True)
+    runs = run_all(jobs, min(2, arguments.workers))
+
+    # Samples over every core
+    sampled = run_one((3, arguments.config, "column_mismatch", "tt", arguments.samples, arguments.workers, samples),
+                      3, print)
+    sampled["log"] = os.path.join("samples", sampled["log"])
+    sampled["out"] = os.path.join("samples", sampled["out"])
+    runs.append(sampled)
+    manifest = {"kind": "column_mismatch", "command": "make column-mismatch", "config": arguments.config,
+                "workers": arguments.workers, **describe_commit(), "runs": runs}
+    return write_manifest(arguments.out, manifest, runs)
+
+
 def write_manifest(folder, manifest, runs):
     with open(os.path.join(folder, "manifest.json"), "w") as stream:
         json.dump(manifest, stream, indent=1)
@@ -130,16 +156,20 @@ def write_manifest(folder, manifest, runs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["crossings", "mismatch"])
+    parser.add_argument("kind", choices=["crossings", "mismatch", "column_mismatch"])
     parser.add_argument("--config")
     parser.add_argument("--out")
     parser.add_argument("--workers", type=int, default=2, help="runs at once (crossings), cores (mismatch)")
+    parser.add_argument("--samples", type=int, default=COLUMN_SAMPLES, help="mismatch samples (column_mismatch)")
     arguments = parser.parse_args()
     if arguments.kind == "crossings":
         arguments.config = arguments.config or "sweeps/crossings.toml"
         arguments.out = os.path.abspath(arguments.out or "build/crossings")
         return crossings(arguments)
     arguments.config = arguments.config or "signoff/noumac.toml"
+    if arguments.kind == "column_mismatch":
+        arguments.out = os.path.abspath(arguments.out or "build/column_mismatch")
+        return column_mismatch(arguments)
     arguments.out = os.path.abspath(arguments.out or "build/mismatch")
     return mismatch(arguments)
 

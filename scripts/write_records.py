@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossing and mismatch records."""
 import argparse
+import importlib.util
 import json
 import math
 import os
@@ -8,7 +9,12 @@ import re
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+
+from model import column  # noqa: E402
 GENERATED = "Written by scripts/write_records.py from the runs' logs; edit that script, not this file."
 
 # Benches in the order of the record, with the block that each one shows
@@ -661,12 +667,387 @@ def matching_record(folder, manifest, sigmas_path):
     return lines, 0
 
 
+# Whole column with mismatch against the model
+
+COLUMN_KS = (16, 1)
+MODEL_COLUMNS = 1000
+MODEL_SEED = 1
+SAMPLE_FOLDER_COLUMN = re.compile(r"^tt_sample_(\d+)$")
+RUN_MARK = ".. run on commit "
+MODEL_LINE = re.compile(rf"^model: k = +(\d+) .* code (\d+) +crossing error ({NUMBER})\s*$")
+DECK_FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+
+
+def one_figure(values, name, where):
+    listed = values.get(name, [])
+    if len(listed) != 1:
+        raise RunError(f"{where} prints {name} {len(listed)} times, not once")
+    try:
+        value = float(listed[0])
+    except ValueError:
+        raise RunError(f"{where}: {name} reads {listed[0]!r}") from None
+    if not math.isfinite(value):
+        raise RunError(f"{where}: {name} is not finite")
+    return value
+
+
+def column_figures(values, where):
+    """Code, crossing error in clocks and comparator delay in ns of each k, and the flipped cells."""
+    figures = {"flipped": one_figure(values, "weights_flipped", where)}
+    for k in COLUMN_KS:
+        figures[k] = {"code": one_figure(values, f"code_k{k}", where),
+                      "crossing": one_figure(values, f"crossing_error_k{k}", where),
+                      "delay_ns": one_figure(values, f"delay_ns_k{k}", where)}
+    return figures
+
+
+def run_logs(folder):
+    # The deck's log and its post script's, where there is one
+    texts = []
+    for name, needed in (("run.log", True), ("post.log", False)):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path) and not needed:
+            continue
+        try:
+            with open(path) as stream:
+                texts.append(stream.read())
+        except OSError as error:
+            raise RunError(f"no {name} in {folder} ({error.strerror})") from None
+    return parse_log("\n".join(texts))
+
+
+def column_samples(folder, samples):
+    """Figures of each sample of the column_mismatch bench, from each run's own logs."""
+    runs = os.path.join(folder, "spec", "column_mismatch")
+    try:
+        names = sorted(os.listdir(runs))
+    except OSError as error:
+        raise RunError(f"no sample folders ({error.strerror})") from None
+    found = {}
+    for name in names:
+        match = SAMPLE_FOLDER_COLUMN.match(name)
+        if match:
+            found[int(match.group(1))] = column_figures(run_logs(os.path.join(runs, name)), name)
+    if sorted(found) != list(range(1, samples + 1)):
+        raise RunError(f"samples {sorted(found)} found, not 1 to {samples}")
+    return [found[number] for number in range(1, samples + 1)]
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def deck_figures(path):
+    """Figures that a model deck printed as 'name = value' in its log."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise RunError(f"cannot read {path} ({error.strerror})") from None
+    values = {}
+    for line in text.splitlines():
+        match = DECK_FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def model_column(folder):
+    """The model bench's column, rebuilt from the tables and figures of its run, and checked
+    against the code and crossing error that the bench printed for each k of the record."""
+    bench = model_bench()
+    try:
+        values = deck_figures(os.path.join(folder, "model_tran.log"))
+        needed = ("comparator_offset_mv", "comparator_delay_ns", "vrst_end_v", "pedestal_mv")
+        missing = [name for name in needed if not math.isfinite(values.get(name, math.nan))]
+        if missing:
+            raise RunError(f"model_tran printed no {', '.join(missing)}")
+        capacitor, reference = bench.integrator_from_tables(folder)
+        model = column.Column(bench.branch_from_tables(folder), bench.mirror_from_tables(folder), capacitor,
+                              reference, column.Comparator(values["comparator_offset_mv"] * 1e-3,
+                                                           values["comparator_delay_ns"] * 1e-9),
+                              values["vrst_end_v"], 0.0, bench.kick_from_table(folder))
+        model.injection = values["pedestal_mv"] * 1e-3 - model.rise(0, model.vrst)
+        try:
+            with open(os.path.join(folder, "run.log")) as stream:
+                text = stream.read()
+        except OSError as error:
+            raise RunError(f"no run.log of the model run ({error.strerror})") from None
+        printed = {}
+        for line in text.splitlines():
+            match = MODEL_LINE.match(line.strip())
+            if match:
+                printed[int(match.group(1))] = (int(match.group(2)), float(match.group(3)))
+        for k in COLUMN_KS:
+            if k not in printed:
+                raise RunError(f"the model run printed no line for k = {k}")
+            code, error = model.code(k), model.crossing_error(k)
+            if code != printed[k][0] or abs(error - printed[k][1]) > 6e-4:
+                raise RunError(f"the rebuilt model gives code {code} and crossing error {error:+.3f} at k = {k}, "
+                               f"the model run {printed[k][0]} and {printed[k][1]:+.3f}")
+    except (bench.BenchError, column.ModelError) as error:
+        raise RunError(f"model run: {error}") from None
+    return model
+
+
+def crossing_times(model, start, trip, reference_scale):
+    """Time after the DISCHARGE edge at which VINT last falls through trip plus VRST's kick,
+    followed exactly as Column.code_at follows it; NaN where VINT never lies above."""
+    start, trip = np.broadcast_arrays(np.asarray(start, dtype=float), np.asarray(trip, dtype=float))
+    voltage, charge = model.charge_table()
+    times = np.arange(0.0, model.kick.time[-1] + column.KICK_STEP / 2, column.KICK_STEP)
+    spent = np.multiply.outer(times, np.broadcast_to(reference_scale, start.shape))
+    left = np.interp(start, voltage, charge) - spent
+    vint = np.interp(left, charge, voltage, left=voltage[0])
+    above = vint - (trip + model.kick(times)[(...,) + (None,) * start.ndim]) > 0
+    last = len(times) - 1 - np.argmax(above[::-1], axis=0)
+    in_window = np.where(last < len(times) - 1, times[np.minimum(last + 1, len(times) - 1)], 0.0)
+    later = model.discharge_time(start, trip) / reference_scale
+    crossing = np.where(above[-1], later, in_window)
+    return np.where(above.any(axis=0), crossing, np.nan)
+
+
+def drawn_conversion(model, k, common, cells, mirror, reference, offset):
+    """Code, crossing error and comparator delay of drawn columns at k, with rows 0 to k - 1
+    active and each draw applied as Column.code_yield applies it."""
+    start = model.start()
+    cell_sum = k + cells[:, :k].sum(axis=1)
+    gain = (1 + common) * (cell_sum / k if k else 1.0) / (1 + mirror)
+    vint = start + model.rise(k, start) * gain
+    scale = (1 + common) * (1 + reference)
+    trip = model.trip(offset)
+    crossing = crossing_times(model, vint, np.full_like(vint, model.vrst), scale)
+    switch = crossing_times(model, vint, trip, scale) + model.comparator.delay
+    codes = model.code_at(vint, trip, scale)
+    if np.any(column.code_from_switch(np.where(np.isnan(switch), -column.PERIOD, switch)) != codes):
+        raise RunError(f"the switching times at k = {k} give other codes than the model's own")
+    return {"code": codes, "crossing": crossing / column.PERIOD - 2 * k, "delay_ns": (switch - crossing) * 1e9}
+
+
+def model_draws(model, sigmas, columns=MODEL_COLUMNS, seed=MODEL_SEED):
+    """Each k of the record over the columns that the model's yield draws, in its order of draws."""
+    generator = np.random.default_rng(seed)
+    common = generator.normal(0, sigmas.unit_common, columns)
+    cells = generator.normal(0, sigmas.unit_cell, (columns, column.ROWS))
+    mirror = generator.normal(0, sigmas.mirror_ratio, columns)
+    reference = generator.normal(0, sigmas.reference, columns)
+    offset = generator.normal(0, sigmas.comparator_offset_v, columns)
+    return {k: drawn_conversion(model, k, common, cells, mirror, reference, offset) for k in COLUMN_KS}
+
+
+def mean_and_sigma(values):
+    values = [float(value) for value in values]
+    mean = sum(values) / len(values)
+    return mean, sample_sigma(values) if len(values) > 1 else 0.0
+
+
+def sigma_ratio_interval(samples, z=1.96):
+    """Interval of about 95% of a sample sigma over the true one, from N - 1 degrees of freedom
+    (Wilson and Hilferty's approximation of the chi-square quantiles)."""
+    dof = samples - 1
+    quantile = [dof * (1 - 2 / (9 * dof) + side * z * math.sqrt(2 / (9 * dof))) ** 3 for side in (-1, 1)]
+    return math.sqrt(quantile[0] / dof), math.sqrt(quantile[1] / dof)
+
+
+def agreement(transistor, model):
+    """Whether the transistors' mean and sigma could come from the model's draws: the mean within
+    two standard errors of the model's, the sigma within its interval of about 95%."""
+    count = len(transistor)
+    mean_t, sigma_t = mean_and_sigma(transistor)
+    mean_m, sigma_m = mean_and_sigma(model)
+    low, high = sigma_ratio_interval(count)
+    standard_error = sigma_m / math.sqrt(count)
+    parts = []
+    if abs(mean_t - mean_m) > 2 * standard_error:
+        errors = (mean_t - mean_m) / standard_error if standard_error > 0 else math.inf
+        parts.append(f"mean {abs(mean_t - mean_m):.3g} {'above' if mean_t > mean_m else 'below'} "
+                     f"the model's, {abs(errors):.1f} standard errors")
+    ratio = sigma_t / sigma_m if sigma_m > 0 else math.inf
+    if not low <= ratio <= high:
+        parts.append(f"sigma {ratio:.2f} times the model's, outside {low:.2f} to {high:.2f}")
+    return {"mean_t": mean_t, "sigma_t": sigma_t, "mean_m": mean_m, "sigma_m": sigma_m, "ratio": ratio,
+            "parts": parts}
+
+
+COLUMN_FIGURES = (("crossing", "Crossing error", "clock"), ("delay_ns", "Comparator delay after VINT crosses VRST", "ns"),
+                  ("switch", "Switching time less 2k", "clock"), ("code", "Code", ""))
+
+
+def with_switch(figures):
+    # Switching time after the DISCHARGE edge less 2k, the crossing error plus the delay
+    return {**figures, "switch": figures["crossing"] + figures["delay_ns"] / CLOCK_NS}
+
+
+def column_run_section(folder, manifest, sigmas_path):
+    """Lines of one run's section and the number of failed runs."""
+    lines = [f"{RUN_MARK}{manifest['commit']}", "", f"Run on {run_description(manifest)}",
+             "-" * len(f"Run on {run_description(manifest)}"), ""]
+    runs = {(run["bench"], run["samples"] > 0): run for run in manifest["runs"]}
+    failures = []
+
+    # Transistors, nominal and sampled
+    nominal, samples = None, None
+    run = runs.get(("column_mismatch", False))
+    if run is None:
+        failures.append("the nominal column run was not run")
+    else:
+        values, reason = read_run(folder, run)
+        if values is None:
+            failures.append(f"the nominal column run failed: {reason}")
+        else:
+            try:
+                nominal = column_figures(values, "the nominal run")
+            except RunError as error:
+                failures.append(f"the nominal column run failed: {error}")
+    run = runs.get(("column_mismatch", True))
+    if run is None:
+        failures.append("the sampled column run was not run")
+    else:
+        try:
+            samples = column_samples(os.path.join(folder, run["out"]), run["samples"])
+        except RunError as error:
+            failures.append(f"the sampled column run failed: {error}; exit {run['exit']}")
+
+    # Model, from the model bench's run and the sigmas
+    draws, model_nominal = None, None
+    run = runs.get(("model", False))
+    if run is None:
+        failures.append("the model bench was not run")
+    else:
+        try:
+            if run["exit"] != 0:
+                raise RunError(f"exit {run['exit']}")
+            model = model_column(os.path.join(folder, run["out"], "spec", "model", "tt"))
+            sigmas = model_bench().read_sigmas(sigmas_path)
+            draws = model_draws(model, sigmas)
+            zero = type(sigmas)(*(0.0 for _ in sigmas.NAMES))
+            model_nominal = model_draws(model, zero, columns=1)
+        except (RunError, ValueError) as error:
+            failures.append(f"the model failed: {error}")
+
+    seconds = {(run["bench"], run["samples"] > 0): run["seconds"] for run in manifest["runs"]}
+    sample_count = len(samples) if samples else 0
+    lines += [
+        f"The column ran at tt with {sample_count} mismatch samples and once without mismatch, and the model "
+        f"bench ran once at tt, by ``{manifest['command']}``. The model drew {MODEL_COLUMNS:,} columns with "
+        f"seed {MODEL_SEED} from ``{os.path.relpath(os.path.abspath(sigmas_path), ROOT)}``, the draws of its yield.",
+        "",
+    ]
+    names = {("column_mismatch", False): "the nominal column", ("model", False): "the model bench",
+             ("column_mismatch", True): f"the samples on {manifest.get('workers', 3)} cores"}
+    times = [f"{seconds[key] / 60:.1f} minutes for {names[key]}" for key in names if key in seconds]
+    if times:
+        lines += ["The runs took " + ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1]
+                  + " of wall clock.", ""]
+    for failure in failures:
+        lines += [f"The record is incomplete: {failure}.", ""]
+
+    # Each sample
+    if samples:
+        rows = []
+        for number, figures in enumerate(samples, start=1):
+            cells = [str(number)]
+            for k in COLUMN_KS:
+                item = figures[k]
+                cells += [f"{item['code']:.0f}", f"{item['crossing']:+.3f}", f"{item['delay_ns']:.1f}"]
+            cells.append(f"{figures['flipped']:.0f}")
+            rows.append(cells)
+        if nominal:
+            cells = ["nominal"]
+            for k in COLUMN_KS:
+                item = nominal[k]
+                cells += [f"{item['code']:.0f}", f"{item['crossing']:+.3f}", f"{item['delay_ns']:.1f}"]
+            rows.append(cells + [f"{nominal['flipped']:.0f}"])
+        header = ["Sample"]
+        for k in COLUMN_KS:
+            header += [f"Code, k = {k}", f"Crossing error, k = {k} (clock)", f"Delay, k = {k} (ns)"]
+        lines += ["Each sample", "~~~~~~~~~~~", ""]
+        lines += list_table(header + ["Weights flipped"], rows)
+        outside = [(number, k, figures[k]["code"]) for number, figures in enumerate(samples, start=1)
+                   for k in COLUMN_KS if abs(figures[k]["code"] - 2 * k) > 1]
+        if outside:
+            lines += ["Codes outside 2k +- 1: " + ", ".join(f"sample {number} reads {code:.0f} at k = {k}"
+                                                            for number, k, code in outside) + ".", ""]
+        else:
+            lines += ["Every sample's codes lie within 1 of 2k.", ""]
+
+    # Against the model
+    if samples and draws:
+        lines += ["Against the model", "~~~~~~~~~~~~~~~~~", ""]
+        rows, parted = [], []
+        for k in COLUMN_KS:
+            transistor = [with_switch(figures[k]) for figures in samples]
+            drawn = with_switch(draws[k])
+            model_zero = with_switch(model_nominal[k])
+            for key, name, unit in COLUMN_FIGURES:
+                model_values = [value for value in drawn[key] if math.isfinite(value)]
+                found = agreement([item[key] for item in transistor], model_values)
+                nominal_t = f"{with_switch(nominal[k])[key]:.3f}" if nominal else ""
+                rows.append([f"{name}, k = {k}" + (f" ({unit})" if unit else ""), nominal_t,
+                             f"{found['mean_t']:.3f}", f"{found['sigma_t']:.3f}",
+                             f"{float(model_zero[key][0]):.3f}", f"{found['mean_m']:.3f}", f"{found['sigma_m']:.3f}",
+                             "; ".join(found["parts"]) if found["parts"] else "agree"])
+                if found["parts"]:
+                    parted.append(f"{name.lower()} at k = {k}, with its " + " and its ".join(found["parts"]))
+        lines += list_table(["Figure", "Transistors, nominal", "Transistors, mean", "Transistors, sigma",
+                             "Model, nominal", "Model, mean", "Model, sigma", "Where they part"], rows)
+        low, high = sigma_ratio_interval(len(samples))
+        lines += [f"A mean parts from the model's where it lies more than two standard errors (the model's sigma "
+                  f"over the square root of {len(samples)}) away, and a sigma where its ratio to the model's lies "
+                  f"outside {low:.2f} to {high:.2f}, the interval of about 95% for {len(samples)} samples.", ""]
+        if parted:
+            lines += ["The transistors part from the model in the " + "; in the ".join(parted) + ".", ""]
+        else:
+            lines += ["The transistors agree with the model in every figure, as far as "
+                      f"{len(samples)} samples can tell.", ""]
+    return lines, len(failures)
+
+
+def column_mismatch_record(folder, record_path, sigmas_path):
+    manifest = read_manifest(folder, "column_mismatch")
+    section, failures = column_run_section(folder, manifest, sigmas_path)
+
+    # Keep the first run's section of the record as it stands, unless this run is on its commit
+    kept = []
+    if os.path.exists(record_path):
+        with open(record_path) as stream:
+            old = stream.read().splitlines()
+        marks = [index for index, line in enumerate(old) if line.startswith(RUN_MARK)]
+        if marks and old[marks[0]][len(RUN_MARK):].strip() != manifest["commit"]:
+            end = marks[1] if len(marks) > 1 else len(old)
+            kept = old[marks[0]:end]
+            while kept and not kept[-1].strip():
+                kept.pop()
+            kept.append("")
+
+    lines = record_head("Whole column with mismatch")
+    lines += [
+        "The whole column, with the extracted core and the controller in d_cosim as in the codes",
+        "bench, converts k = 16 and then k = 1 after a write of 0xFFFF and the wake, at tt with",
+        "signoff's fixed mismatch seeds. Each conversion's crossing error is the time VINT crosses",
+        "VRST after the DISCHARGE edge, in clocks, less 2k, and the delay is the comparator's",
+        "switching after that crossing, which holds its offset. The model draws the same figures",
+        "from its own parameters at tt and the sigmas of the matching record, through the code path",
+        "of its yield. When the record is written again, the first run's section is kept as it stands",
+        "and the new run's section follows it.",
+        "",
+    ]
+    return lines + kept + section, 0, failures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["crossings", "mismatch"])
+    parser.add_argument("kind", choices=["crossings", "mismatch", "column_mismatch"])
     parser.add_argument("folder", help="folder of the runs, with manifest.json")
     parser.add_argument("record", help="reStructuredText file to write")
-    parser.add_argument("--sigmas", help="model sigmas file to write from the matching runs (mismatch)")
+    parser.add_argument("--sigmas", help="model sigmas file to write from the matching runs (mismatch), "
+                                         "or to draw from (column_mismatch)")
     arguments = parser.parse_args()
 
     # Read the runs and write the record, failures included
@@ -674,6 +1055,9 @@ def main():
     try:
         if arguments.kind == "crossings":
             lines, misses, failures = crossing_record(arguments.folder)
+        elif arguments.kind == "column_mismatch":
+            lines, misses, failures = column_mismatch_record(arguments.folder, arguments.record,
+                                                             arguments.sigmas or os.path.join(ROOT, "model", "sigmas.toml"))
         else:
             lines, misses, failures = mismatch_record(arguments.folder, arguments.sigmas)
     except RunError as error:

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(__file__)
@@ -325,3 +326,133 @@ def test_garbled_matching_sample_fails(tmp_path):
     result, text = write("mismatch", folder, tmp_path)
     assert result.returncode == 1
     assert "The matching run failed: tt_sample_2 prints mirror_ratio 0 times, not once" in text
+
+
+# whole column with mismatch
+
+def write_column(folder, tmp_path, record=None):
+    record = record or tmp_path / "column.rst"
+    result = subprocess.run([sys.executable, SCRIPT, "column_mismatch", str(folder), str(record),
+                             "--sigmas", str(folder / "sigmas.toml")], capture_output=True, text=True)
+    text = record.read_text() if record.exists() else None
+    return result, text
+
+
+def table_row(text, first):
+    # Cells of the list-table row that begins with 'first'
+    lines = text.splitlines()
+    start = lines.index(f"   * - {first}")
+    cells = [lines[start][len("   * - "):]]
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+def flat_model(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    return write_records.model_column(str(folder / "model" / "spec" / "model" / "tt"))
+
+
+def test_known_column_record(tmp_path):
+    print("column mismatch: three samples and the nominal run against the flat model")
+    result, text = write_column(copy_case("records_column_mismatch", tmp_path), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert ".. run on commit abc1234" in text
+    assert table_row(text, "3") == ["3", "34", "+0.500", "40.0", "3", "+0.040", "35.0", "0"]
+    assert table_row(text, "nominal") == ["nominal", "33", "+0.250", "31.0", "2", "+0.010", "30.0", "0"]
+    assert "sample 3 reads 34 at k = 16" in text
+    row = table_row(text, "Crossing error, k = 16 (clock)")
+    assert row[1:4] == ["0.250", "0.300", "0.200"]
+    assert float(row[4]) == pytest.approx(-0.093, abs=1e-3)
+    assert float(row[6]) == pytest.approx(0.32, rel=0.05)
+
+
+def test_model_draws_move_the_figures_each_way(tmp_path):
+    print("column mismatch: a mirror 1% high takes 0.32 clock off k = 16, an offset of +1 mV 10 ns off the delay")
+    model = flat_model(tmp_path)
+    zero = np.zeros(1)
+    cells = np.zeros((1, 16))
+    nominal = write_records.drawn_conversion(model, 16, zero, cells, zero, zero, zero)
+    mirror = write_records.drawn_conversion(model, 16, zero, cells, zero + 0.01, zero, zero)
+    offset = write_records.drawn_conversion(model, 16, zero, cells, zero, zero, zero + 1e-3)
+    assert mirror["crossing"][0] - nominal["crossing"][0] == pytest.approx(-0.316, abs=0.01)
+    assert offset["crossing"][0] == pytest.approx(nominal["crossing"][0])
+    assert nominal["delay_ns"][0] == pytest.approx(26.0, abs=0.2)
+    assert offset["delay_ns"][0] == pytest.approx(16.0, abs=0.2)
+    reference = write_records.drawn_conversion(model, 1, zero, cells, zero, zero + 0.01, zero)
+    assert reference["crossing"][0] < write_records.drawn_conversion(model, 1, zero, cells, zero, zero, zero)["crossing"][0]
+
+
+def test_sigma_interval_of_ten_samples():
+    low, high = write_records.sigma_ratio_interval(10)
+    assert low == pytest.approx(0.548, abs=0.01) and high == pytest.approx(1.454, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_sees_a_mean_apart_either_way(order):
+    model = [order * 0.1 * ((index % 11) - 5) for index in range(1100)]
+    shifted = [value + order * 0.5 for value in model[:10]]
+    found = write_records.agreement(shifted, model)
+    assert len(found["parts"]) == 1
+    assert ("above" if order == 1 else "below") in found["parts"][0]
+    assert not write_records.agreement(model[:11], model)["parts"]
+
+
+def test_column_record_without_a_sample_fails(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    shutil.rmtree(folder / "samples" / "column_mismatch" / "spec" / "column_mismatch" / "tt_sample_2")
+    result, text = write_column(folder, tmp_path)
+    assert result.returncode == 1
+    assert "The record is incomplete: the sampled column run failed: samples [1, 3] found" in text
+
+
+def test_garbled_sample_figure_fails(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    edit(folder / "samples" / "column_mismatch" / "spec" / "column_mismatch" / "tt_sample_1" / "post.log",
+         "crossing_error_k16 = 0.1000", "crossing_error_k16 = 0.1000\ncrossing_error_k16 = 0.2000")
+    result, text = write_column(folder, tmp_path)
+    assert result.returncode == 1
+    assert "prints crossing_error_k16 2 times, not once" in text
+
+
+def test_model_that_parts_from_its_own_run_fails(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    edit(folder / "model" / "spec" / "model" / "tt" / "model_tran.log", "pedestal_mv = 0.3", "pedestal_mv = 3.3")
+    result, text = write_column(folder, tmp_path)
+    assert result.returncode == 1
+    assert "the rebuilt model gives code" in text
+
+
+def test_missing_column_manifest_fails_without_a_record(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    os.remove(folder / "manifest.json")
+    result, text = write_column(folder, tmp_path)
+    assert result.returncode == 1 and text is None
+
+
+def test_rewrite_keeps_the_first_run(tmp_path):
+    print("column mismatch: a second run on another commit follows the first run's section")
+    folder = copy_case("records_column_mismatch", tmp_path)
+    record = tmp_path / "column.rst"
+    write_column(folder, tmp_path, record)
+    first = record.read_text()
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["commit"] = "def5678"
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    edit(folder / "samples" / "column_mismatch" / "spec" / "column_mismatch" / "tt_sample_3" / "post.log",
+         "code_k16 = 34", "code_k16 = 33")
+    result, text = write_column(folder, tmp_path, record)
+    assert result.returncode == 0, result.stderr
+    before = first[first.index(".. run on commit abc1234"):].rstrip()
+    assert before in text
+    assert text.index(".. run on commit abc1234") < text.index(".. run on commit def5678")
+    assert text.count("Codes outside 2k +- 1") == 1
+
+    # A third run replaces the second and keeps the first
+    manifest["commit"] = "0a1b2c3"
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    result, text = write_column(folder, tmp_path, record)
+    assert ".. run on commit def5678" not in text
+    assert before in text and ".. run on commit 0a1b2c3" in text
