@@ -126,16 +126,12 @@ def column_mismatch(arguments):
     samples = os.path.join(arguments.out, "samples")
     os.makedirs(samples)
 
-    # Nominal column and the model's parameters side by side, one core each
-    jobs = [(1, arguments.config, "column_mismatch", "tt", 0, 1, arguments.out),
-            (2, arguments.config, "model", "tt", 0, 1, arguments.out)]
-    print(f"column mismatch: nominal column and model bench at tt, then {arguments.samples} samples "
+    # Model's parameters first, then the samples over every core
+    print(f"column mismatch: model bench at tt, then {arguments.samples} samples of the column "
           f"on {arguments.workers} cores", flush=True)
-    runs = run_all(jobs, min(2, arguments.workers))
-
-    # Samples over every core
-    sampled = run_one((3, arguments.config, "column_mismatch", "tt", arguments.samples, arguments.workers, samples),
-                      3, print)
+    runs = [run_one((1, arguments.config, "model", "tt", 0, 1, arguments.out), 2, print)]
+    sampled = run_one((2, arguments.config, "column_mismatch", "tt", arguments.samples, arguments.workers, samples),
+                      2, print)
     sampled["log"] = os.path.join("samples", sampled["log"])
     sampled["out"] = os.path.join("samples", sampled["out"])
     runs.append(sampled)
