@@ -122,6 +122,8 @@ def mismatch(arguments):
 
 
 def column_mismatch(arguments):
+    # Name the commit at the start, since the runs take over an hour
+    described = describe_commit()
     fresh_folder(arguments.out)
     samples = os.path.join(arguments.out, "samples")
     os.makedirs(samples)
@@ -136,7 +138,7 @@ def column_mismatch(arguments):
     sampled["out"] = os.path.join("samples", sampled["out"])
     runs.append(sampled)
     manifest = {"kind": "column_mismatch", "command": "make column-mismatch", "config": arguments.config,
-                "workers": arguments.workers, **describe_commit(), "runs": runs}
+                "workers": arguments.workers, **described, "runs": runs}
     return write_manifest(arguments.out, manifest, runs)
 
 
