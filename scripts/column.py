@@ -6,8 +6,9 @@ import subprocess
 import sys
 import time
 
-RUN_LOG = "build/signoff/noumac.sim.column/spec/column/tt/run.log"
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+RUN_FOLDER = "build/signoff/noumac.sim.column/spec/column/tt"
+RUN_LOG = os.path.join(RUN_FOLDER, "run.log")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def progress(path):
@@ -44,9 +45,15 @@ def main(argv):
         print(f"error: signoff sim exited {process.returncode}")
         return 1
 
-    # result from the bench's figures
-    line = next((line for line in output.splitlines() if line.startswith("column tt:")), "")
-    figures = dict(FIGURE.findall(line))
+    # result from the figures in the run's own logs, since signoff's summary line is cut short
+    figures = {}
+    for name in ("run.log", "post.log"):
+        try:
+            with open(os.path.join(RUN_FOLDER, name)) as stream:
+                figures.update(FIGURE.findall(stream.read()))
+        except OSError as error:
+            print(f"error: no {name} of the column bench ({error.strerror})")
+            return 1
     needed = ["code_k16", "conversion_us", "idd_avg_ua", "weights_flipped"]
     if not all(name in figures for name in needed):
         print(output)
