@@ -775,10 +775,10 @@ def model_column(folder):
                               values["vrst_end_v"], 0.0, bench.kick_from_table(folder))
         model.injection = values["pedestal_mv"] * 1e-3 - model.rise(0, model.vrst)
         try:
-            with open(os.path.join(folder, "run.log")) as stream:
+            with open(os.path.join(folder, "command.log")) as stream:
                 text = stream.read()
         except OSError as error:
-            raise RunError(f"no run.log of the model run ({error.strerror})") from None
+            raise RunError(f"no command.log of the model run ({error.strerror})") from None
         printed = {}
         for line in text.splitlines():
             match = MODEL_LINE.match(line.strip())
@@ -913,7 +913,7 @@ def column_run_section(folder, manifest, sigmas_path):
             failures.append(f"the sampled column run failed: {error}; exit {run['exit']}")
 
     # Model, from the model bench's run and the sigmas
-    draws, model_nominal = None, None
+    draws, model_nominal, unkicked = None, None, None
     run = runs.get(("model", False))
     if run is None:
         failures.append("the model bench was not run")
@@ -924,6 +924,7 @@ def column_run_section(folder, manifest, sigmas_path):
             model = model_column(os.path.join(folder, run["out"], "spec", "model", "tt"))
             sigmas = model_bench().read_sigmas(sigmas_path)
             draws = model_draws(model, sigmas)
+            unkicked = {k: model.crossing_error(k) for k in COLUMN_KS}
             zero = type(sigmas)(*(0.0 for _ in sigmas.NAMES))
             model_nominal = model_draws(model, zero, columns=1)
         except (RunError, ValueError) as error:
@@ -996,6 +997,9 @@ def column_run_section(folder, manifest, sigmas_path):
                     parted.append(f"{name.lower()} at k = {k}, with its " + " and its ".join(found["parts"]))
         lines += list_table(["Figure", "Transistors, nominal", "Transistors, mean", "Transistors, sigma",
                              "Model, nominal", "Model, mean", "Model, sigma", "Where they part"], rows)
+        lines += ["The model follows VINT through VRST's step after the DISCHARGE edge, as its codes do. Without "
+                  "that step its nominal crossing errors are "
+                  + " and ".join(f"{unkicked[k]:+.3f} at k = {k}" for k in COLUMN_KS) + " (Column.crossing_error).", ""]
         low, high = sigma_ratio_interval(len(samples))
         lines += [f"A mean parts from the model's where it lies more than two standard errors (the model's sigma "
                   f"over the square root of {len(samples)}) away, and a sigma where its ratio to the model's lies "
