@@ -53,6 +53,8 @@ class Sequence:
         self.levels = {name: [(0.0, 0)] for name in self.names()}
         self.time = 0.0
         self.conversions = []
+        self.written = None
+        self.held = []
 
     @staticmethod
     def names():
@@ -75,6 +77,7 @@ class Sequence:
         self.time += seconds
 
     def write(self, pattern):
+        self.written = pattern & 0xFFFF
         for bit in (1, 0):
             rows = [i for i in range(ROWS) if (pattern >> i) & 1 == bit]
             self.set("WD", bit)
@@ -106,6 +109,7 @@ class Sequence:
             if (rows_on >> i) & 1:
                 self.set(f"X{i}", 0)
         self.conversions.append((expected_k, start, self.time))
+        self.held.append(self.written)
         self.wait(2 * PERIOD)
 
     def clock_pwl(self, stop):

@@ -97,3 +97,18 @@ def test_inl_row_zero_stays_off_in_the_first_conversion():
     pairs = points(row0[row0.index("(") + 1:-1])
     assert pairs[0] == (0.0, "0")
     assert pairs[1][0] > ws.INL_FIRST_START + ws.SETTLE_CLOCKS * ws.PERIOD
+
+
+@pytest.mark.parametrize("bench", ["codes", "hold", "column_mismatch"])
+def test_decks_read_back_the_pattern_written_last(bench):
+    print(f"{bench}: the deck's written patterns follow the stimulus's writes")
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", f"{bench}.sp")).read()
+    line = next(line for line in deck.splitlines() if line.startswith("compose written values"))
+    written = [int(word) for word in line.split()[3:]]
+    sequence = ws.SEQUENCES[bench]()
+    assert written == [sequence.held[0]] + sequence.held
+
+
+def test_codes_rewrites_the_complement_with_the_pattern():
+    sequence = ws.codes_sequence()
+    assert sequence.held == [ws.WEIGHTS] * 4 + [0xFFFF]
