@@ -940,11 +940,11 @@ def column_run_section(folder, manifest, sigmas_path):
         "",
     ]
     names = {("column_mismatch", False): "the nominal column", ("model", False): "the model bench",
-             ("column_mismatch", True): f"the samples on {manifest.get('workers', 3)} cores"}
-    times = [f"{seconds[key] / 60:.1f} minutes for {names[key]}" for key in names if key in seconds]
+             ("column_mismatch", True): "the samples"}
+    times = [f"{names[key]} {seconds[key] / 60:.1f}" for key in names if key in seconds]
     if times:
-        lines += ["The runs took " + ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1]
-                  + " of wall clock.", ""]
+        lines += [f"Of wall clock, on {manifest.get('workers', 3)} cores, "
+                  + ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1] + " minutes.", ""]
     for failure in failures:
         lines += [f"The record is incomplete: {failure}.", ""]
 
@@ -988,14 +988,14 @@ def column_run_section(folder, manifest, sigmas_path):
             for key, name, unit in COLUMN_FIGURES:
                 model_values = [value for value in drawn[key] if math.isfinite(value)]
                 found = agreement([item[key] for item in transistor], model_values)
-                nominal_t = f"{with_switch(nominal[k])[key]:.3f}" if nominal else ""
-                rows.append([f"{name}, k = {k}" + (f" ({unit})" if unit else ""), nominal_t,
-                             f"{found['mean_t']:.3f}", f"{found['sigma_t']:.3f}",
+                nominal_t = [f"{with_switch(nominal[k])[key]:.3f}"] if nominal else []
+                rows.append([f"{name}, k = {k}" + (f" ({unit})" if unit else "")] + nominal_t +
+                            [f"{found['mean_t']:.3f}", f"{found['sigma_t']:.3f}",
                              f"{float(model_zero[key][0]):.3f}", f"{found['mean_m']:.3f}", f"{found['sigma_m']:.3f}",
                              "; ".join(found["parts"]) if found["parts"] else "agree"])
                 if found["parts"]:
                     parted.append(f"{name.lower()} at k = {k}, with its " + " and its ".join(found["parts"]))
-        lines += list_table(["Figure", "Transistors, nominal", "Transistors, mean", "Transistors, sigma",
+        lines += list_table(["Figure"] + (["Transistors, nominal"] if nominal else []) + ["Transistors, mean", "Transistors, sigma",
                              "Model, nominal", "Model, mean", "Model, sigma", "Where they part"], rows)
         lines += ["The model follows VINT through VRST's step after the DISCHARGE edge, as its codes do. Without "
                   "that step its nominal crossing errors are "

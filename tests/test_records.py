@@ -456,3 +456,14 @@ def test_rewrite_keeps_the_first_run(tmp_path):
     result, text = write_column(folder, tmp_path, record)
     assert ".. run on commit def5678" not in text
     assert before in text and ".. run on commit 0a1b2c3" in text
+
+
+def test_column_record_without_a_nominal_run(tmp_path):
+    folder = copy_case("records_column_mismatch", tmp_path)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["runs"] = [run for run in manifest["runs"] if run["samples"] or run["bench"] == "model"]
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    result, text = write_column(folder, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "Transistors, nominal" not in text and "   * - nominal" not in text
+    assert table_row(text, "Crossing error, k = 16 (clock)")[1:3] == ["0.300", "0.200"]
