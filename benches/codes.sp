@@ -19,7 +19,9 @@ save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(REA
 + v(xdut.xfront.q5) v(xdut.xfront.q6) v(xdut.xfront.q7) v(xdut.xfront.q8) v(xdut.xfront.q9)
 + v(xdut.xfront.q10) v(xdut.xfront.q11) v(xdut.xfront.q12) v(xdut.xfront.q13) v(xdut.xfront.q14)
 + v(xdut.xfront.q15)
-tran 10n 64.7u 0 20n
+* steps of at most 5 ns: with 20 ns, ngspice once moved a weight cell to its other state where the
+* comparator switched (doc/notes/weight-cell-flip.rst)
+tran 10n 64.7u 0 5n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
 compose expected values 11 5 1 0 16

@@ -23,7 +23,10 @@ save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(STA
 let mark = 2
 let mark_s = mark * 1e-6
 stop when time > $&mark_s
-tran 10n 23.4u 0 20n
+
+* steps of at most 5 ns: with 20 ns, ngspice once moved a weight cell to its other state where the
+* comparator switched (doc/notes/weight-cell-flip.rst)
+tran 10n 23.4u 0 5n
 while mark < 22
   echo "progress_us = $&mark"
   delete all
