@@ -123,10 +123,12 @@ def crossing_error(k, t_discharge, t_cross, period=PERIOD):
     return (t_cross - t_discharge) / period - 2 * k
 
 
-def crossing_margins(error, delay, period=PERIOD):
+def crossing_margins(error, delay, period=PERIOD, early_switch=False):
     """Codes left before the code leaves 2k +- 1, late and early. The code is within 1 of 2k
-    for crossing errors in (-1.5 - d/T, 1.5 - d/T]."""
-    if delay < 0:
+    for crossing errors in (-1.5 - d/T, 1.5 - d/T]. A comparator whose offset exceeds its
+    delay times the discharge slope switches ahead of the crossing, which only early_switch
+    allows."""
+    if delay < 0 and not early_switch:
         raise MeasureError(f"comparator delay {delay:.3e} s is negative")
     late = 1.5 - delay / period - error
     early = error + 1.5 + delay / period
@@ -189,7 +191,7 @@ def mirror_error_pct(rows, ratio=8):
     return errors
 
 
-def report_codes(path, figure):
+def report_codes(path, figure, early_switch=False):
     rows = read_table(path, None)
     widths = {len(row) for row in rows}
     if widths not in ({8}, {11}):
@@ -210,7 +212,7 @@ def report_codes(path, figure):
             continue
         delay = t_switch - t_cross
         error = crossing_error(k, t_discharge, t_cross)
-        late, early = crossing_margins(error, delay)
+        late, early = crossing_margins(error, delay, early_switch=early_switch)
         print(f"crossing_error_k{k} = {error:.4f}")
         print(f"delay_ns_k{k} = {delay * 1e9:.2f}")
         lates.append((late, error))
@@ -327,11 +329,13 @@ def main(argv):
     parser.add_argument("--mirror", help="mirror table of the integrator bench")
     parser.add_argument("--figure", default="code_error_max", help="name of the code error figure")
     parser.add_argument("--weights", help="table of the cells read back, for codes")
+    parser.add_argument("--early-switch", action="store_true",
+                        help="allow the comparator to switch ahead of the crossing, as its offset can under mismatch")
     args = parser.parse_args(argv)
     print(f"reading {args.table}")
     try:
         if args.kind == "codes":
-            report_codes(args.table, args.figure)
+            report_codes(args.table, args.figure, args.early_switch)
             if args.weights:
                 report_weights(args.weights)
         elif args.kind == "weights":

@@ -945,6 +945,10 @@ def column_run_section(folder, manifest, sigmas_path):
     if times:
         lines += [f"Of wall clock, on {manifest.get('workers', 3)} cores, "
                   + ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1] + " minutes.", ""]
+    sampled = runs.get(("column_mismatch", True))
+    if sampled is not None and sampled["exit"] != 0 and samples:
+        lines += [f"signoff exited {sampled['exit']} for the samples, although every sample's figures were read; "
+                  f"its log is ``{sampled['log']}`` in the run folder.", ""]
     for failure in failures:
         lines += [f"The record is incomplete: {failure}.", ""]
 

@@ -375,3 +375,15 @@ def test_weights_of_a_short_row_fail(tmp_path):
     table = tmp_path / "short.csv"
     table.write_text("0 46573 1.2 " + " ".join(["1.2"] * 15) + "\n")
     assert run("weights", str(table)).returncode != 0
+
+
+def test_switch_ahead_of_the_crossing_only_where_allowed():
+    table = os.path.join(CASES, "codes_early_switch.csv")
+    assert run("codes", table).returncode != 0
+    result = run("codes", table, "--early-switch")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["delay_ns_k16"] == pytest.approx(-21.6)
+    assert values["crossing_error_k16"] == pytest.approx(0.145)
+    assert values["crossing_late_margin"] == pytest.approx(1.571)
+    assert values["crossing_early_margin"] == pytest.approx(1.387)
