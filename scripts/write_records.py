@@ -941,14 +941,27 @@ def column_run_section(folder, manifest, sigmas_path):
     ]
     names = {("column_mismatch", False): "the nominal column", ("model", False): "the model bench",
              ("column_mismatch", True): "the samples"}
-    times = [f"{names[key]} {seconds[key] / 60:.1f}" for key in names if key in seconds]
+    times = [f"{names[key]} ran for {seconds[key] / 60:.1f} minutes" for key in names if key in seconds]
     if times:
-        lines += [f"Of wall clock, on {manifest.get('workers', 3)} cores, "
-                  + ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1] + " minutes.", ""]
+        text = ", ".join(times[:-1]) + (" and " if len(times) > 1 else "") + times[-1]
+        lines += [text[0].upper() + text[1:] + f" of wall clock, the samples on {manifest.get('workers', 3)} cores.",
+                  ""]
     sampled = runs.get(("column_mismatch", True))
     if sampled is not None and sampled["exit"] != 0 and samples:
-        lines += [f"signoff exited {sampled['exit']} for the samples, although every sample's figures were read; "
-                  f"its log is ``{sampled['log']}`` in the run folder.", ""]
+        try:
+            with open(os.path.join(folder, sampled["log"])) as stream:
+                summary = stream.read()
+        except OSError:
+            summary = ""
+        rerun = sorted({int(number) for number in re.findall(r"post of bench column_mismatch exited.*?"
+                                                              r"tt_sample_(\d+)/post\.log", summary)})
+        text = (f"signoff exited {sampled['exit']} for the samples, although every sample's figures were read "
+                f"(its log is ``{sampled['log']}`` in the run folder).")
+        if rerun:
+            text += (" The post script failed in the run for sample " + ", ".join(str(number) for number in rerun)
+                     + ", and those figures come from the bench's present post script, run again on the tables "
+                       "that the simulation wrote.")
+        lines += [text, ""]
     for failure in failures:
         lines += [f"The record is incomplete: {failure}.", ""]
 
@@ -998,7 +1011,7 @@ def column_run_section(folder, manifest, sigmas_path):
                              f"{float(model_zero[key][0]):.3f}", f"{found['mean_m']:.3f}", f"{found['sigma_m']:.3f}",
                              "; ".join(found["parts"]) if found["parts"] else "agree"])
                 if found["parts"]:
-                    parted.append(f"{name.lower()} at k = {k}, with its " + " and its ".join(found["parts"]))
+                    parted.append(f"{name[0].lower() + name[1:]} at k = {k}, with its " + " and its ".join(found["parts"]))
         lines += list_table(["Figure"] + (["Transistors, nominal"] if nominal else []) + ["Transistors, mean", "Transistors, sigma",
                              "Model, nominal", "Model, mean", "Model, sigma", "Where they part"], rows)
         lines += ["The model follows VINT through VRST's step after the DISCHARGE edge, as its codes do. Without "
