@@ -19,6 +19,7 @@ save v(vdd) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VALID) v(REA
 + v(xdut.xfront.q5) v(xdut.xfront.q6) v(xdut.xfront.q7) v(xdut.xfront.q8) v(xdut.xfront.q9)
 + v(xdut.xfront.q10) v(xdut.xfront.q11) v(xdut.xfront.q12) v(xdut.xfront.q13) v(xdut.xfront.q14)
 + v(xdut.xfront.q15)
+* the codes bench's former 20 ns step, under which a weight cell once flipped
 tran 10n 31.4u 0 20n
 let half = v(vdd)[0] / 2
 let vdd_now = v(vdd)[0]
