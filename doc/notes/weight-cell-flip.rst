@@ -110,7 +110,7 @@ after 28.6 minutes of one core, short of its end, so it gives no figure. The col
 bench (5 ns, tt) held all 16 cells in its run without mismatch (commit 76a03d4) and in each of
 its ten mismatch samples (commit 63f35fc, doc/records/column_mismatch.rst).
 
-In that codes run the codes for k = 11, 5, 1, 0 and 16 were 23, 11, 2, 1 and 33, the least late
+In the codes run with 5 ns the codes for k = 11, 5, 1, 0 and 16 were 23, 11, 2, 1 and 33, the least late
 margin 0.718 code and the least early margin 1.969 code. The CI run at 16b4e78 (20 ns) read 0 at
 k = 0 at ff_hot, where this run reads 1, which the codes row still holds.
 
