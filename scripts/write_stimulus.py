@@ -53,6 +53,8 @@ class Sequence:
         self.levels = {name: [(0.0, 0)] for name in self.names()}
         self.time = 0.0
         self.conversions = []
+        self.written = None
+        self.held = []
 
     @staticmethod
     def names():
@@ -75,6 +77,7 @@ class Sequence:
         self.time += seconds
 
     def write(self, pattern):
+        self.written = pattern & 0xFFFF
         for bit in (1, 0):
             rows = [i for i in range(ROWS) if (pattern >> i) & 1 == bit]
             self.set("WD", bit)
@@ -106,6 +109,7 @@ class Sequence:
             if (rows_on >> i) & 1:
                 self.set(f"X{i}", 0)
         self.conversions.append((expected_k, start, self.time))
+        self.held.append(self.written)
         self.wait(2 * PERIOD)
 
     def clock_pwl(self, stop):
@@ -208,6 +212,28 @@ def fullscale_sequence():
     return sequence
 
 
+def hold_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(WEIGHTS)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.convert(0xFFFF, 11)
+    sequence.convert(~WEIGHTS & 0xFFFF, 0)
+    return sequence
+
+
+def mismatch_sequence():
+    sequence = Sequence()
+    sequence.power(True)
+    sequence.wait(0.5e-6)
+    sequence.write(0xFFFF)
+    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
+    sequence.convert(0xFFFF, 16)
+    sequence.convert(0x0001, 1)
+    return sequence
+
+
 def wake_sequence():
     sequence = Sequence()
     sequence.power(True)
@@ -230,6 +256,8 @@ SEQUENCES = {
     "codes": codes_sequence,
     "fullscale": fullscale_sequence,
     "column": fullscale_sequence,
+    "hold": hold_sequence,
+    "column_mismatch": mismatch_sequence,
     "standby": standby_sequence,
     "wake": wake_sequence,
 }
