@@ -222,8 +222,10 @@ def report_codes(path, figure, early_switch=False):
         late, error = min(lates)
         print(f"crossing_late_error_max = {max(error for _, error in lates):.4f}")
         print(f"crossing_early_error_min = {min(error for _, error in earlies):.4f}")
+        early = min(earlies)[0]
         print(f"crossing_late_margin = {late:.4f}")
-        print(f"crossing_early_margin = {min(earlies)[0]:.4f}")
+        print(f"crossing_early_margin = {early:.4f}")
+        print(f"crossing_margin_balance = {abs(late - early):.4f}")
 
 
 ROWS = 16

@@ -130,6 +130,7 @@ def test_least_margins_in_either_order(name):
     assert values["crossing_early_margin"] == pytest.approx(1.3)
     assert values["crossing_late_error_max"] == pytest.approx(0.3)
     assert values["crossing_early_error_min"] == pytest.approx(-0.6)
+    assert values["crossing_margin_balance"] == pytest.approx(0.4)
     assert "crossing_error_k0" not in values
     assert "crossing_k0: crossed before the DISCHARGE edge" in result.stdout
 
@@ -387,3 +388,4 @@ def test_switch_ahead_of_the_crossing_only_where_allowed():
     assert values["crossing_error_k16"] == pytest.approx(0.145)
     assert values["crossing_late_margin"] == pytest.approx(1.571)
     assert values["crossing_early_margin"] == pytest.approx(1.387)
+    assert values["crossing_margin_balance"] == pytest.approx(0.184)
