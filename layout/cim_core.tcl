@@ -712,7 +712,15 @@ proc p_row {} {
 }
 
 # Metal4 links that leave the band, each at its own place in the centre
-set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VDD 72.4 IBIAS 73.0 VRST 73.6 EN 74.2 ENB 74.8 sum 75.4]
+# VRST's link runs between two VSS links, which a second key VSS:shield names.
+set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VRST 72.4 VSS:shield 73.0 VDD 73.6 IBIAS 74.2 \
+    EN 74.8 ENB 75.4 sum 76.0]
+
+# Quiet nets of channel one, each on a track of its own above the packed
+# tracks with VSS tracks between them and everything else. The reference's
+# sum steps about 330 mV at the DISCHARGE edge and its steering gates swing
+# from VSS to VCN, so neither may run beside VINT or VRST.
+set QUIET {VINT VRST}
 
 proc spans {channel} {
     global STUBS
@@ -751,7 +759,7 @@ proc pack {spans} {
 }
 
 proc misc_band {y0} {
-    global N_ROW P_ROW STUBS LINKS DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
+    global N_ROW P_ROW STUBS LINKS QUIET DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
     set Y_PTAP [expr {$y0 + 0.5}]
     set Y_NROW [expr {$Y_PTAP + 1.8}]
 
@@ -794,11 +802,32 @@ proc misc_band {y0} {
                 dict set spans_here $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
             }
         }
+        if {$channel == 1} {
+            foreach net $QUIET {
+                dict unset spans_here $net
+            }
+        }
         set packed($channel) [pack $spans_here]
     }
     set first1 [expr {$Y_NROW + 1.8}]
     set count1 [lindex $packed(1) 0]
-    set first2 [expr {$first1 + 0.52 * $count1}]
+
+    # Quiet tracks: VSS, VINT, VSS, VRST, VSS above the packed ones
+    set quiet_y [dict create]
+    set quiet_left {}
+    set quiet_right {}
+    foreach net $QUIET k {1 3} {
+        dict set quiet_y $net [expr {$first1 + 0.52 * ($count1 + $k)}]
+        lassign [dict get $s1 $net] a b
+        if {[dict exists $links $net]} {
+            set b [expr {max($b, [dict get $links $net])}]
+        }
+        lappend quiet_left $a
+        lappend quiet_right $b
+    }
+    set shield_left [expr {[tcl::mathfunc::min {*}$quiet_left] - 0.6}]
+    set shield_right [expr {[dict get $LINKS VSS:shield] + 0.3}]
+    set first2 [expr {$first1 + 0.52 * ($count1 + 5)}]
     set count2 [lindex $packed(2) 0]
     set top2 [expr {$first2 + 0.52 * ($count2 - 1)}]
     set Y_PROW [expr {$top2 + 1.75}]
@@ -816,10 +845,16 @@ proc misc_band {y0} {
     # Stubs onto their tracks
     set MISC_TRACKS [dict create]
     foreach channel {1 2} first [list $first1 $first2] {
-        set tracks [lindex $packed($channel) 1]
+        set heights [dict create]
+        dict for {net k} [lindex $packed($channel) 1] {
+            dict set heights $net [expr {$first + 0.52 * $k}]
+        }
+        if {$channel == 1} {
+            set heights [dict merge $heights $quiet_y]
+        }
         foreach item [dict get $STUBS $channel] {
             lassign $item net x y cut
-            set yt [expr {$first + 0.52 * [dict get $tracks $net]}]
+            set yt [dict get $heights $net]
             if {$cut} {
                 via1 $x $y
             }
@@ -827,9 +862,17 @@ proc misc_band {y0} {
             via2 $x $yt
             track_point m$channel.$net $yt $x
         }
-        dict for {net k} $tracks {
-            dict lappend MISC_TRACKS $net [list m$channel.$net [expr {$first + 0.52 * $k}]]
+        dict for {net yt} $heights {
+            dict lappend MISC_TRACKS $net [list m$channel.$net $yt]
         }
+    }
+
+    # Shields on VSS, met by both VSS links
+    foreach k {0 2 4} {
+        set y [expr {$first1 + 0.52 * ($count1 + $k)}]
+        track_point m1.shield$k $y $shield_left
+        track_point m1.shield$k $y $shield_right
+        dict lappend MISC_TRACKS VSS [list m1.shield$k $y]
     }
 
     # Links inside the band
@@ -859,7 +902,8 @@ proc ntap_strip {x1 x2 y} {
 # Metal4 links that cross the bands: every track of the net, and the tie strips
 proc global_links {bands} {
     global LINKS MISC_TRACKS Y_PTAP Y_NTAP
-    dict for {net x} $LINKS {
+    dict for {key x} $LINKS {
+        set net [lindex [split $key :] 0]
         set ys {}
         foreach item [dict get $bands $net] {
             lassign $item name y
