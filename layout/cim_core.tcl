@@ -716,11 +716,12 @@ proc p_row {} {
 set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VRST 72.4 VSS:shield 73.0 VDD 73.6 IBIAS 74.2 \
     EN 74.8 ENB 75.4 sum 76.0]
 
-# Quiet nets of channel one, each on a track of its own above the packed
-# tracks with VSS tracks between them and everything else. The reference's
-# sum steps about 330 mV at the DISCHARGE edge and its steering gates swing
-# from VSS to VCN, so neither may run beside VINT or VRST.
-set QUIET {VINT VRST}
+# Quiet nets, each on a track of its own between the two channels with VSS
+# tracks between them and everything else. The reference's sum and steering
+# gates and the steering logic all switch at the DISCHARGE edge. VRST follows
+# reset_level, a node of a few tens of fF behind a current source, so a kick
+# there reaches VRST whole.
+set QUIET {VINT VRST reset_level}
 
 proc spans {channel} {
     global STUBS
@@ -785,7 +786,7 @@ proc misc_band {y0} {
         }
     }
     dict for {net span} $s1 {
-        if {![dict exists $s2 $net] || [dict exists $links $net]} continue
+        if {![dict exists $s2 $net] || [dict exists $links $net] || $net in $QUIET} continue
         set x [expr {max([lindex $span 0], [lindex [dict get $s2 $net] 0])}]
         set x [expr {round($x * 2.0) / 2.0 + 0.25}]
         while {[llength [lmap u $used {expr {abs($u - $x) < 0.55 ? 1 : [continue]}}]]} {
@@ -802,32 +803,31 @@ proc misc_band {y0} {
                 dict set spans_here $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
             }
         }
-        if {$channel == 1} {
-            foreach net $QUIET {
-                dict unset spans_here $net
-            }
+        foreach net $QUIET {
+            dict unset spans_here $net
         }
         set packed($channel) [pack $spans_here]
     }
     set first1 [expr {$Y_NROW + 1.8}]
     set count1 [lindex $packed(1) 0]
 
-    # Quiet tracks: VSS, VINT, VSS, VRST, VSS above the packed ones
+    # Quiet tracks above channel one: VSS, then each quiet net over a VSS track
     set quiet_y [dict create]
-    set quiet_left {}
-    set quiet_right {}
-    foreach net $QUIET k {1 3} {
+    set ends [list [expr {[dict get $LINKS VSS:shield] + 0.3}]]
+    foreach net $QUIET k {1 3 5} {
         dict set quiet_y $net [expr {$first1 + 0.52 * ($count1 + $k)}]
-        lassign [dict get $s1 $net] a b
-        if {[dict exists $links $net]} {
-            set b [expr {max($b, [dict get $links $net])}]
+        foreach spans_here [list $s1 $s2] {
+            if {[dict exists $spans_here $net]} {
+                lappend ends {*}[dict get $spans_here $net]
+            }
         }
-        lappend quiet_left $a
-        lappend quiet_right $b
+        if {[dict exists $links $net]} {
+            lappend ends [dict get $links $net]
+        }
     }
-    set shield_left [expr {[tcl::mathfunc::min {*}$quiet_left] - 0.6}]
-    set shield_right [expr {[dict get $LINKS VSS:shield] + 0.3}]
-    set first2 [expr {$first1 + 0.52 * ($count1 + 5)}]
+    set shield_left [expr {[tcl::mathfunc::min {*}$ends] - 0.6}]
+    set shield_right [expr {[tcl::mathfunc::max {*}$ends] + 0.6}]
+    set first2 [expr {$first1 + 0.52 * ($count1 + 7)}]
     set count2 [lindex $packed(2) 0]
     set top2 [expr {$first2 + 0.52 * ($count2 - 1)}]
     set Y_PROW [expr {$top2 + 1.75}]
@@ -849,26 +849,32 @@ proc misc_band {y0} {
         dict for {net k} [lindex $packed($channel) 1] {
             dict set heights $net [expr {$first + 0.52 * $k}]
         }
-        if {$channel == 1} {
-            set heights [dict merge $heights $quiet_y]
-        }
         foreach item [dict get $STUBS $channel] {
             lassign $item net x y cut
-            set yt [dict get $heights $net]
+            if {[dict exists $quiet_y $net]} {
+                set name q.$net
+                set yt [dict get $quiet_y $net]
+            } else {
+                set name m$channel.$net
+                set yt [dict get $heights $net]
+            }
             if {$cut} {
                 via1 $x $y
             }
             wire2 $x $y $yt
             via2 $x $yt
-            track_point m$channel.$net $yt $x
+            track_point $name $yt $x
         }
         dict for {net yt} $heights {
             dict lappend MISC_TRACKS $net [list m$channel.$net $yt]
         }
     }
+    dict for {net yt} $quiet_y {
+        dict lappend MISC_TRACKS $net [list q.$net $yt]
+    }
 
     # Shields on VSS, met by both VSS links
-    foreach k {0 2 4} {
+    foreach k {0 2 4 6} {
         set y [expr {$first1 + 0.52 * ($count1 + $k)}]
         track_point m1.shield$k $y $shield_left
         track_point m1.shield$k $y $shield_right
