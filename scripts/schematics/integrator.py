@@ -28,16 +28,19 @@ def build(path):
         sheet.pin(kind, net, -400, -400 + 20 * sheet.pin_count)
 
     grid = Grid(sheet, per_row=9)
-    grid.row("mirror input, 8 units")
+    grid.row("mirror input, 8 units of two 3/10 in series")
     for k in range(1, 9):
-        sheet.mos("p", f"MPI{k}", "mir_a", "BL", "VDD", "VDD", 3, 6,
-                  "mirror unit: V_SG 0.53 V at 0.4 uA ss_cold, 18 um2 for matching", *grid.next())
+        sheet.mos("p", f"MPI{k}A", f"in_mid{k}", "BL", "VDD", "VDD", 3, 10,
+                  "mirror unit: 60 um2 at gm/I 10 for a 0.34% ratio sigma", *grid.next())
+        sheet.mos("p", f"MPI{k}B", "mir_a", "BL", f"in_mid{k}", "VDD", 3, 10,
+                  "mirror unit, series: V_SG 0.64 V at 0.4 uA ss_cold", *grid.next())
     grid.row()
     for k in range(1, 9):
         sheet.mos("p", f"MCI{k}", "BL", "VCP", "mir_a", "VDD", 8, 1,
                   "cascode unit: weak inversion, low V_DSsat, L 1 for gm*ro", *grid.next())
     grid.row("mirror output, 1 unit")
-    sheet.mos("p", "MPO", "mir_b", "BL", "VDD", "VDD", 3, 6, "mirror unit, as the input units", *grid.next())
+    sheet.mos("p", "MPOA", "out_mid", "BL", "VDD", "VDD", 3, 10, "mirror unit, as the input units", *grid.next())
+    sheet.mos("p", "MPOB", "mir_b", "BL", "out_mid", "VDD", 3, 10, "mirror unit, series", *grid.next())
     sheet.mos("p", "MCO", "mir_out", "VCP", "mir_b", "VDD", 8, 1, "cascode unit, as the input units", *grid.next())
 
     grid.row("VCP replica")
@@ -67,9 +70,11 @@ def build(path):
     sheet.mos("n", "MRD", "VINT", "reset_b", "VINT", "VSS", 0.5, 0.13,
               "dummy: half of MRS, takes back its channel charge", *grid.next())
 
-    grid.row("VRST decoupling")
+    grid.row("VRST and park decoupling")
     sheet.cap("CR", "VRST", "VSS", "0.5 pF: steering edges kicked VRST 10 mV through the park followers",
               *grid.next(), w=18.26, l=18.26)
+    sheet.cap("CP", "park", "VSS", "0.25 pF: holds park, whose followers hang on VRST, at k = 0",
+              *grid.next(), w=12.91, l=12.91)
 
     grid.row("steering timing, break before make")
     inverter(grid, "XIB", "INTEG", "integ_b")
@@ -86,7 +91,7 @@ def build(path):
 
     grid.row("wire loads")
     sheet.cap("CWV", "VINT", "VSS", "VINT over the capacitor array, 20 fF", *grid.next(), c="20f")
-    sheet.cap("CWB", "BL", "VSS", "BL across the mirror, 5 fF", *grid.next(), c="5f")
+    sheet.cap("CWB", "BL", "VSS", "BL across the mirror's 18 gates, 10 fF", *grid.next(), c="10f")
     sheet.cap("CWC", "VCP", "VSS", "VCP along nine cascodes, 5 fF", *grid.next(), c="5f")
     sheet.cap("CWA", "mir_a", "VSS", "mirror drains joined, 3 fF", *grid.next(), c="3f")
     sheet.cap("CWO", "mir_out", "VSS", "output to the steering pair, 1 fF", *grid.next(), c="1f")
