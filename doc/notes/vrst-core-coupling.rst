@@ -1,0 +1,52 @@
+VRST and VINT beside switching nets in the drawn core
+=====================================================
+
+With the reference and bias taken from the extracted core, the integrator bench gave vrst_kick
+of 4.29, 3.95 and 4.49 mV at tt, ss_cold and ff_hot against 0.81, 0.66 and 0.95 mV on the
+schematic, and integrator_step up to 0.52 mV. The new vrst bench, which holds the extracted core,
+the integrator and the comparator at k = 0, showed VRST 4.25 mV down within 200 ns of the
+DISCHARGE edge (``signoff sim`` of the vrst bench at tt on the layout of commit fe1001c's parent
+before the core was mended, run vrst_c1).
+
+Three nets of the bias band were packed into channel tracks beside nets that switch at that edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Neighbours that switch
+     - Coupling before
+     - Coupling after
+   * - VRST
+     - the reference's sum (track below), ENB (track above), EN beside its Metal4 link
+     - 3.4, 3.9 and 3.1 fF
+     - under 0.07 fF each
+   * - reset_level, which VRST follows
+     - the steering logic (int_m, DISCH, park_m and others) along 107 um of channel two
+     - 5.5 fF in all, 24.6 fF of wiring
+     - under 0.25 fF in all
+   * - VINT
+     - the reference's steering gate gate_int, ENB
+     - 2.88 fF to gate_int
+     - 0.85 fF to gate_int
+
+reset_level was the largest cause. It is a node of a few tens of fF fed by a current source, the
+steering logic kicked it by about 20 mV at the edge, and the VRST follower passed the kick on
+whole while reset_level recovered over about 150 ns.
+
+The bias band's channels now hold VINT, VRST and reset_level on tracks of their own between the
+two channels, each between VSS tracks that both VSS links meet, and VRST's Metal4 link runs
+between two VSS links. The packer no longer places those nets. The core grew by 3.1 um in height,
+to 11,727 um^2, and DRC and LVS pass (``signoff run signoff/noumac_core.toml --only drc,lvs``).
+
+VRST still has 4.1 fF to VBN and 3.1 fF to the diode's drain in the branch band, where the Metal2
+stubs of the diode units' gates cross its track. Both are bias nodes that move by well under a
+millivolt at the DISCHARGE edge, so they were left.
+
+With the core mended, the vrst bench gave 1.02 mV at tt (run vrst_c2), the same as the
+schematic core (1.05 mV). The rest came from the integrator's park node. At k = 0 it carries no
+current, so the falling gate of the park switch and the mirror output's charge move it by about
+10 mV, and its three followers, whose gates are VRST, pass that on. 0.25 pF on the park node
+holds it, and the vrst bench gives 0.45 mV at tt (run vrst_c3). What remains comes mostly with
+the comparator, whose enable step still settles through the bias when DISCHARGE starts and whose
+input pair moves as VINT falls through VRST.
