@@ -4,9 +4,10 @@ VRST and VINT beside switching nets in the drawn core
 With the reference and bias taken from the extracted core, the integrator bench gave vrst_kick
 of 4.29, 3.95 and 4.49 mV at tt, ss_cold and ff_hot against 0.81, 0.66 and 0.95 mV on the
 schematic, and integrator_step up to 0.52 mV. The new vrst bench, which holds the extracted core,
-the integrator and the comparator at k = 0, showed VRST 4.25 mV down within 200 ns of the
-DISCHARGE edge (``signoff sim`` of the vrst bench at tt on the layout of commit fe1001c's parent
-before the core was mended, run vrst_c1).
+the integrator and the comparator at k = 0, still showed VRST 4.25 mV down within 200 ns of the
+DISCHARGE edge once VRST and VINT had tracks of their own (``signoff sim`` of the vrst bench at
+tt, extracted core, commit c0b5b65), and 4.06 mV with the comparator taken out of a copy of
+that deck. The last of the three nets below was the cause.
 
 Three nets of the bias band were packed into channel tracks beside nets that switch at that edge:
 
@@ -43,10 +44,10 @@ VRST still has 4.1 fF to VBN and 3.1 fF to the diode's drain in the branch band,
 stubs of the diode units' gates cross its track. Both are bias nodes that move by well under a
 millivolt at the DISCHARGE edge, so they were left.
 
-With the core mended, the vrst bench gave 1.02 mV at tt (run vrst_c2), the same as the
+With reset_level moved as well, the vrst bench gave 1.02 mV at tt (commit 227f963), the same as the
 schematic core (1.05 mV). The rest came from the integrator's park node. At k = 0 it carries no
 current, so the falling gate of the park switch and the mirror output's charge move it by about
 10 mV, and its three followers, whose gates are VRST, pass that on. 0.25 pF on the park node
-holds it, and the vrst bench gives 0.45 mV at tt (run vrst_c3). What remains comes mostly with
+holds it, and the vrst bench gives 0.45 mV at tt and 0.44 mV at ss_cold (commit fe1001c). What remains comes mostly with
 the comparator, whose enable step still settles through the bias when DISCHARGE starts and whose
 input pair moves as VINT falls through VRST.
