@@ -283,215 +283,221 @@ C {lab_pin.sym} 240 1120 0 0 {name=l174 sig_type=std_logic lab=gate_park}
 C {lab_pin.sym} 280 1150 0 0 {name=l175 sig_type=std_logic lab=park}
 C {lab_pin.sym} 280 1120 0 0 {name=l176 sig_type=std_logic lab=VDD}
 T {steering to park, as MSI} 320 1110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=MF1 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1090 0 0 {name=l177 sig_type=std_logic lab=park}
-C {lab_pin.sym} 500 1120 0 0 {name=l178 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 540 1150 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 1120 0 0 {name=l180 sig_type=std_logic lab=park}
-T {park follower on VRST: three keep park under 0.74 V at 0.4 uA ss_cold} 580 1110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MF2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=MSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1090 0 0 {name=l177 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 500 1120 0 0 {name=l178 sig_type=std_logic lab=gate_park}
+C {lab_pin.sym} 540 1150 0 0 {name=l179 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 540 1120 0 0 {name=l180 sig_type=std_logic lab=VDD}
+T {dummy: takes back MSI's gate charge on VINT at each INTEG edge} 580 1110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1120 0 0 {name=MF1 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1090 0 0 {name=l181 sig_type=std_logic lab=park}
 C {lab_pin.sym} 760 1120 0 0 {name=l182 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 800 1150 0 0 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1120 0 0 {name=l184 sig_type=std_logic lab=park}
-T {park follower, second of three} 840 1110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1120 0 0 {name=MF3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park follower on VRST: three keep park under 0.74 V at 0.4 uA ss_cold} 840 1110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1120 0 0 {name=MF2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1090 0 0 {name=l185 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1020 1120 0 0 {name=l186 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 1060 1150 0 0 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1120 0 0 {name=l188 sig_type=std_logic lab=park}
-T {park follower, third of three} 1100 1110 0 0 0.15 0.15 {}
+T {park follower, second of three} 1100 1110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1120 0 0 {name=MF3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1090 0 0 {name=l189 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1280 1120 0 0 {name=l190 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 1320 1150 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1120 0 0 {name=l192 sig_type=std_logic lab=park}
+T {park follower, third of three} 1360 1110 0 0 0.15 0.15 {}
 T {integrator capacitor, 4 pF} -40 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=C1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 0 {name=l189 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 0 1310 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1250 0 0 {name=l193 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 0 1310 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {1.0 pF: 25.82 um square at 1.5 fF/um2} 30 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1280 0 0 {name=C2 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1250 0 0 {name=l191 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 260 1310 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 1250 0 0 {name=l195 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 260 1310 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {1.0 pF: 25.82 um square at 1.5 fF/um2} 290 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1280 0 0 {name=C3 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1250 0 0 {name=l193 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 520 1310 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1250 0 0 {name=l197 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 520 1310 0 0 {name=l198 sig_type=std_logic lab=VSS}
 T {1.0 pF: 25.82 um square at 1.5 fF/um2} 550 1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1280 0 0 {name=C4 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l195 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 780 1310 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 1250 0 0 {name=l199 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 780 1310 0 0 {name=l200 sig_type=std_logic lab=VSS}
 T {1.0 pF: 25.82 um square at 1.5 fF/um2} 810 1270 0 0 0.15 0.15 {}
 T {reset} -40 1370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 0 {name=l197 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} -20 1440 0 0 {name=l198 sig_type=std_logic lab=reset_gate}
-C {lab_pin.sym} 20 1470 0 0 {name=l199 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 20 1440 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1410 0 0 {name=l201 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} -20 1440 0 0 {name=l202 sig_type=std_logic lab=reset_gate}
+C {lab_pin.sym} 20 1470 0 0 {name=l203 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 20 1440 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {reset: 6.5 kOhm at ss_cold, 26 ns into 4 pF} 60 1430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MRD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1410 0 0 {name=l201 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 240 1440 0 0 {name=l202 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 280 1470 0 0 {name=l203 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 280 1440 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1410 0 0 {name=l205 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 240 1440 0 0 {name=l206 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 280 1470 0 0 {name=l207 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 280 1440 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {dummy: half of MRS, takes back its channel charge} 320 1430 0 0 0.15 0.15 {}
 T {VRST and park decoupling} -40 1530 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CR model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l205 sig_type=std_logic lab=VRST}
-C {lab_pin.sym} 0 1630 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1570 0 0 {name=l209 sig_type=std_logic lab=VRST}
+C {lab_pin.sym} 0 1630 0 0 {name=l210 sig_type=std_logic lab=VSS}
 T {0.5 pF: steering edges kicked VRST 10 mV through the park followers} 30 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1600 0 0 {name=CP model=cap_cmim w=12.91e-6 l=12.91e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 0 {name=l207 sig_type=std_logic lab=park}
-C {lab_pin.sym} 260 1630 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 1570 0 0 {name=l211 sig_type=std_logic lab=park}
+C {lab_pin.sym} 260 1630 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {0.25 pF: holds park, whose followers hang on VRST, at k = 0} 290 1590 0 0 0.15 0.15 {}
 T {steering timing, break before make} -40 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=XIBP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l209 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1760 0 0 {name=l210 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 20 1790 0 0 {name=l211 sig_type=std_logic lab=integ_b}
-C {lab_pin.sym} 20 1760 0 0 {name=l212 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1730 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1760 0 0 {name=l214 sig_type=std_logic lab=INTEG}
+C {lab_pin.sym} 20 1790 0 0 {name=l215 sig_type=std_logic lab=integ_b}
+C {lab_pin.sym} 20 1760 0 0 {name=l216 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 60 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=XIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1730 0 0 {name=l213 sig_type=std_logic lab=integ_b}
-C {lab_pin.sym} 240 1760 0 0 {name=l214 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 280 1790 0 0 {name=l215 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 1760 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1730 0 0 {name=l217 sig_type=std_logic lab=integ_b}
+C {lab_pin.sym} 240 1760 0 0 {name=l218 sig_type=std_logic lab=INTEG}
+C {lab_pin.sym} 280 1790 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1760 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 320 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=XNIPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1730 0 0 {name=l217 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 1760 0 0 {name=l218 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 540 1790 0 0 {name=l219 sig_type=std_logic lab=int_n}
-C {lab_pin.sym} 540 1760 0 0 {name=l220 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1730 0 0 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1760 0 0 {name=l222 sig_type=std_logic lab=INTEG}
+C {lab_pin.sym} 540 1790 0 0 {name=l223 sig_type=std_logic lab=int_n}
+C {lab_pin.sym} 540 1760 0 0 {name=l224 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 580 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=XNIPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1730 0 0 {name=l221 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 1760 0 0 {name=l222 sig_type=std_logic lab=gate_park}
-C {lab_pin.sym} 800 1790 0 0 {name=l223 sig_type=std_logic lab=int_n}
-C {lab_pin.sym} 800 1760 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 1730 0 0 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 1760 0 0 {name=l226 sig_type=std_logic lab=gate_park}
+C {lab_pin.sym} 800 1790 0 0 {name=l227 sig_type=std_logic lab=int_n}
+C {lab_pin.sym} 800 1760 0 0 {name=l228 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 840 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1760 0 0 {name=XNINA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1730 0 0 {name=l225 sig_type=std_logic lab=int_n}
-C {lab_pin.sym} 1020 1760 0 0 {name=l226 sig_type=std_logic lab=INTEG}
-C {lab_pin.sym} 1060 1790 0 0 {name=l227 sig_type=std_logic lab=xni_x}
-C {lab_pin.sym} 1060 1760 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1730 0 0 {name=l229 sig_type=std_logic lab=int_n}
+C {lab_pin.sym} 1020 1760 0 0 {name=l230 sig_type=std_logic lab=INTEG}
+C {lab_pin.sym} 1060 1790 0 0 {name=l231 sig_type=std_logic lab=xni_x}
+C {lab_pin.sym} 1060 1760 0 0 {name=l232 sig_type=std_logic lab=VSS}
 T {logic: series pair at twice the width} 1100 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=XNINB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1730 0 0 {name=l229 sig_type=std_logic lab=xni_x}
-C {lab_pin.sym} 1280 1760 0 0 {name=l230 sig_type=std_logic lab=gate_park}
-C {lab_pin.sym} 1320 1790 0 0 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 1760 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1730 0 0 {name=l233 sig_type=std_logic lab=xni_x}
+C {lab_pin.sym} 1280 1760 0 0 {name=l234 sig_type=std_logic lab=gate_park}
+C {lab_pin.sym} 1320 1790 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1760 0 0 {name=l236 sig_type=std_logic lab=VSS}
 T {logic: series pair at twice the width} 1360 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1760 0 0 {name=XI1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1730 0 0 {name=l233 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 1760 0 0 {name=l234 sig_type=std_logic lab=int_n}
-C {lab_pin.sym} 1580 1790 0 0 {name=l235 sig_type=std_logic lab=int_m}
-C {lab_pin.sym} 1580 1760 0 0 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1730 0 0 {name=l237 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 1760 0 0 {name=l238 sig_type=std_logic lab=int_n}
+C {lab_pin.sym} 1580 1790 0 0 {name=l239 sig_type=std_logic lab=int_m}
+C {lab_pin.sym} 1580 1760 0 0 {name=l240 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 1620 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1760 0 0 {name=XI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1730 0 0 {name=l237 sig_type=std_logic lab=int_m}
-C {lab_pin.sym} 1800 1760 0 0 {name=l238 sig_type=std_logic lab=int_n}
-C {lab_pin.sym} 1840 1790 0 0 {name=l239 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 1760 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 1730 0 0 {name=l241 sig_type=std_logic lab=int_m}
+C {lab_pin.sym} 1800 1760 0 0 {name=l242 sig_type=std_logic lab=int_n}
+C {lab_pin.sym} 1840 1790 0 0 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 1760 0 0 {name=l244 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 1880 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1760 0 0 {name=XI2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1730 0 0 {name=l241 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2060 1760 0 0 {name=l242 sig_type=std_logic lab=int_m}
-C {lab_pin.sym} 2100 1790 0 0 {name=l243 sig_type=std_logic lab=gate_int}
-C {lab_pin.sym} 2100 1760 0 0 {name=l244 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 1730 0 0 {name=l245 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2060 1760 0 0 {name=l246 sig_type=std_logic lab=int_m}
+C {lab_pin.sym} 2100 1790 0 0 {name=l247 sig_type=std_logic lab=gate_int}
+C {lab_pin.sym} 2100 1760 0 0 {name=l248 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 2140 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=XI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 0 {name=l245 sig_type=std_logic lab=gate_int}
-C {lab_pin.sym} -20 1920 0 0 {name=l246 sig_type=std_logic lab=int_m}
-C {lab_pin.sym} 20 1950 0 0 {name=l247 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1920 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1890 0 0 {name=l249 sig_type=std_logic lab=gate_int}
+C {lab_pin.sym} -20 1920 0 0 {name=l250 sig_type=std_logic lab=int_m}
+C {lab_pin.sym} 20 1950 0 0 {name=l251 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1920 0 0 {name=l252 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 60 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1920 0 0 {name=XNPPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1890 0 0 {name=l249 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 1920 0 0 {name=l250 sig_type=std_logic lab=integ_b}
-C {lab_pin.sym} 280 1950 0 0 {name=l251 sig_type=std_logic lab=park_n}
-C {lab_pin.sym} 280 1920 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 1890 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 1920 0 0 {name=l254 sig_type=std_logic lab=integ_b}
+C {lab_pin.sym} 280 1950 0 0 {name=l255 sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 280 1920 0 0 {name=l256 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 320 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1920 0 0 {name=XNPPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1890 0 0 {name=l253 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 1920 0 0 {name=l254 sig_type=std_logic lab=gate_int}
-C {lab_pin.sym} 540 1950 0 0 {name=l255 sig_type=std_logic lab=park_n}
-C {lab_pin.sym} 540 1920 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1890 0 0 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1920 0 0 {name=l258 sig_type=std_logic lab=gate_int}
+C {lab_pin.sym} 540 1950 0 0 {name=l259 sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 540 1920 0 0 {name=l260 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 580 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1920 0 0 {name=XNPNA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1890 0 0 {name=l257 sig_type=std_logic lab=park_n}
-C {lab_pin.sym} 760 1920 0 0 {name=l258 sig_type=std_logic lab=integ_b}
-C {lab_pin.sym} 800 1950 0 0 {name=l259 sig_type=std_logic lab=xnp_x}
-C {lab_pin.sym} 800 1920 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1890 0 0 {name=l261 sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 760 1920 0 0 {name=l262 sig_type=std_logic lab=integ_b}
+C {lab_pin.sym} 800 1950 0 0 {name=l263 sig_type=std_logic lab=xnp_x}
+C {lab_pin.sym} 800 1920 0 0 {name=l264 sig_type=std_logic lab=VSS}
 T {logic: series pair at twice the width} 840 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1920 0 0 {name=XNPNB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1890 0 0 {name=l261 sig_type=std_logic lab=xnp_x}
-C {lab_pin.sym} 1020 1920 0 0 {name=l262 sig_type=std_logic lab=gate_int}
-C {lab_pin.sym} 1060 1950 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 1920 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1890 0 0 {name=l265 sig_type=std_logic lab=xnp_x}
+C {lab_pin.sym} 1020 1920 0 0 {name=l266 sig_type=std_logic lab=gate_int}
+C {lab_pin.sym} 1060 1950 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1920 0 0 {name=l268 sig_type=std_logic lab=VSS}
 T {logic: series pair at twice the width} 1100 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1920 0 0 {name=XP1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1890 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 1920 0 0 {name=l266 sig_type=std_logic lab=park_n}
-C {lab_pin.sym} 1320 1950 0 0 {name=l267 sig_type=std_logic lab=park_m}
-C {lab_pin.sym} 1320 1920 0 0 {name=l268 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 1890 0 0 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 1920 0 0 {name=l270 sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 1320 1950 0 0 {name=l271 sig_type=std_logic lab=park_m}
+C {lab_pin.sym} 1320 1920 0 0 {name=l272 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 1360 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1920 0 0 {name=XP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1890 0 0 {name=l269 sig_type=std_logic lab=park_m}
-C {lab_pin.sym} 1540 1920 0 0 {name=l270 sig_type=std_logic lab=park_n}
-C {lab_pin.sym} 1580 1950 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 1920 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1890 0 0 {name=l273 sig_type=std_logic lab=park_m}
+C {lab_pin.sym} 1540 1920 0 0 {name=l274 sig_type=std_logic lab=park_n}
+C {lab_pin.sym} 1580 1950 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1920 0 0 {name=l276 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 1620 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1920 0 0 {name=XP2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1890 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1800 1920 0 0 {name=l274 sig_type=std_logic lab=park_m}
-C {lab_pin.sym} 1840 1950 0 0 {name=l275 sig_type=std_logic lab=gate_park}
-C {lab_pin.sym} 1840 1920 0 0 {name=l276 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 1890 0 0 {name=l277 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 1920 0 0 {name=l278 sig_type=std_logic lab=park_m}
+C {lab_pin.sym} 1840 1950 0 0 {name=l279 sig_type=std_logic lab=gate_park}
+C {lab_pin.sym} 1840 1920 0 0 {name=l280 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 1880 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1920 0 0 {name=XP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1890 0 0 {name=l277 sig_type=std_logic lab=gate_park}
-C {lab_pin.sym} 2060 1920 0 0 {name=l278 sig_type=std_logic lab=park_m}
-C {lab_pin.sym} 2100 1950 0 0 {name=l279 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2100 1920 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 1890 0 0 {name=l281 sig_type=std_logic lab=gate_park}
+C {lab_pin.sym} 2060 1920 0 0 {name=l282 sig_type=std_logic lab=park_m}
+C {lab_pin.sym} 2100 1950 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 1920 0 0 {name=l284 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 2140 1910 0 0 0.15 0.15 {}
 T {reset driver} -40 2010 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=XR1P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 2080 0 0 {name=l282 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 20 2110 0 0 {name=l283 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 20 2080 0 0 {name=l284 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2050 0 0 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2080 0 0 {name=l286 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 20 2110 0 0 {name=l287 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 20 2080 0 0 {name=l288 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 60 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2080 0 0 {name=XR1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2050 0 0 {name=l285 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 240 2080 0 0 {name=l286 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 280 2110 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 2080 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 2050 0 0 {name=l289 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 240 2080 0 0 {name=l290 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 280 2110 0 0 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 2080 0 0 {name=l292 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 320 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2080 0 0 {name=XR2P l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2050 0 0 {name=l289 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 2080 0 0 {name=l290 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 540 2110 0 0 {name=l291 sig_type=std_logic lab=reset_gate}
-C {lab_pin.sym} 540 2080 0 0 {name=l292 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 2050 0 0 {name=l293 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 2080 0 0 {name=l294 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 540 2110 0 0 {name=l295 sig_type=std_logic lab=reset_gate}
+C {lab_pin.sym} 540 2080 0 0 {name=l296 sig_type=std_logic lab=VDD}
 T {logic: short, P twice N} 580 2070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 2080 0 0 {name=XR2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 2050 0 0 {name=l293 sig_type=std_logic lab=reset_gate}
-C {lab_pin.sym} 760 2080 0 0 {name=l294 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 800 2110 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 2080 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 2050 0 0 {name=l297 sig_type=std_logic lab=reset_gate}
+C {lab_pin.sym} 760 2080 0 0 {name=l298 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 800 2110 0 0 {name=l299 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 2080 0 0 {name=l300 sig_type=std_logic lab=VSS}
 T {logic: short, P twice N} 840 2070 0 0 0.15 0.15 {}
 T {wire loads} -40 2170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 2210 0 0 {name=l297 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 0 2270 0 0 {name=l298 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 2210 0 0 {name=l301 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 0 2270 0 0 {name=l302 sig_type=std_logic lab=VSS}
 T {VINT over the capacitor array, 20 fF} 30 2230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 260 2240 0 0 {name=CWB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 2210 0 0 {name=l299 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 260 2270 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 2210 0 0 {name=l303 sig_type=std_logic lab=BL}
+C {lab_pin.sym} 260 2270 0 0 {name=l304 sig_type=std_logic lab=VSS}
 T {BL across the mirror's 18 gates, 10 fF} 290 2230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 520 2240 0 0 {name=CWC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 2210 0 0 {name=l301 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 520 2270 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2210 0 0 {name=l305 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 520 2270 0 0 {name=l306 sig_type=std_logic lab=VSS}
 T {VCP along nine cascodes, 5 fF} 550 2230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 780 2240 0 0 {name=CWA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 2210 0 0 {name=l303 sig_type=std_logic lab=mir_a}
-C {lab_pin.sym} 780 2270 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 2210 0 0 {name=l307 sig_type=std_logic lab=mir_a}
+C {lab_pin.sym} 780 2270 0 0 {name=l308 sig_type=std_logic lab=VSS}
 T {mirror drains joined, 3 fF} 810 2230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 2240 0 0 {name=CWO model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 2210 0 0 {name=l305 sig_type=std_logic lab=mir_out}
-C {lab_pin.sym} 1040 2270 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 2210 0 0 {name=l309 sig_type=std_logic lab=mir_out}
+C {lab_pin.sym} 1040 2270 0 0 {name=l310 sig_type=std_logic lab=VSS}
 T {output to the steering pair, 1 fF} 1070 2230 0 0 0.15 0.15 {}

@@ -55,6 +55,8 @@ def build(path):
     sheet.mos("p", "MSI", "VINT", "gate_int", "mir_out", "VDD", 1, 0.13,
               "steering to VINT: drop under 10 mV at 0.75 V, small charge", *grid.next())
     sheet.mos("p", "MSP", "park", "gate_park", "mir_out", "VDD", 1, 0.13, "steering to park, as MSI", *grid.next())
+    sheet.mos("p", "MSD", "VINT", "gate_park", "VINT", "VDD", 0.3, 0.13,
+              "dummy: takes back MSI's gate charge on VINT at each INTEG edge", *grid.next())
     sheet.mos("p", "MF1", "VSS", "VRST", "park", "park", 10, 0.5,
               "park follower on VRST: three keep park under 0.74 V at 0.4 uA ss_cold", *grid.next())
     sheet.mos("p", "MF2", "VSS", "VRST", "park", "park", 10, 0.5, "park follower, second of three", *grid.next())
