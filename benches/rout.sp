@@ -17,9 +17,9 @@ XCB ibias 0 cparasitic C=50f
 VSENSE vdd vdd_bias 0
 XBIAS ibias en enb vbn vcn vrst vdd_bias 0 cim_bias
 
-* integrator held in reset, 4 pF, with its 0.5 pF on VRST
+* integrator held in reset, 4 pF, with its 1 pF on VRST
 XCRST vrst 0 cap_cmim w=51.6u l=51.6u
-XCRD vrst 0 cap_cmim w=18.26u l=18.26u
+XCRD vrst 0 cap_cmim w=25.82u l=25.82u
 
 * cell on, bitline held
 RX vdd xon 5k
@@ -44,7 +44,7 @@ RBS ibiass 0 100Meg
 VSENSES vdds vdd_standby 0
 XBIASS ibiass ens enbs vbns vcns vrsts vdd_standby 0 cim_bias
 XCRSTS vrsts 0 cap_cmim w=51.6u l=51.6u
-XCRDS vrsts 0 cap_cmim w=18.26u l=18.26u
+XCRDS vrsts 0 cap_cmim w=25.82u l=25.82u
 
 * wake copy: EN and the reference rise at 1 us
 VDDW vddw 0 {vsup}
@@ -56,7 +56,7 @@ IBW 0 ibiasw pulse(0 400n 1u 1n 1n 1 2)
 RBW ibiasw 0 100Meg
 XBIASW ibiasw enw enbw vbnw vcnw vrstw vddw 0 cim_bias
 XCRSTW vrstw 0 cap_cmim w=51.6u l=51.6u
-XCRDW vrstw 0 cap_cmim w=18.26u l=18.26u
+XCRDW vrstw 0 cap_cmim w=25.82u l=25.82u
 XLOADW vbnw vcnw vpark refload
 VPARK vpark 0 0.55
 
@@ -68,7 +68,7 @@ IBU 0 ibiasu 400n
 RBU ibiasu 0 100Meg
 XBIASU ibiasu enu enbu vbnu vcnu vrstu vddu 0 cim_bias
 XCRSTU vrstu 0 cap_cmim w=51.6u l=51.6u
-XCRDU vrstu 0 cap_cmim w=18.26u l=18.26u
+XCRDU vrstu 0 cap_cmim w=25.82u l=25.82u
 
 * reference array stand-in: 16 units of 4 M1 units and 4 cascode units in series
 .subckt refunit vbn vcn drain

@@ -25,7 +25,7 @@ RXBOFF vdd xboff 5k
 RDISCH disch 0 5k
 VINT vint 0 0.55
 XCRST vrst 0 cap_cmim w=51.6u l=51.6u
-XCRD vrst 0 cap_cmim w=18.26u l=18.26u
+XCRD vrst 0 cap_cmim w=25.82u l=25.82u
 
 * bitline held by the probe
 VBL bl 0 dc 0.35 ac 0

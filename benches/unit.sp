@@ -16,7 +16,7 @@ XCB ibias 0 cparasitic C=50f
 
 XBIAS ibias en enb vbn vcn vrst vdd 0 cim_bias
 XCRST vrst 0 cap_cmim w=51.6u l=51.6u
-XCRD vrst 0 cap_cmim w=18.26u l=18.26u
+XCRD vrst 0 cap_cmim w=25.82u l=25.82u
 
 * cell on, bitline held at mid-range
 RX vdd xon 5k

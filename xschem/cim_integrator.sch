@@ -338,10 +338,10 @@ C {lab_pin.sym} 280 1470 0 0 {name=l207 sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 280 1440 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {dummy: half of MRS, takes back its channel charge} 320 1430 0 0 0.15 0.15 {}
 T {VRST and park decoupling} -40 1530 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CR model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CR model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l209 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 0 1630 0 0 {name=l210 sig_type=std_logic lab=VSS}
-T {0.5 pF: steering edges kicked VRST 10 mV through the park followers} 30 1590 0 0 0.15 0.15 {}
+T {1 pF: steering edges and the comparator kick VRST at the DISCHARGE edge} 30 1590 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1600 0 0 {name=CP model=cap_cmim w=12.91e-6 l=12.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 0 {name=l211 sig_type=std_logic lab=park}
 C {lab_pin.sym} 260 1630 0 0 {name=l212 sig_type=std_logic lab=VSS}

@@ -73,8 +73,8 @@ def build(path):
               "dummy: half of MRS, takes back its channel charge", *grid.next())
 
     grid.row("VRST and park decoupling")
-    sheet.cap("CR", "VRST", "VSS", "0.5 pF: steering edges kicked VRST 10 mV through the park followers",
-              *grid.next(), w=18.26, l=18.26)
+    sheet.cap("CR", "VRST", "VSS", "1 pF: steering edges and the comparator kick VRST at the DISCHARGE edge",
+              *grid.next(), w=25.82, l=25.82)
     sheet.cap("CP", "park", "VSS", "0.25 pF: holds park, whose followers hang on VRST, at k = 0",
               *grid.next(), w=12.91, l=12.91)
 
