@@ -44,10 +44,16 @@ VRST still has 4.1 fF to VBN and 3.1 fF to the diode's drain in the branch band,
 stubs of the diode units' gates cross its track. Both are bias nodes that move by well under a
 millivolt at the DISCHARGE edge, so they were left.
 
-With reset_level moved as well, the vrst bench gave 1.02 mV at tt (commit 227f963), the same as the
-schematic core (1.05 mV). The rest came from the integrator's park node. At k = 0 it carries no
+With reset_level moved as well, the vrst bench gave 1.02 mV at tt (commit 227f963), the same
+as the schematic core (1.05 mV). The rest came from the integrator's park node. At k = 0 it carries no
 current, so the falling gate of the park switch and the mirror output's charge move it by about
 10 mV, and its three followers, whose gates are VRST, pass that on. 0.25 pF on the park node
-holds it, and the vrst bench gives 0.45 mV at tt and 0.44 mV at ss_cold (commit fe1001c). What remains comes mostly with
-the comparator, whose enable step still settles through the bias when DISCHARGE starts and whose
-input pair moves as VINT falls through VRST.
+holds it, and the vrst bench gives 0.45 mV at tt and 0.44 mV at ss_cold (commit fe1001c). What
+remains comes mostly with the comparator, whose enable step (0.87 mV at tt) still settles through
+the bias when DISCHARGE starts and whose input pair moves as VINT falls through VRST.
+
+The dummy that balances the integrator's steering charge on VINT (integrator-extracted-core.rst)
+leaves VINT a little further below VRST at that edge, and took the tt figure to 0.487 mV
+(commit db4366b). VRST's own capacitor is therefore 1 pF instead of 0.5 pF, which gives 0.416 mV
+at tt in a copy of that deck. The bias then settles within 0.05% 8.48 us after EN at ss_cold
+(rout bench, schematic, commit f0189a0), against 9.6 us of WAKE.
