@@ -30,3 +30,38 @@ without the park capacitor. A 0.3/0.13 PMOS dummy on VINT, gated by gate_park, r
 gate charge at both INTEG edges, and brings the largest step at ff_hot to 0.41 mV in a copy of
 that run's deck. A 0.5/0.13 dummy gave 0.35 mV at ff_hot but would take the k = 16 step at tt
 to about 0.44 mV.
+
+Figures
+-------
+
+Every figure below comes from ``signoff sim`` of the integrator bench on the extracted core at
+commit f0189a0, with VRST's capacitor at 1 pF (vrst-core-coupling.rst). The third design review
+found vrst_kick of 4.29, 3.95 and 4.49 mV and integrator_step of 0.482, 0.464 and 0.520 mV on the
+core as first drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - integrator_step (mV, at most 0.5)
+     - 0.351
+     - 0.349
+     - 0.413
+   * - vrst_kick (mV, at most 2)
+     - 0.078
+     - 0.071
+     - 0.081
+   * - mirror_ratio (%, at most 0.3)
+     - 0.052
+     - 0.125
+     - 0.048
+   * - bl_k16_mv (mV)
+     - 585
+     - 417
+     - 763
+
+A run takes 81, 118 and 112 s of one core at tt, ss_cold and ff_hot, so the bench's minutes are
+3.
