@@ -12,11 +12,17 @@ area and the gm/I. A mirror-only deck with the kit's mismatch models gave 0.34% 
 100 seeds (schematic, tt), against 0.90% for the old units in the same deck.
 
 The price is headroom and gate capacitance. V_SG at 0.4 uA and ss_cold rises from 0.52 to
-0.64 V, so the bitline at k = 16 sits at 417 mV at ss_cold (integrator bench, schematic), against
-the 350 mV that the branches need. The gate area on BL is 3.3 times the old, so the wire load
-estimate of BL in the integrator is 10 fF.
+0.64 V, so the bitline at k = 16 sits at 417 mV at ss_cold, against the 350 mV that the branches
+need, and 585 and 763 mV at tt and ff_hot. The mirror ratio stays within 0.052, 0.125 and 0.048%
+of 8 at tt, ss_cold and ff_hot, worst at 3.2 uA at ss_cold (integrator bench, extracted core,
+commit f0189a0).
 
-Rejected sizes, from the same device sweep at ss_cold and 0.4 uA:
+The gate area on BL is 3.3 times the old, so the wire load estimate of BL in the integrator is
+10 fF, and BL takes longer to settle when the rows switch on at the START edge, most at k = 1.
+The integrator bench holds its cells on from the start and does not show this. The inl and codes
+benches, which switch X at the start of SETTLE, have not been run on the new mirror.
+
+Sizes compared in a sweep of one diode-connected unit (kit models, no mismatch):
 
 .. list-table::
    :header-rows: 1
