@@ -8,8 +8,9 @@ with a gm/I of 16 per volt, so its 0.52 mV of threshold sigma alone gives 0.84% 
 
 Each unit is now two 3/10 PMOS in series, 60 um^2 of gate, with W/L of 0.15 in place of 0.5.
 The units run deeper in strong inversion at a gm/I of 10, so the threshold term falls by both the
-area and the gm/I. A mirror-only deck with the kit's mismatch models gave 0.34% at 1.6 uA over
-100 seeds (schematic, tt), against 0.90% for the old units in the same deck.
+area and the gm/I. The matching bench now gives a ratio sigma of 0.311% over 100 samples at tt
+(``signoff sim``, schematic, commit 130364f). A mirror-only deck with the kit's mismatch models
+gave 0.34% at 1.6 uA over 100 seeds, against 0.90% for the old units in the same deck.
 
 The price is headroom and gate capacitance. V_SG at 0.4 uA and ss_cold rises from 0.52 to
 0.64 V, so the bitline at k = 16 sits at 417 mV at ss_cold, against the 350 mV that the branches
