@@ -712,7 +712,16 @@ proc p_row {} {
 }
 
 # Metal4 links that leave the band, each at its own place in the centre
-set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VDD 72.4 IBIAS 73.0 VRST 73.6 EN 74.2 ENB 74.8 sum 75.4]
+# VRST's link runs between two VSS links, which a second key VSS:shield names.
+set LINKS [dict create VBN 70.6 VCN 71.2 VSS 71.8 VRST 72.4 VSS:shield 73.0 VDD 73.6 IBIAS 74.2 \
+    EN 74.8 ENB 75.4 sum 76.0]
+
+# Quiet nets, each on a track of its own between the two channels with VSS
+# tracks between them and everything else. The reference's sum and steering
+# gates and the steering logic all switch at the DISCHARGE edge. VRST follows
+# reset_level, a node of a few tens of fF behind a current source, so a kick
+# there reaches VRST whole.
+set QUIET {VINT VRST reset_level}
 
 proc spans {channel} {
     global STUBS
@@ -751,7 +760,7 @@ proc pack {spans} {
 }
 
 proc misc_band {y0} {
-    global N_ROW P_ROW STUBS LINKS DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
+    global N_ROW P_ROW STUBS LINKS QUIET DRY Y_NROW Y_PROW Y_PTAP Y_NTAP MISC_TRACKS
     set Y_PTAP [expr {$y0 + 0.5}]
     set Y_NROW [expr {$Y_PTAP + 1.8}]
 
@@ -777,7 +786,7 @@ proc misc_band {y0} {
         }
     }
     dict for {net span} $s1 {
-        if {![dict exists $s2 $net] || [dict exists $links $net]} continue
+        if {![dict exists $s2 $net] || [dict exists $links $net] || $net in $QUIET} continue
         set x [expr {max([lindex $span 0], [lindex [dict get $s2 $net] 0])}]
         set x [expr {round($x * 2.0) / 2.0 + 0.25}]
         while {[llength [lmap u $used {expr {abs($u - $x) < 0.55 ? 1 : [continue]}}]]} {
@@ -794,11 +803,31 @@ proc misc_band {y0} {
                 dict set spans_here $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
             }
         }
+        foreach net $QUIET {
+            dict unset spans_here $net
+        }
         set packed($channel) [pack $spans_here]
     }
     set first1 [expr {$Y_NROW + 1.8}]
     set count1 [lindex $packed(1) 0]
-    set first2 [expr {$first1 + 0.52 * $count1}]
+
+    # Quiet tracks above channel one: VSS, then each quiet net over a VSS track
+    set quiet_y [dict create]
+    set ends [list [expr {[dict get $LINKS VSS:shield] + 0.3}]]
+    foreach net $QUIET k {1 3 5} {
+        dict set quiet_y $net [expr {$first1 + 0.52 * ($count1 + $k)}]
+        foreach spans_here [list $s1 $s2] {
+            if {[dict exists $spans_here $net]} {
+                lappend ends {*}[dict get $spans_here $net]
+            }
+        }
+        if {[dict exists $links $net]} {
+            lappend ends [dict get $links $net]
+        }
+    }
+    set shield_left [expr {[tcl::mathfunc::min {*}$ends] - 0.6}]
+    set shield_right [expr {[tcl::mathfunc::max {*}$ends] + 0.6}]
+    set first2 [expr {$first1 + 0.52 * ($count1 + 7)}]
     set count2 [lindex $packed(2) 0]
     set top2 [expr {$first2 + 0.52 * ($count2 - 1)}]
     set Y_PROW [expr {$top2 + 1.75}]
@@ -816,20 +845,40 @@ proc misc_band {y0} {
     # Stubs onto their tracks
     set MISC_TRACKS [dict create]
     foreach channel {1 2} first [list $first1 $first2] {
-        set tracks [lindex $packed($channel) 1]
+        set heights [dict create]
+        dict for {net k} [lindex $packed($channel) 1] {
+            dict set heights $net [expr {$first + 0.52 * $k}]
+        }
         foreach item [dict get $STUBS $channel] {
             lassign $item net x y cut
-            set yt [expr {$first + 0.52 * [dict get $tracks $net]}]
+            if {[dict exists $quiet_y $net]} {
+                set name q.$net
+                set yt [dict get $quiet_y $net]
+            } else {
+                set name m$channel.$net
+                set yt [dict get $heights $net]
+            }
             if {$cut} {
                 via1 $x $y
             }
             wire2 $x $y $yt
             via2 $x $yt
-            track_point m$channel.$net $yt $x
+            track_point $name $yt $x
         }
-        dict for {net k} $tracks {
-            dict lappend MISC_TRACKS $net [list m$channel.$net [expr {$first + 0.52 * $k}]]
+        dict for {net yt} $heights {
+            dict lappend MISC_TRACKS $net [list m$channel.$net $yt]
         }
+    }
+    dict for {net yt} $quiet_y {
+        dict lappend MISC_TRACKS $net [list q.$net $yt]
+    }
+
+    # Shields on VSS, met by both VSS links
+    foreach k {0 2 4 6} {
+        set y [expr {$first1 + 0.52 * ($count1 + $k)}]
+        track_point m1.shield$k $y $shield_left
+        track_point m1.shield$k $y $shield_right
+        dict lappend MISC_TRACKS VSS [list m1.shield$k $y]
     }
 
     # Links inside the band
@@ -859,7 +908,8 @@ proc ntap_strip {x1 x2 y} {
 # Metal4 links that cross the bands: every track of the net, and the tie strips
 proc global_links {bands} {
     global LINKS MISC_TRACKS Y_PTAP Y_NTAP
-    dict for {net x} $LINKS {
+    dict for {key x} $LINKS {
+        set net [lindex [split $key :] 0]
         set ys {}
         foreach item [dict get $bands $net] {
             lassign $item name y
