@@ -2,11 +2,11 @@
 
 VDD vdd 0 {vdd}
 
-* bias from the column's own generator, VRST with the integrator's 0.5 pF
+* bias from the column's own generator, VRST with the integrator's 1 pF
 IREF vdd IBIAS 400n
 RREF IBIAS 0 100meg
 XBIAS IBIAS EN ENB VBN VCN VRST vdd 0 cim_bias
-XCRD VRST 0 cap_cmim w=18.26u l=18.26u
+XCRD VRST 0 cap_cmim w=25.82u l=25.82u
 VEN en_raw 0 {vdd}
 REN en_raw EN 10k
 VENB enb_raw 0 0

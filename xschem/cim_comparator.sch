@@ -53,7 +53,7 @@ C {lab_pin.sym} -230 -420 0 0 {name=l23 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} -230 -450 0 0 {name=l24 sig_type=std_logic lab=VDD}
 
 T {first stage} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=2u w=3.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=MT l=2u w=3.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, 7x the bias diode less the step source, 1.4 uA with it} 40 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -480 0 0 {name=s1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -450 0 0 {name=s2 sig_type=std_logic lab=VBC}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 220 400 0 0 {name=lMZb sig_type=std_logic lab=VSS}
 T {close M2N2 as a diode while zeroing, and hold HOLD at Y, low, while disabled; minimum size, short for the highest threshold, leaks least at ff_hot} 140 480 0 0 0.2 0.2 {}
 
 T {trip step} 500 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=10u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 450 0 0 {name=MU1 l=10u w=0.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 420 0 0 {name=lMU1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 450 0 0 {name=lMU1g sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 520 480 0 0 {name=lMU1b2 sig_type=std_logic lab=STEP}
