@@ -187,7 +187,7 @@ C {lab_pin.sym} 520 420 0 0 {name=lMU1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 450 0 0 {name=lMU1g sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 520 480 0 0 {name=lMU1b2 sig_type=std_logic lab=STEP}
 C {lab_pin.sym} 520 450 0 0 {name=lMU1b sig_type=std_logic lab=VDD}
-T {step source, 28 nA at tt; one long device, because a series stack left floating nodes that stalled the DC sweeps with the comparator off} 500 500 0 0 0.2 0.2 {}
+T {step source, 4.8 mV of trip step at tt; one long device, because a series stack left floating nodes that stalled the DC sweeps with the comparator off} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MWX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 0 {name=lMWXt sig_type=std_logic lab=STEP}
 C {lab_pin.sym} 1480 450 0 0 {name=lMWXg sig_type=std_logic lab=AZ}
