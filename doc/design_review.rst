@@ -248,6 +248,139 @@ case below was shown by a run or by the plan's own numbers (D1 to D12).
        (``signoff sim`` of the noise bench at 500779d) to 0.64 mV at tt (CI run at 16b4e78).
      - noise bench at every corner (row ``noise_stretch``)
 
+Third review, after the drawn core, the model and the flow
+----------------------------------------------------------
+
+The landed column was run from a clean clone, the drawn core was read from its script, GDS and
+extracted netlist, and the plan's new sections (margin over mismatch, four-bit weights, the whole
+column drawn, CPU) were read against the specification (E1 to E12, F1 to F5). Cases of the
+core's second drawing and of the four-bit mode are planned, and their fix is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Branch, diode and reference units of 0.6/10 stand at different pitches, gaps and tie
+       distances, the reference's centroid is about 50 um from the cells', and only the branch
+       row has end dummies.
+     - high
+     - Planned for the core's second drawing: one pitch, gap and tie distance, the reference
+       mirrored about the branch band and centred on the cells, dummies on four sides.
+     - planned; ``core_matching`` in ``signoff/pending``
+   * - E2
+     - The reference's common-centroid pairing lays Metal5 tracks and risers over unit gates,
+       and Metal4 covers a third of three diode gates.
+     - medium
+     - Planned for the second drawing: each reference unit one column, no metal above Metal2
+       over a matched gate.
+     - planned; ``core_matching``
+   * - E3
+     - VINT ran between ENB and the reference's steering gate with 2.88 fF and no shield.
+     - high
+     - VINT, VRST and reset_level sit on tracks of their own between VSS tracks in today's
+       script (doc/notes/vrst-core-coupling.rst); VINT has 0.85 fF left to the steering gate.
+       The named tracks of every net come with the second drawing.
+     - integrator bench on the extracted core at every corner (rows ``integrator_step`` and
+       ``vrst_kick``)
+   * - E4
+     - The core holds 2,138 um^2 of gate in 4,420 um^2 of device cells, and is 11,234 um^2
+       with devices at 39% of its area.
+     - medium
+     - Planned for the second drawing, devices at 70% of the area. The shielded tracks took the
+       core to 11,727 um^2.
+     - planned; ``core_area``
+   * - E5
+     - A third of the core script is a row placer and channel packer, with pad offsets typed as
+       bare numbers.
+     - medium
+     - Planned for the second drawing: every net on a named track in floorplan order, offsets
+       read from the generated cells. VINT, VRST and reset_level already left the packer.
+     - planned
+   * - E6
+     - cim_branch, cim_bias and cim_integrator are typed out by scripts.
+     - low
+     - Planned: the leaves drawn in xschem and the writers retired.
+     - planned
+   * - E7
+     - The model found 87.4 to 91.3% of 1,000 drawn columns within 1 of 2k, from a 4.5 mV
+       comparator offset sigma and a 0.93% mirror ratio sigma on a window leaning late.
+     - high
+     - The comparator zeroes its offset in the last 16 clocks of SETTLE (0.40 mV sigma over 20
+       samples at tt), the mirror's units are two 3/10 PMOS in series (0.31% over 100 samples),
+       and a trip step of 4.6 to 5.7 mV above VRST centres the window.
+     - rows ``comparator_offset``, ``codes_late_margin``, ``codes_early_margin``,
+       ``codes_margin_balance`` and ``model_yield``; ``doc/records/mismatch.rst``
+   * - E8
+     - CI took 28 to 36 minutes on 8 cores and 132 to 163 core-minutes, with the codes bench at
+       23 to 30 minutes of one core.
+     - high
+     - Planned: the existing runs cut to 100 core-minutes, no run over 20 minutes of one core.
+     - planned; ``ci_time`` in ``signoff/pending``
+   * - E9
+     - On the extracted core VRST kicked 3.95 to 4.49 mV at the DISCHARGE edge, through 3.4 fF
+       to the reference's sum node and about 5.5 fF from reset_level to the steering logic, and
+       k = 0 read code 1 at tt and ss_cold.
+     - high
+     - VRST and reset_level on quiet tracks with VSS beside them, 0.25 pF on the mirror's park
+       node and 1 pF on VRST (doc/notes/vrst-core-coupling.rst).
+     - row ``vrst_discharge`` (at most 0.5 mV, extracted core, comparator zeroed and on);
+       codes bench k = 0 at every corner
+   * - E10
+     - integrator_step was 0.46 to 0.52 mV on the extracted core, against 0.5 mV, and was judged
+       on the schematic only.
+     - high
+     - The integrator bench takes its bias, branches and reference from cim_core, and a dummy on
+       VINT gated by the park gate returns the steering switch's gate charge
+       (doc/notes/integrator-extracted-core.rst).
+     - rows ``integrator_step`` and ``vrst_kick`` on the extracted core at every corner
+   * - E11
+     - A column deck with a 20 ns largest step moved a weight cell at ff_hot when the comparator
+       switched, and the next code was 2 from 2k.
+     - high
+     - Every bench that holds written weights reads the 16 cells back and prints the count that
+       flipped; the converting benches take a 5 ns largest step (doc/notes/weight-cell-flip.rst).
+     - rows ``codes_weights`` (every corner), ``fullscale_weights`` and ``standby_weights``
+   * - E12
+     - Eight mismatch draws of the whole column put two columns outside 2k +- 1.
+     - high
+     - As E7, with a whole-column mismatch record checked against the model.
+     - ``make column-mismatch`` (doc/records/column_mismatch.rst)
+   * - F1
+     - With four weight cells a row, standby would reach about 380 nA at ff_hot.
+     - high
+     - Planned with the four-bit mode: each cell at most 1.5 nA at ff_hot.
+     - planned
+   * - F2
+     - Gating the smaller branches at their source gates would dip VBN 150 to 300 mV.
+     - high
+     - Planned with the four-bit mode: drain switches on the smaller branches.
+     - planned
+   * - F3
+     - In MODE = 1 every millivolt counts twice as many codes, and the 0.75-code window leaves
+       S = 237 and 239 failing in about one column in five.
+     - high
+     - Planned with the four-bit mode. The trip step and VRST's quiet track built here serve
+       both modes, since both discharge at 10 mV a clock.
+     - planned; ``vrst_discharge`` now
+   * - F4
+     - Ten times the comparator's area for 1.5 mV of offset would slow it to about 150 ns.
+     - medium
+     - The comparator zeroes its offset at today's sizes and 1.4 uA tail
+       (doc/notes/comparator-zero-switch-leakage.rst).
+     - rows ``comparator_offset``, ``comparator_delay``, ``comparator_enabled``,
+       ``vrst_discharge`` and ``supply``; fault ``comparator_zero_phase``
+   * - F5
+     - The CPU budget left 40 core-minutes for new work that needs over 100.
+     - high
+     - Planned with E8.
+     - planned
+
 Changes to the plan
 -------------------
 
@@ -312,16 +445,23 @@ The project's own LU.b and wide-metal measurement runs as a project test on the 
 (``tests/test_core_layout.py``), because signoff takes figures from a command bench only where
 the command reads the extracted netlist.
 
-VRST is held by a 0.5 pF MIM capacitor in the integrator, because the mirror's park followers
-passed each steering edge onto it (D13). The benches that stand in for the integrator on VRST
-carry the same 0.5 pF.
+VRST is held by a MIM capacitor in the integrator, first 0.5 pF and now 1 pF, because the
+mirror's park followers passed each steering edge onto it (D13). The benches that stand in for
+the integrator on VRST carry the same capacitor.
 
 The comparator cancels its own offset. In the last 16 clocks of SETTLE, while the integrator's
 reset holds VINT on VRST, AZ closes M2N2 of the second stage as a diode, and a 96 fF capacitor
 from the first stage's output X to M2N2's gate stores the level at which both stages balance.
-After AZ falls the comparator trips where it balanced, less a fixed step: 28 nA moves from X to XA
-and lifts the trip point by 2.2 to 3.2 mV over the corners, close to the delay times the
-discharge slope, so the code window is centred on the crossing. The comparator is enabled from count 32 of SETTLE, 16
-clocks ahead of AZ, so that VRST has recovered from the enable edge before the level is stored.
-Over 20 samples at tt the offset bench finds a sigma of 0.42 mV (``signoff sim`` at 3aa238c,
-schematic), where the matching record found 4.5 mV over 100 samples before the change.
+After AZ falls the comparator trips where it balanced, less a fixed step: a 0.54/10 source on
+the tail's bias moves its current from X to XA and lifts the trip point by 4.8, 4.6 and 5.7 mV
+at tt, ss_cold and ff_hot. That is the comparator's delay times the discharge slope, about 3 mV,
+plus the column's own crossing error of about 0.2 code, so the code window is centred on the
+conversion rather than on the comparator alone. The comparator is enabled from count 32 of
+SETTLE, 16 clocks ahead of AZ, so that VRST has recovered from the enable edge before the level
+is stored. Over 20 samples at tt the offset bench finds a sigma of 0.40 mV (``signoff sim`` at
+ab3fc30, schematic), where the matching record found 4.5 mV over 100 samples before the change.
+
+The mirror's nine units are each two 3/10 PMOS in series, which brings the ratio sigma from
+0.93% to 0.31% over 100 samples of the matching bench at tt (doc/notes/mirror-ratio-sigma.rst).
+VRST is held by 1 pF, and the mirror's park node by 0.25 pF, against the kick of the park
+followers and the comparator's pull as VINT falls through VRST (doc/notes/vrst-core-coupling.rst).
