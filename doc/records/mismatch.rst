@@ -5,7 +5,7 @@ Mismatch at the typical corner
 
 The unit, dnl and matching benches were run with mismatch samples, at tt on the
 schematic netlists, with ``signoff sim signoff/noumac.toml BENCH --corner tt --samples N``,
-started by ``make mismatch`` on commit 0f91bfa. The samples take signoff's
+started by ``make mismatch`` on commit f0dd39d with uncommitted changes to tracked files. The samples take signoff's
 fixed seeds 1 to N, so the 40 unit samples and 20 dnl samples of CI are among them.
 
 Unit current
@@ -19,21 +19,21 @@ Unit current
    * - Samples
      - 200
    * - Sigma over mean
-     - 1.855%
+     - 1.916%
    * - Standard error of that sigma, sigma / sqrt(2N)
-     - 0.093%
+     - 0.096%
    * - Interval of about 95%
-     - 1.67% to 2.04%
+     - 1.72% to 2.11%
    * - Unit current, least to greatest
-     - 189.31 to 208.73 nA
+     - 188.51 to 208.55 nA
    * - Sigma of the unit current
-     - 3.69 nA
+     - 3.8 nA
    * - Limit of row unit_sigma (2.5%), held to these samples
      - met on the schematic
    * - Run time, wall clock
-     - 0.7 minutes
+     - 0.4 minutes
 
-The unit sigma over 200 samples is 1.86%, within the 2.3% at which the plan enlarges M1.
+The unit sigma over 200 samples is 1.92%, within the 2.3% at which the plan enlarges M1.
 
 Differential nonlinearity
 -------------------------
@@ -46,15 +46,15 @@ Differential nonlinearity
    * - Samples
      - 100
    * - Worst DNL of all samples
-     - 0.05936 unit
+     - 0.07286 unit
    * - Worst DNL of a sample, least to greatest
-     - 0.01976 to 0.05936 unit
+     - 0.01723 to 0.07286 unit
    * - Sigma of the worst DNL over the samples
-     - 0.0083 unit
+     - 0.00947 unit
    * - Limit of row dnl (0.5 unit), held to these samples
      - met on the schematic
    * - Run time, wall clock
-     - 32.5 minutes
+     - 32.3 minutes
 
 Model draws
 -----------
@@ -79,16 +79,16 @@ mismatch from these sigmas, which are written to the model's own file with this 
    * - Reference current against the cells
      - 0.644%
    * - Mirror ratio
-     - 0.935%
+     - 0.311%
    * - Mirror ratio, least to greatest
-     - 7.8604 to 8.2161
+     - 7.9251 to 8.0693
    * - Comparator offset
-     - 4.524 mV
+     - 0.421 mV
    * - Comparator offset, mean
-     - 0.770 mV
+     - 4.824 mV
    * - Comparator offset, least to greatest
-     - -8.902 to 10.691 mV
+     - 3.749 to 5.774 mV
    * - Run time, wall clock
-     - 12.9 minutes
+     - 17.4 minutes
 
 The sigmas are in ``model/sigmas.toml``.

@@ -185,11 +185,12 @@ than safely under it, and stands in `signoff/pending` as ci_time.
 
 ## Records outside CI
 
-Two records are kept outside CI and rerun by hand when a circuit changes. Each names the commit
-that it ran on.
+Three records are kept outside CI and rerun by hand when a circuit changes. Each names the
+commit that it ran on.
 
     make crossings
     make mismatch
+    make column-mismatch
 
 `make crossings` runs each block's shortest bench (rout, vbn_step, integrator, comparator, dnl
 and wake) once at each crossing of the specification's supply and temperature ranges that
@@ -198,7 +199,11 @@ It writes `doc/records/crossings.rst`, which lists every figure that misses its 
 every run that failed. `make mismatch` runs the unit bench with 200 samples, the dnl bench with
 100 and the matching bench (two cells, the reference, the mirror and the comparator on one bias)
 with 100 at tt, writes `doc/records/mismatch.rst`, and writes the sigmas that the model draws
-from into `model/sigmas.toml`. Both records are typed out of the runs'
+from into `model/sigmas.toml`. `make column-mismatch` runs the whole column (extracted core,
+controller in d_cosim) at tt with 10 mismatch samples, converting k = 16 and then k = 1, prints
+each conversion's code, crossing error and comparator delay, and compares their mean and spread
+with the model's draws from the same sigmas in `doc/records/column_mismatch.rst`; a later run
+keeps the earlier run's section and adds its own. The records are typed out of the runs'
 printed figures by `scripts/write_records.py`, which exits non-zero when a run failed or its
 output could not be read.
 
