@@ -96,11 +96,13 @@ phases:
    * - SETTLE
      - 48
      - X has switched the active rows on, and VBN recovers from the gate charge that they take. The
-       integrator is held at VRST and the mirror output and reference are parked.
+       integrator is held at VRST and the mirror output and reference are parked. The comparator
+       is enabled for the last 32 clocks and zeroes its offset over the last 16, while both of
+       its inputs sit at VRST.
    * - INTEGRATE
      - 32
-     - The mirror output charges the integrator, 20 mV for each active row. The comparator is
-       enabled for the last 8 clocks.
+     - The mirror output charges the integrator, 20 mV for each active row. The comparator holds
+       its zeroed level.
    * - DISCHARGE
      - 2k + 2, at most 64
      - The reference discharges the integrator at 10 mV a clock while the counter runs. The
@@ -110,7 +112,7 @@ phases:
      - until START
      - CODE holds the result and VALID is high. The integrator is back in reset.
 
-A conversion at k = 16 takes 115 clocks (11.5 us) from START to VALID. You may change X once
+A conversion at k = 16 takes 114 clocks (11.4 us) from START to VALID. You may change X once
 VALID has risen, and a new START is taken on any clock while READY is high, including the clock
 after VALID. A START while a conversion runs is ignored. If the comparator has not crossed when the
 counter reaches 63, DISCHARGE ends and CODE reads 63.
@@ -119,10 +121,12 @@ Lower EN to enter standby. The switched supply, the bias and IBIAS go off, every
 is held low by the always-on isolation, and CLK may stop. The weights are kept. Raising EN again
 repeats the wake phase.
 
-The comparator's delay of about 31 to 33 ns, a third of a clock, lets the crossing reach the
-sampling edge late, so most codes read 2k + 1. The code stays within one of 2k for crossing errors
-from -1.5 - d/T to 1.5 - d/T code, with d the comparator delay and T the clock period. The codes
-bench prints each conversion's margin to both ends.
+The comparator trips a fixed step above VRST, 4.6 to 5.7 mV over the corners, rather than at
+VRST. The step covers its own delay of 34 to 37 ns at the 10 mV-a-clock discharge and the
+column's own crossing error of about 0.2 code, so the output falls 14 to 17 ns ahead of VINT's
+crossing of VRST and the codes read 2k. The code stays within one of 2k for crossing errors from
+-1.5 - d/T to 1.5 - d/T code, with d the time from the crossing to the comparator's output and
+T the clock period. The codes bench prints each conversion's margin to both ends.
 
 Writing the weights
 -------------------
@@ -472,17 +476,20 @@ Model and code yield
 
 The Python model in ``model/column.py`` follows a conversion step by step from the unit current
 against the bitline, the mirror, the integrator's capacitance, the reference, VRST's step at the
-DISCHARGE edge and the comparator's offset and delay, all read at the corner from block decks
-(doc/model.rst). Its INL lies within 0.042 unit of the front end's on transistors at tt, against
-0.25 (0.070 at ss_cold and 0.027 at ff_hot), and its INL from finite Rout and off-cell leakage
-alone is 0.0003 unit at tt.
+DISCHARGE edge and the comparator's trip point and delay, all read at the corner from block decks
+(doc/model.rst). Its INL lies within 0.060 unit of the front end's on transistors at tt, against
+0.25 (0.079 at ss_cold and 0.049 at ff_hot), and its INL from finite Rout and off-cell leakage
+alone is 0.0008 unit at tt. It gives the codes 2k at every k and corner.
 
 With mismatch, the model draws 1,000 columns from the sigmas of ``make mismatch``
 (doc/records/mismatch.rst, 100 samples at tt, schematic): the unit 1.81% from cell to cell and
-0.85% in common through the bias, the reference 0.64% against the cells, the mirror ratio 0.93%
-and the comparator's offset 4.5 mV. The share whose code lies within 1 of 2k at every k is
-91.2% at tt, 87.5% at ss_cold and 91.2% at ff_hot, against the stretch aim of 99%. The
-comparator's offset alone leaves 97% and is the largest part of the loss.
+0.85% in common through the bias, the reference 0.64% against the cells, the mirror ratio 0.31%
+and the zeroed comparator's offset 0.42 mV. Every drawn column keeps its code within 1 of 2k at
+every k, at every corner (row ``model_yield``, at least 99.9%). Before the comparator zeroed its
+offset (4.5 mV) and the mirror's units grew (0.93%), the same draws gave 87.5 to 91.2%. The
+model's crossing error at k = 16 is 0.10 code at tt, where the codes bench on transistors reads
+0.22 to 0.26 code, so the model sits about 0.15 code nearer the centre of the window than the
+transistors do.
 
 Controller
 ----------
@@ -499,7 +506,7 @@ violation. The flow's own LVS step fails as installed and was not run.
 Area
 ----
 
-The drawn core (branches, reference array and bias generator) is 157.8 by 71.2 um, 11,234 um^2.
+The drawn core (branches, reference array and bias generator) is 157.8 by 74.3 um, 11,727 um^2.
 The other blocks are not drawn. Their areas below are estimates: MIM capacitors at their drawn
 size, MOS gates times 7.5 (the drawn core's own ratio of area to gate area), MOS capacitors times
 1.5, kit cells at their footprint, and the controller from the flow's core area at 30%
@@ -512,14 +519,14 @@ utilization.
      - Area
      - Source
    * - cim_core
-     - 11,234 um^2
+     - 11,727 um^2
      - drawn
    * - cim_integrator
-     - about 5,500 um^2
-     - estimate: 3,000 um^2 of MIM and 339 um^2 of gate
+     - about 8,900 um^2
+     - estimate: 3,500 um^2 of MIM and 717 um^2 of gate
    * - cim_comparator
-     - about 250 um^2
-     - estimate: 33 um^2 of gate
+     - about 350 um^2
+     - estimate: 64 um^2 of MIM and 38 um^2 of gate
    * - cim_header
      - about 500 um^2
      - estimate: 300 um^2 of MOS capacitor and two switches
@@ -533,11 +540,13 @@ utilization.
      - 4,195 um^2
      - core area of the routed flow (1,459 um^2 of cells)
    * - Column
-     - about 22,200 um^2
+     - about 26,200 um^2
      - sum, before routing between the blocks
 
 The column is well above the plan's 6,000 um^2. The core is sparse, with every device drawn as
-its own generator cell, and the controller's block is set by its supply rings.
+its own generator cell, and the controller's block is set by its supply rings. The mirror's units,
+two 3/10 PMOS in series each for its matching, and the 1 pF on VRST make the integrator the
+largest block after the core.
 
 .. image:: cim_core.png
    :alt: layout of cim_core
@@ -573,16 +582,17 @@ Every item below stands in ``signoff/pending``, which CI prints.
 
 - Rout misses its stretch aim of 5 GOhm at every corner (2.54, 3.52 and 1.28 GOhm). The
   specification's 1 GOhm holds with 28% margin at ff_hot.
-- The model's code yield misses its stretch aim of 99% (87.5 to 91.2%), mostly through the
-  comparator's 4.5 mV offset sigma. A larger input pair would cut it at the cost of delay and
-  area, and was not tried.
-- At k = 0 the code is 1 at tt and ss_cold, where the plan expects 0. The comparator still dips
-  VRST by about 4 mV as VINT falls through it. The codes row (within 1 of 2k) holds.
-- The drawn core is 11,234 um^2 against the plan's 5,000 um^2, and its matching falls short of
+- The drawn core is 11,727 um^2 against the plan's 5,000 um^2, and its matching falls short of
   the plan: two dummies at each end of the reference row rather than a full ring, unequal pitches
-  of branch and reference units, and no shields in the bias band.
-- At three crossings of the ranges, run outside CI (doc/records/crossings.rst), the integrator's
-  parked nodes sit 3 and 22 mV outside the VINT range and the swing at k = 16 reaches 342 mV
-  against the plan's 340 mV. The integrator's rows hold there.
+  of branch and reference units, and VRST still 4.1 fF from VBN where the diode units' gate stubs
+  cross its track.
+- At three crossings of the ranges, run outside CI before the comparator's zeroing and the larger
+  mirror (doc/records/crossings.rst), the integrator's parked nodes sat 3 and 22 mV outside the
+  VINT range and the swing at k = 16 reached 342 mV against the plan's 340 mV. The integrator's
+  rows held there.
+- The whole-column mismatch record (doc/records/column_mismatch.rst) holds only its run before the
+  comparator's zeroing and the larger mirror. Its run after them has not been made.
+- CI takes longer than its aim of 30 minutes and 150 core-minutes, since the benches that convert
+  take steps of at most 5 ns so that the weight cells hold.
 - signoff's table names the runs that hold the drawn core as schematic. This datasheet and the
   README name them from each run's netlist.

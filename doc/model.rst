@@ -25,7 +25,7 @@ The model follows one conversion step by step:
   reset release, the steering edges and the comparator's enable leave at k = 0.
 - The reference takes VINT down at I_ref(VINT) / C(VINT). VRST steps at the DISCHARGE edge and
   recovers over about 100 ns. The comparator switches its delay after the last time VINT falls
-  through VRST plus that step plus its static offset, and the code is the number of falling
+  through VRST plus that step plus its trip point after zeroing, and the code is the number of falling
   clock edges before that switch, floored at 0 and held at 63, exactly as the controller counts.
 
 Parameters
@@ -52,15 +52,15 @@ Parameters
    * - Pedestal at k = 0
      - ``benches/model_tran.sp``
      - VINT less VRST at the end of 32 clocks with every row off, through kit inverters
-   * - Comparator offset and delay
+   * - Comparator trip point and delay
      - ``benches/model_tran.sp``
-     - DC trip point, and the time from that trip point to the output's fall on a 10 mV-per-clock ramp
+     - trip point after zeroing, found on a slow ramp, and the time from that trip point to the output's fall on a 10 mV-per-clock ramp
    * - VRST's step after the DISCHARGE edge
      - ``benches/model_tran.sp``
      - VRST every 5 ns for 300 ns after the reference is steered onto VINT at k = 0
 
-The comparator's delay is counted from its own trip point, so the offset and the delay add up
-to the comparator bench's figure, which is counted from VRST.
+The comparator's delay is counted from its own trip point, a fixed step above VRST once it has
+zeroed its offset, so the comparator bench's delay is counted the same way.
 
 Mismatch
 --------
@@ -74,10 +74,10 @@ in ``model/sigmas.toml``, which ``make mismatch`` writes from the matching bench
 Results
 -------
 
-The figures below come from the CI run at commit 16b4e78 (``.ci/run`` on a clean clone), with
-the parameters and the front end on the extracted core and the integrator's 0.5 pF on VRST
-(doc/notes/vrst-steering-kick.rst). INL and compression are in units, and the codes are the
-model's at k = 0, 1, 5, 11 and 16.
+The figures below come from the CI run at commit 324dc16 (``.ci/run`` on a clean clone), with
+the parameters and the front end on the extracted core, the zeroed comparator with its trip
+step, the mirror's larger units and the integrator's 1 pF on VRST. INL and compression are in
+units, and the codes are the model's at k = 0, 1, 5, 11 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -87,60 +87,58 @@ model's at k = 0, 1, 5, 11 and 16.
      - ss_cold
      - ff_hot
    * - INL, model
-     - 0.00046
-     - 0.00310
-     - 0.00566
+     - 0.00728
+     - 0.01526
+     - 0.00356
    * - INL, front end on transistors
-     - 0.04230
-     - 0.06676
-     - 0.03032
+     - 0.05325
+     - 0.06528
+     - 0.04572
    * - Largest INL difference (row model_inl, at most 0.25 at tt)
-     - 0.04184
-     - 0.06977
-     - 0.02657
+     - 0.06039
+     - 0.07936
+     - 0.04918
    * - INL from Rout and leakage alone (row model_compression, at most 0.01 at tt)
-     - 0.000257
-     - 0.000357
-     - 0.001104
+     - 0.000793
+     - 0.000902
+     - 0.000919
    * - Least unit Rout, 0.35 to 0.9 V, from the model's sweep
-     - 2.73 GOhm
-     - 3.56 GOhm
+     - 2.34 GOhm
+     - 3.49 GOhm
      - 1.28 GOhm
    * - Mirror ratio at 1.6 uA
-     - 7.9999
-     - 8.0002
-     - 8.0024
+     - 8.0022
+     - 8.0027
+     - 8.0072
    * - Reference current
-     - 395.45 nA
-     - 395.49 nA
+     - 395.46 nA
+     - 395.50 nA
      - 395.04 nA
-   * - Comparator offset, static
-     - 0.661 mV
-     - 0.235 mV
-     - 1.077 mV
+   * - Comparator trip point above VRST, after zeroing
+     - 4.72 mV
+     - 4.53 mV
+     - 5.37 mV
    * - Comparator delay from its trip point
-     - 37.4 ns
-     - 34.9 ns
-     - 42.4 ns
+     - 33.8 ns
+     - 32.8 ns
+     - 35.9 ns
    * - Deepest VRST step after the DISCHARGE edge
-     - -4.25 mV
-     - -4.23 mV
-     - -4.47 mV
+     - -0.23 mV
+     - -0.29 mV
+     - -0.14 mV
    * - Codes
-     - 1, 3, 10, 22, 33
-     - 1, 3, 11, 23, 33
-     - 1, 3, 10, 23, 33
-   * - Yield of 1,000 drawn columns (row model_yield, stretch, at least 99%)
-     - 91.2%
-     - 87.5%
-     - 91.2%
+     - 0, 2, 10, 22, 32
+     - 0, 2, 10, 22, 32
+     - 0, 2, 10, 22, 32
+   * - Yield of 1,000 drawn columns (row model_yield, at least 99.9%)
+     - 100%
+     - 100%
+     - 100%
 
-The yield misses its stretch row at every corner. With each sigma drawn alone at tt, the
-comparator's offset (4.5 mV) leaves 97.1% and the mirror ratio (0.93%) 99.8%, while the unit
-and the reference alone leave every column within 1 of 2k. Without the offset the yield is
-99.4% (98.6% at ff_hot). These shares were computed with the model's own functions on the
-tables of ``signoff sim`` runs at commit cbc163a, before VRST had its capacitor, when the yield
-read 93.2, 89.8 and 92.0%.
+Every drawn column keeps its code within 1 of 2k at every k. The sigmas are those of the matching
+record after the comparator's zeroing and the mirror's larger units: the offset 0.42 mV, where
+it was 4.5 mV, and the mirror ratio 0.31%, where it was 0.93%. The earlier sigmas, on the
+circuits of the CI run at 16b4e78, gave 91.2, 87.5 and 91.2%.
 
 Agreement with the transistors
 ------------------------------
@@ -157,19 +155,16 @@ ss_cold VINT started INTEGRATE 1.5 mV higher at k = 1 than at k = 2, most of the
 includes the comparator's enable in its pedestal (about 0.75 mV on VINT), which the inl bench
 leaves disabled, so the model's VINT lies about that much above the front end's at every k.
 
-The codes bench (the whole column on transistors, CI run at 16b4e78) read 1, 2, 11, 23 and 33
-at tt, 1, 2, 10, 23 and 32 at ss_cold and 0, 2, 11, 23 and 33 at ff_hot. With the falling-edge
-capture the code steps to 2k + 1 once the crossing error passes 0.5 - d/T, about 0.19 code at
-tt. The codes bench's crossing errors at k = 5 and 11 (0.26 and 0.32 at tt) lie past that step
-and the model's (0.11 and 0.16) short of it, so the two differ by one code there. The model
-gives 3 at k = 1, where the transistors give 2. Its crossing there, about 200 ns after the edge,
-still meets 1.4 mV of the VRST step that its transient deck read.
+The codes bench (the whole column on transistors, ``signoff sim`` at tt and ff_hot on the
+circuits of commit 324dc16) reads 0, 2, 10, 22 and 32 for k = 0, 1, 5, 11 and 16, as the model
+does. Its crossing errors, from VINT's crossing of VRST after the DISCHARGE edge, are 0.21 to
+0.26 code at tt and 0.28 to 0.41 at ff_hot for k = 1 to 16, while the model's are under 0.10 at
+tt and reach 0.20 at k = 16 at ff_hot. The model therefore places the conversion about 0.15 code
+nearer the centre of the window than the transistors do, and its yield is read with that in
+mind. The trip step was chosen from the codes bench, not from the model.
 
-At k = 0 VINT ends within a millivolt of VRST. Before VRST had its capacitor, the steering edges
-at DISCHARGE pulled the integrator's parked node down by 15 mV within 2 ns (tt), and the gates
-of its parking followers, which sit on VRST, carried that step to VRST while the reset was open.
-VRST fell by 11 mV within 20 ns and recovered over about 100 ns, so the comparator read "above"
-again past the first falling edge, and every corner gave code 1. The capacitor holds that kick
-to under 1 mV in the integrator bench. With the comparator enabled on VINT and VRST, the model's
-transient deck still finds VRST 4.2 to 4.5 mV down about 50 ns after the edge, and the model
-gives 1 at k = 0 at every corner. The transistors now give 0 at ff_hot and 1 at tt and ss_cold.
+At k = 0 VINT ends within a millivolt of VRST, and the comparator, which trips 4.5 to 5.7 mV
+above VRST, already reads crossed at the DISCHARGE edge, so the code is 0 on the transistors and
+in the model. VRST's step after that edge is now under 0.3 mV in the model's transient deck,
+where it was 4.2 to 4.5 mV before VRST and reset_level moved to quiet tracks in the core and VRST
+took 1 pF (doc/notes/vrst-core-coupling.rst).
