@@ -35,7 +35,13 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 at every corner, noise, the model's yield, area and every miss. The model is described in
 [doc/model.rst](doc/model.rst).
 
-Every figure below comes from `.ci/run` on a clean clone at commit 16b4e78, on 2026-12-26.
+The tables below come from `.ci/run` on a clean clone at commit 16b4e78, before the comparator's
+zeroing, the trip step, the larger mirror, the core's quiet tracks and the weight read-back.
+The `.ci/run` at commit 324dc16, which holds them, gave SIGNOFF PASS on `signoff/noumac_core.toml`
+(DRC, LVS, rout on the extracted core, area 11,727 um^2) but had not finished
+`signoff/noumac.toml` when this was written: its fullscale run passed its 32-minute time-out
+beside a `make column` run, and its codes runs were still going after 52 minutes. The
+paragraphs after the tables quote `signoff sim` runs of single benches on those circuits.
 Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V, 70 C, passives
 bcs). The column "From" says what made the figure. "Schematic, extracted core" means the xschem
 leaves outside the core with cim_core itself extracted from its layout (Magic, capacitance only).
@@ -45,8 +51,8 @@ MOS devices and the rppd of the core, which was checked in every such run of tha
 same corner. Sampled rows show their worst sample. `scripts/results_table.py` typed the tables
 out of the run's `spec/values.csv`.
 
-Column, `signoff/noumac.toml` (SIGNOFF PASS; the stretch rows rout_stretch and model_yield miss
-and are printed only):
+Column, `signoff/noumac.toml` at 16b4e78 (SIGNOFF PASS; the stretch rows rout_stretch and
+model_yield missed and were printed only):
 
 | Row | Limit | Unit | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -90,36 +96,41 @@ LVS matched with 488 devices, the rout row on the extracted core at every corner
 |---|---|---|---|---|---|---|
 | rout: Unit branch output resistance at 200 nA, least over a bitline of 0.35 to 0.9 V, on the extracted core | at least 1 | GOhm | extracted core | 2.538 | 3.522 | 1.292 |
 
-All four planted faults were caught in the same run: the branch's cascode bottom left at 1/1
+All five planted faults were caught in the same run: the branch's cascode bottom left at 1/1
 (rout_hot_slow), the cascode gate put on the bitline track in the layout and its schematic
-(model_compression), switch drains put on the VCN track in the layout (LVS), and a controller
-that stops on the synchronizer's first stage (logic_bench).
+(model_compression), switch drains put on the VCN track in the layout (LVS), a controller that
+stops on the synchronizer's first stage (logic_bench), and the comparator's zeroing switch driven
+by the inverted enable in place of the zeroing phase (comparator_offset).
 
 The core's rout bench holds the whole bitline with row 0 on and the other 15 rows off, and takes
 the off rows' share out to leave row 0's own Rout (`benches/rout.py --rows 16`). The whole bitline
 reads 2.40, 3.50 and 0.68 GOhm at tt, ss_cold and ff_hot, because the 15 off rows conduct about
 0.7 nS together at ff_hot and a bitline of 0.35 V.
 
-The codes for k = 11, 5, 1, 0 and 16 are 23, 11, 2, 1, 33 at tt, 23, 10, 2, 1, 32 at ss_cold and
-23, 11, 2, 0, 33 at ff_hot. A code one above 2k comes from the comparator's delay of about 31 ns,
-a third of a clock (doc/notes/comparator-delay.rst); the least late margin before a code would
-reach 2k + 2 is 0.72 code (ff_hot). At k = 0 the code is still 1 at tt and ss_cold, where the plan
-expects 0, after a 0.5 pF capacitor took the 10 mV kick that the steering edge gave VRST
-(doc/notes/vrst-steering-kick.rst); this is listed in `signoff/pending`. The project's own LU.b
-and wide-metal measurement (`layout/rules.py`) finds no violation on the core, with every N+ area
-within 13.1 um of a substrate tie (`tests/test_core_layout.py`, same run).
+The codes for k = 11, 5, 1, 0 and 16 are 22, 10, 2, 0 and 32 at every corner, exactly 2k. The
+comparator zeroes its offset in the last 16 clocks of SETTLE (0.40 mV sigma over 20 samples at
+tt) and trips a fixed step above VRST, 4.6 to 5.7 mV over the corners, which covers its own delay
+and the column's own crossing error of about 0.2 code, so the window is centred: the least late
+and early margins are 1.401 and 1.543 code at tt (doc/notes/comparator-trip-step.rst). VRST and
+reset_level run on quiet tracks in the drawn core with VSS beside them, and VRST moves by at most
+0.2 mV within 200 ns of the DISCHARGE edge at k = 0 (row vrst_discharge). The integrator's rows
+are judged with the bias, branches and reference taken from the extracted core. Every bench that
+holds written weights reads the 16 cells back after each conversion, and none flipped; the
+converting benches take steps of at most 5 ns for that (doc/notes/weight-cell-flip.rst). The
+project's own LU.b and wide-metal measurement (`layout/rules.py`) finds no violation on the core
+(`tests/test_core_layout.py`, same run).
 
-The noise bench estimates 0.034, 0.036 and 0.033 unit rms at the end of a conversion from .noise
-(ngspice has no periodic noise analysis), most of it the comparator's input with VRST's noise.
-The model's INL lies within 0.042 unit of the front end's at tt, and its code yield over 1,000
-drawn columns is 87.5 to 91.2%, against a stretch aim of 99%, mostly through the comparator's
-4.5 mV offset sigma. The controller's testbench and reset test find 0 failures and 0 unknown
-outputs on the RTL and the kit-cell netlist, and the stock OpenROAD flow routes it at 10 MHz with
-4.52 ns of setup slack, 0.152 ns of hold slack and no violation (its own LVS step fails as
-installed and is not run).
+The noise bench estimates the noise at the end of a conversion from .noise (ngspice has no
+periodic noise analysis), most of it the comparator's input with VRST's noise. With the zeroed
+comparator's 0.42 mV offset sigma and the mirror ratio's 0.31% from the matching record, every
+one of the model's 1,000 drawn columns keeps its codes within 1 of 2k at every corner (row
+model_yield, at least 99.9%, where it gave 87.5 to 91.2% before). The controller's testbench and
+reset test find 0 failures and 0 unknown outputs on the RTL and the kit-cell netlist, and the
+stock OpenROAD flow routes it at 10 MHz with no violation (its own LVS step fails as installed
+and is not run).
 
-The drawn core is 157.8 by 71.2 um, 11,234 um^2 (`cim_core.area_um2`, same run), and the whole
-column is estimated at about 22,200 um^2 (doc/datasheet.rst):
+The drawn core is 157.8 by 74.3 um, 11,727 um^2 (`cim_core.area_um2`, same run), and the whole
+column is estimated at about 26,200 um^2 (doc/datasheet.rst):
 
 ![cim_core layout](doc/cim_core.png)
 
