@@ -124,7 +124,8 @@ repeats the wake phase.
 The comparator trips a fixed step above VRST, 4.6 to 5.7 mV over the corners, rather than at
 VRST. The step covers its own delay of 34 to 37 ns at the 10 mV-a-clock discharge and the
 column's own crossing error of about 0.2 code, so the output falls 14 to 17 ns ahead of VINT's
-crossing of VRST and the codes read 2k. The code stays within one of 2k for crossing errors from
+crossing of VRST and the codes read 2k (comparator bench at every corner and codes bench at tt
+and ff_hot, ``signoff sim`` at commit ab3fc30). The code stays within one of 2k for crossing errors from
 -1.5 - d/T to 1.5 - d/T code, with d the time from the crossing to the comparator's output and
 T the clock period. The codes bench prints each conversion's margin to both ends.
 
@@ -140,8 +141,9 @@ conversion runs.
 Characteristics
 ---------------
 
-Every figure in this section comes from ``.ci/run`` on a clean clone at commit 16b4e78, unless
-a row says otherwise. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
+Every figure in this section comes from ``.ci/run`` on a clean clone at commit 16b4e78, before
+the comparator's zeroing, the trip step, the larger mirror and the core's quiet tracks, unless a
+row says otherwise. The sections after the table give the figures of the new circuits. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
 ff_hot (1.32 V, 70 C, passives bcs). The column "From" says what made each figure.
 "Schematic, extracted core" means the xschem leaves with cim_core extracted from its layout
 (Magic, capacitance only), and "model" means the Python model with its parameters from block

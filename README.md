@@ -107,7 +107,8 @@ the off rows' share out to leave row 0's own Rout (`benches/rout.py --rows 16`).
 reads 2.40, 3.50 and 0.68 GOhm at tt, ss_cold and ff_hot, because the 15 off rows conduct about
 0.7 nS together at ff_hot and a bitline of 0.35 V.
 
-The codes for k = 11, 5, 1, 0 and 16 are 22, 10, 2, 0 and 32 at every corner, exactly 2k. The
+The codes for k = 11, 5, 1, 0 and 16 are 22, 10, 2, 0 and 32 at tt and at ff_hot, exactly 2k
+(`signoff sim` of the codes bench at ab3fc30; the ss_cold run passed its time-out there). The
 comparator zeroes its offset in the last 16 clocks of SETTLE (0.40 mV sigma over 20 samples at
 tt) and trips a fixed step above VRST, 4.6 to 5.7 mV over the corners, which covers its own delay
 and the column's own crossing error of about 0.2 code, so the window is centred: the least late
