@@ -421,7 +421,9 @@ Supply and standby
 ------------------
 
 A full-scale conversion at tt, with the controller on the kit's cells and the 400 nA bias
-reference counted, draws 8.91 uA averaged over the conversion, against 15 uA. With EN low, CLK
+reference counted, draws 8.91 uA averaged over the conversion, against 15 uA. With the
+comparator enabled from count 32 of SETTLE for its zeroing, the same bench gave 9.71 uA
+(``signoff sim`` at commit 4910dc5). With EN low, CLK
 stopped and IBIAS off, the column draws 170 nA at ff_hot, against 300 nA. Both come from
 transients of the whole column (fullscale and standby benches), never from an operating point.
 
