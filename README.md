@@ -107,12 +107,14 @@ the off rows' share out to leave row 0's own Rout (`benches/rout.py --rows 16`).
 reads 2.40, 3.50 and 0.68 GOhm at tt, ss_cold and ff_hot, because the 15 off rows conduct about
 0.7 nS together at ff_hot and a bitline of 0.35 V.
 
-The codes for k = 11, 5, 1, 0 and 16 are 22, 10, 2, 0 and 32 at tt and at ff_hot, exactly 2k
-(`signoff sim` of the codes bench at ab3fc30; the ss_cold run passed its time-out there). The
+The codes for k = 11, 5, 1, 0 and 16 are 22, 10, 2, 0 and 32 at every corner, exactly 2k, with no
+weight cell flipped (codes bench in the `.ci/run` at 324dc16, which finished its codes runs after
+about 60 minutes of one core each). The
 comparator zeroes its offset in the last 16 clocks of SETTLE (0.40 mV sigma over 20 samples at
 tt) and trips a fixed step above VRST, 4.6 to 5.7 mV over the corners, which covers its own delay
 and the column's own crossing error of about 0.2 code, so the window is centred: the least late
-and early margins are 1.401 and 1.543 code at tt (doc/notes/comparator-trip-step.rst). VRST and
+and early margins are 1.401 and 1.543 code at tt, 1.559 and 1.322 at ss_cold and 1.327 and
+1.599 at ff_hot (same run; doc/notes/comparator-trip-step.rst). VRST and
 reset_level run on quiet tracks in the drawn core with VSS beside them, and VRST moves by at most
 0.2 mV within 200 ns of the DISCHARGE edge at k = 0 (row vrst_discharge). The integrator's rows
 are judged with the bias, branches and reference taken from the extracted core. Every bench that
