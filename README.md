@@ -38,10 +38,11 @@ at every corner, noise, the model's yield, area and every miss. The model is des
 The tables below come from `.ci/run` on a clean clone at commit 16b4e78, before the comparator's
 zeroing, the trip step, the larger mirror, the core's quiet tracks and the weight read-back.
 The `.ci/run` at commit 324dc16, which holds them, gave SIGNOFF PASS on `signoff/noumac_core.toml`
-(DRC, LVS, rout on the extracted core, area 11,727 um^2) but had not finished
-`signoff/noumac.toml` when this was written: its fullscale run passed its 32-minute time-out
-beside a `make column` run, and its codes runs were still going after 52 minutes. The
-paragraphs after the tables quote `signoff sim` runs of single benches on those circuits.
+(DRC, LVS, rout on the extracted core, area 11,727 um^2), but on `signoff/noumac.toml` its
+fullscale run passed its 32-minute time-out
+beside a `make column` run, and its codes runs took about 60 minutes of one core each. The
+paragraphs after the tables quote that run's codes bench and `signoff sim` runs of single
+benches on those circuits.
 Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V, 70 C, passives
 bcs). The column "From" says what made the figure. "Schematic, extracted core" means the xschem
 leaves outside the core with cim_core itself extracted from its layout (Magic, capacitance only).
