@@ -40,7 +40,9 @@ zeroing, the trip step, the larger mirror, the core's quiet tracks and the weigh
 The `.ci/run` at commit 324dc16, which holds them, gave SIGNOFF PASS on `signoff/noumac_core.toml`
 (DRC, LVS, rout on the extracted core, area 11,727 um^2), but on `signoff/noumac.toml` its
 fullscale run passed its 32-minute time-out
-beside a `make column` run, and its codes runs took about 60 minutes of one core each. The
+beside a `make column` run, and the standby, wake, vrst, model and noise runs passed theirs, so
+it ended SIGNOFF FAIL on time-outs alone (69 min 54 s, 278.4 core-minutes); its codes runs took
+about 60 minutes of one core each. The time-outs are now about three times those runs. The
 paragraphs after the tables quote that run's codes bench and `signoff sim` runs of single
 benches on those circuits.
 Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V, 70 C, passives
