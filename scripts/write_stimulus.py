@@ -224,12 +224,7 @@ def hold_sequence():
 
 
 def mismatch_sequence():
-    sequence = Sequence()
-    sequence.power(True)
-    sequence.wait(0.5e-6)
-    sequence.write(0xFFFF)
-    sequence.time = sequence.edge_slot(WAKE_CLOCKS)
-    sequence.convert(0xFFFF, 16)
+    sequence = fullscale_sequence()
     sequence.convert(0x0001, 1)
     return sequence
 
