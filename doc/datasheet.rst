@@ -7,7 +7,7 @@ inputs X, and raise START. Every row whose input and weight bit are both 1 sinks
 unit current from the bitline. A PMOS cascode mirror divides the bitline current by 8 onto a 4 pF
 integrator for 32 clocks, and a 400 nA reference then discharges the integrator while a counter
 runs. The count k of active rows comes back as the 6-bit code 2k, at a 10 MHz clock, from
-9.71 uA of supply at tt.
+10.05 uA of supply at tt.
 
 Every cell source is a CS-CG cascode whose cascode gate comes from a wide-swing bias, so each
 unit current moves by at most about 0.2% while the bitline swings from 0.35 V to 0.9 V (Rout of
@@ -421,10 +421,10 @@ Supply and standby
 ------------------
 
 A full-scale conversion at tt, with the controller on the kit's cells and the 400 nA bias
-reference counted, draws 9.71 uA averaged over the conversion, against 15 uA (fullscale bench,
-``signoff sim`` at commit 4910dc5). With EN low, CLK stopped and IBIAS off, the column draws
-170 nA at ff_hot, against 300 nA. Both come from transients of the whole column (fullscale and
-standby benches), never from an operating point.
+reference counted, draws 10.05 uA averaged over the conversion, against 15 uA (fullscale bench
+in the ``.ci/run`` at commit 040f7f4, SIGNOFF PASS). With EN low, CLK stopped and IBIAS off,
+the column draws 170 nA at ff_hot, against 300 nA. Both come from transients of the whole column
+(fullscale and standby benches), never from an operating point.
 
 The benches that start the whole column or the front end (codes, inl, fullscale, standby, wake
 and vbn_step) reach their operating point through ngspice's transient fallback, as the sign-off
