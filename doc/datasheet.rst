@@ -421,10 +421,10 @@ Supply and standby
 ------------------
 
 A full-scale conversion at tt, with the controller on the kit's cells and the 400 nA bias
-reference counted, draws 10.05 uA averaged over the conversion, against 15 uA (fullscale bench
-in the ``.ci/run`` at commit 040f7f4, SIGNOFF PASS). With EN low, CLK stopped and IBIAS off,
-the column draws 170 nA at ff_hot, against 300 nA. Both come from transients of the whole column
-(fullscale and standby benches), never from an operating point.
+reference counted, draws 10.05 uA averaged over the conversion, against 15 uA. With EN low, CLK
+stopped and IBIAS off, the column draws 173 nA at ff_hot, against 300 nA. Both figures come from
+the ``.ci/run`` at commit 040f7f4 (SIGNOFF PASS), from transients of the whole column (fullscale
+and standby benches), never from an operating point.
 
 The benches that start the whole column or the front end (codes, inl, fullscale, standby, wake
 and vbn_step) reach their operating point through ngspice's transient fallback, as the sign-off
