@@ -330,7 +330,7 @@ def main(argv):
     parser.add_argument("table")
     parser.add_argument("--mirror", help="mirror table of the integrator bench")
     parser.add_argument("--figure", default="code_error_max", help="name of the code error figure")
-    parser.add_argument("--weights", help="table of the cells read back, for codes")
+    parser.add_argument("--weights", help="table of the cells read back, for codes and inl")
     parser.add_argument("--early-switch", action="store_true",
                         help="allow the comparator to switch ahead of the crossing, as its offset can under mismatch")
     args = parser.parse_args(argv)
@@ -344,6 +344,8 @@ def main(argv):
             report_weights(args.table)
         elif args.kind == "inl":
             report_inl(args.table)
+            if args.weights:
+                report_weights(args.weights)
         elif args.kind == "comparator":
             report_comparator(args.table)
         elif args.kind == "integrator":

@@ -389,3 +389,23 @@ def test_switch_ahead_of_the_crossing_only_where_allowed():
     assert values["crossing_late_margin"] == pytest.approx(1.571)
     assert values["crossing_early_margin"] == pytest.approx(1.387)
     assert values["crossing_margin_balance"] == pytest.approx(0.184)
+
+
+def inl_ramp(path):
+    path.write_text("".join(f"{k} {0.4 + 0.02 * k:.4f}\n" for k in range(17)))
+
+
+def test_inl_reads_the_weights_beside_its_ramp(tmp_path):
+    table = tmp_path / "inl.csv"
+    inl_ramp(table)
+    result = run("inl", str(table), "--weights", os.path.join(CASES, "weights_flipped_first.csv"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["inl_max_unit"] == pytest.approx(0, abs=1e-4)
+    assert values["weights_flipped"] == 2
+
+
+def test_inl_with_missing_weights_fails(tmp_path):
+    table = tmp_path / "inl.csv"
+    inl_ramp(table)
+    assert run("inl", str(table), "--weights", str(tmp_path / "absent.csv")).returncode != 0
