@@ -596,6 +596,8 @@ Every item below stands in ``signoff/pending``, which CI prints.
 - The whole-column mismatch record (doc/records/column_mismatch.rst) holds only its run before the
   comparator's zeroing and the larger mirror. Its run after them has not been made.
 - CI takes longer than its aim of 30 minutes and 150 core-minutes, since the benches that convert
-  take steps of at most 5 ns so that the weight cells hold.
+  take steps of at most 5 ns so that the weight cells hold. The ``.ci/run`` at 040f7f4 took
+  62 min 53 s and 309.9 core-minutes, with codes runs of up to 54 minutes of one core.
+- The 4-bit weight per row, from binary-weighted cascoded branches, is not built.
 - signoff's table names the runs that hold the drawn core as schematic. This datasheet and the
   README name them from each run's netlist.

@@ -175,8 +175,28 @@ runs in `build/signoff/`.
 
 ### Run times
 
-The last `.ci/run` (commit 16b4e78) took 28 min 10 s on 8 cores, and its processes 131.8
-core-minutes in all. The longest runs, in minutes of one core:
+The last `.ci/run` on a clean clone with an empty HOME, at commit 040f7f4, passed: SIGNOFF PASS on
+both configurations and 341 tests. It took 62 min 53 s on 8 cores and 309.9 core-minutes, over the
+aim of 30 minutes and 150 core-minutes, and four of its runs took over 20 minutes, so it stands in
+`signoff/pending` as ci_time. Each run is one ngspice thread, timed from its run folder's creation
+to its last file (minutes):
+
+| Bench | Runs | Slowest run | All runs |
+|---|---|---|---|
+| codes | 3 | 54.0 (ss_cold) | 156.2 |
+| fullscale | 1 | 30.3 | 30.3 |
+| dnl | 20 | 1.8 | 31.3 |
+| model | 3 | 7.5 (ss_cold) | 21.9 |
+| inl | 3 | 5.2 (tt) | 14.8 |
+| vrst | 3 | 3.1 (ff_hot) | 8.3 |
+| integrator | 3 | 2.6 (ss_cold) | 6.9 |
+| wake | 3 | 2.0 (ff_hot) | 5.8 |
+
+The planted faults of `signoff/noumac.toml` took 7.3 minutes of the wall time after its rows.
+
+The `.ci/run` at commit 16b4e78, before the 5 ns steps and the comparator's zeroing, took
+28 min 10 s on 8 cores, and its processes 131.8 core-minutes in all. Its longest runs, in minutes
+of one core:
 
 | Bench | Runs | Slowest run | All runs | Simulated |
 |---|---|---|---|---|
